@@ -1,0 +1,29 @@
+* hemlock-pixel bias
+
+.subckt tia_bias IBN VREP VCAS VSN NR VDDA VSSA
+
+* replica inverter at its trip point, one eighth of MN1 and MP1 with the same fingers
+xmn1r VREP VREP NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1r VREP VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* fold mirror, half the replica PMOS into the core diode (fold sinks are 4x that diode)
+xmpm VSN VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* second replica for the cascode level, so that VREP carries no load
+xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2r vr2 vr2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* VCAS = vr2/2 - (IBIAS/5) x 25 kohm, about 0.38 V at tt; a ratio of matched
+* resistors, because the fold window at ff_hot is too narrow for IBIAS x R alone
+xrct vr2 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=105
+xrcb VCAS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=105
+
+* IBIAS diode and its 1:5 sink from VCAS, long L for matching
+xmnb IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnc VCAS IBN NR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decoupling
+xcc VCAS VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcn VSN VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcr VREP VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends tia_bias

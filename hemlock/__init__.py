@@ -1,0 +1,1 @@
+"""hemlock-pixel measurement code"""

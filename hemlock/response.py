@@ -1,0 +1,95 @@
+"""Frequency response figures"""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+def _checked(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or response.shape != frequency.shape:
+        raise ValueError("frequency and response must be 1-D arrays of one length")
+    if len(frequency) < 2:
+        raise ValueError("a response needs at least two frequency points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("frequency or response holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and strictly increasing")
+    return frequency, response
+
+
+def _interpolate_db(frequency, magnitude_db, at_hz):
+    return float(np.interp(np.log10(at_hz), np.log10(frequency), magnitude_db))
+
+
+def magnitude_at(frequency, response, at_hz):
+    """|response| at at_hz, interpolated in dB against log frequency."""
+    frequency, response = _checked(frequency, response)
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise ValueError(
+            f"{at_hz:g} Hz is outside the swept range {frequency[0]:g} to {frequency[-1]:g} Hz"
+        )
+
+    magnitude_db = 20 * np.log10(np.abs(response))
+    return 10 ** (_interpolate_db(frequency, magnitude_db, at_hz) / 20)
+
+
+def bandwidth_3db(frequency, response, midband_hz=None):
+    """First frequency above midband_hz where |response| falls below midband / sqrt(2)."""
+    frequency, response = _checked(frequency, response)
+    if midband_hz is None:
+        midband_hz = frequency[0]
+    midband = magnitude_at(frequency, response, midband_hz)
+    threshold = midband / np.sqrt(2)
+    magnitude = np.abs(response)
+
+    # Find the first point below the threshold
+    start = int(np.searchsorted(frequency, midband_hz))
+    below = np.nonzero(magnitude[start:] < threshold)[0]
+    if len(below) == 0:
+        raise ValueError(
+            f"response never falls 3 dB below {midband:.6g} up to {frequency[-1]:g} Hz"
+        )
+    index = start + int(below[0])
+
+    # Interpolate the crossing in dB against log frequency
+    if index == start:
+        left_hz, left = midband_hz, midband
+    else:
+        left_hz, left = frequency[index - 1], magnitude[index - 1]
+    right_hz, right = frequency[index], magnitude[index]
+    fraction = (20 * np.log10(left / threshold)) / (20 * np.log10(left / right))
+    return float(10 ** (np.log10(left_hz) + fraction * np.log10(right_hz / left_hz)))
+
+
+def fit_single_pole(frequency, response, max_hz=None):
+    """DC gain and pole frequency of gain / (1 + j f / pole), least squares on complex data."""
+    frequency, response = _checked(frequency, response)
+    if max_hz is not None:
+        keep = frequency <= max_hz
+        frequency, response = frequency[keep], response[keep]
+        if len(frequency) < 2:
+            raise ValueError(f"fewer than two points up to {max_hz:g} Hz")
+    response = response.astype(complex)
+
+    # Start from the linearized fit, response * (1 + j f / pole) = gain
+    rows = np.concatenate([
+        np.column_stack([np.ones_like(frequency), frequency * response.imag]),
+        np.column_stack([np.zeros_like(frequency), -frequency * response.real]),
+    ])
+    targets = np.concatenate([response.real, response.imag])
+    (gain, inverse_pole), *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    if inverse_pole <= 0 or gain == 0:
+        raise ValueError("response does not fall like a single pole")
+
+    # Refine on the complex error itself
+    def error(parameters):
+        model = parameters[0] / (1 + 1j * frequency / np.exp(parameters[1]))
+        difference = model - response
+        return np.concatenate([difference.real, difference.imag])
+
+    start = np.array([gain, np.log(1 / inverse_pole)])
+    result = least_squares(error, start, x_scale=np.array([abs(gain), 1.0]), xtol=1e-14, ftol=1e-14)
+    if not result.success:
+        raise ValueError(f"single-pole fit did not converge: {result.message}")
+    return float(result.x[0]), float(np.exp(result.x[1]))

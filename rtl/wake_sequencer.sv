@@ -1,0 +1,59 @@
+// Wake-up sequencer
+`timescale 1ns/1ps
+
+module wake_sequencer #(
+    parameter int N1 = 10,
+    parameter int N2 = 17
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic en_a,
+    output logic fc,
+    output logic ready
+);
+
+    localparam int Total = N1 + N2;
+    localparam int CountBits = $clog2(Total + 1);
+
+    // Check the parameters
+    if (N1 < 1 || N2 < 1) begin : g_bad_parameters
+        $error("wake_sequencer needs N1 and N2 of at least 1");
+    end
+
+    logic [1:0] sync;
+    logic [CountBits-1:0] count;
+    logic clear_n;
+
+    // Clear on reset or enable low
+    // EN low must clear the state without a clock edge, because CLK is
+    // stopped while EN is low. EN and RST_N are both primary inputs, so
+    // their AND is glitch-free.
+    assign clear_n = rst_n & en;
+
+    // Synchronise enable and count the wake
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            sync  <= '0;
+            count <= '0;
+            en_a  <= 1'b0;
+            fc    <= 1'b0;
+            ready <= 1'b0;
+        end else begin
+            sync <= {sync[0], 1'b1};
+
+            if (!en_a) begin
+                en_a <= sync[1];
+                fc   <= sync[1];
+            end else begin
+                if (count != CountBits'(Total))
+                    count <= count + 1'b1;
+                if (count == CountBits'(N1 - 1))
+                    fc <= 1'b0;
+                if (count == CountBits'(Total - 1))
+                    ready <= 1'b1;
+            end
+        end
+    end
+
+endmodule
