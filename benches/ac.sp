@@ -32,6 +32,7 @@ print vout_v
 ac dec 40 1e5 2e10
 let zmag = mag(v(out))
 let zdb = db(zmag)
+write ac.raw v(out)
 meas ac zt_dbohm find zdb at=1e6
 meas ac zt_lin find zmag at=1e6
 meas ac bw_hz when zmag=zt_lin/sqrt(2) fall=1

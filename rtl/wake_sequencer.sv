@@ -26,12 +26,14 @@ module wake_sequencer #(
     logic clear_n;
 
     // Clear on reset or enable low
-    // EN low must clear the state without a clock edge, because CLK is
-    // stopped while EN is low. EN and RST_N are both primary inputs, so
-    // their AND is glitch-free.
+    // EN low clears the state without waiting for an edge, because CLK is
+    // stopped while EN is low.
     assign clear_n = rst_n & en;
 
     // Synchronise enable and count the wake
+    // clear_n is released at any phase of CLK. On the first edge after it,
+    // every flop but sync[0] loads its cleared value again, so only sync[0]
+    // can go metastable, and sync[1] resolves it.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             sync  <= '0;

@@ -1,0 +1,65 @@
+* hemlock-pixel power-down current after a wake
+.include circuits/hemlock_pixel.spice
+.include circuits/wake_sequencer.spice
+.param cpd=0.5p
+.csparam vhalf={0.5*vccd}
+
+* supplies, with ammeters at the channel's pins
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vmdda vdda vdda_pin 0
+vmccd vccd vccd_pin 0
+
+* reference, a kit pfet mirror from VDDA, with an ammeter at IBIAS
+xrefd iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefo ibias_ref iref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+iref iref 0 10u
+vmbias ibias_ref ibias 0
+
+* reset, then enable from 10 ns to 330 ns, through 50 ohm
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vccd})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 10n 0 10.1n {vccd} 330n {vccd} 330.1n 0)
+ren en_src en 50
+
+* clock, 32 cycles from 15 ns, the last falling edge as EN falls
+vclk clk_src 0 pulse(0 {vccd} 15n 100p 100p 4.9n 10n 32)
+rclk clk_src clk 50
+
+xseq clk rst_n en en_a_d fc_d ready vccd_pin 0 wake_sequencer_cosim
+
+* photodiode, 1 nA dark current
+iph pd 0 1n
+cpd pd 0 {cpd}
+rpd pd in 50
+
+xdut in out ibias en_a_d fc_d vdda_pin 0 vccd_pin 0 hemlock_pixel
+cload out 0 100f
+
+.control
+save v(ready) v(en_a_d) i(vmdda) i(vmccd) i(vmbias)
+tran 1n 3u
+
+* check the wake and the power-down
+meas tran t_ready when v(ready)=$&vhalf rise=1
+meas tran t_off when v(en_a_d)=$&vhalf fall=1
+let awake_ns = 1e9*t_ready
+let off_ns = 1e9*t_off
+print awake_ns off_ns
+
+* currents over the last 100 ns
+let idda_abs = abs(i(vmdda))
+let iccd_abs = abs(i(vmccd))
+let ibias_abs = abs(i(vmbias))
+let isum = idda_abs + iccd_abs + ibias_abs
+meas tran idd avg isum from=2.9u to=3u
+meas tran idda avg idda_abs from=2.9u to=3u
+meas tran iccd avg iccd_abs from=2.9u to=3u
+meas tran ibias avg ibias_abs from=2.9u to=3u
+let idd_ua = 1e6*idd
+let idda_ua = 1e6*idda
+let iccd_ua = 1e6*iccd
+let ibias_ua = 1e6*ibias
+print idd_ua idda_ua iccd_ua ibias_ua
+.endc
+.end
