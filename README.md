@@ -1,0 +1,86 @@
+# hemlock-pixel
+
+hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns.
+
+```
+             VDDA                                                  VCCD
+               |                                                     |
+ PD  ---> IN --+-- tia_core (inverter, cascode, fold sinks, RF, CF,  |
+               |            source follower) ------------------------+----> OUT (next stage)
+               |        ^ VREP, VCAS, VSN                             |
+               |        |                                             |
+ IBIAS ---> tia_bias (replica inverter, cascode-level divider)        |
+               ^        ^                                             |
+               | EN_A   | FC          pd_switches (footers, clamps,   |
+               +--------+------------  fast-charge copies)            |
+                        ^                                             |
+ EN, CLK, RST_N ---> wake_sequencer (SystemVerilog) -----------------+----> READY
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's tools on PATH: ngspice 45, Icarus Verilog, and `signoff`, the project's sign-off command. Python 3.11 with numpy is needed as well; scipy, pytest and matplotlib are installed from PyPI into `build/venv` by make (see `requirements.txt`).
+
+Two commands do all the set-up they need:
+
+| Command | What it does |
+|---|---|
+| `make eye` | Builds the PRBS source and the sequencer, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots doc/eye_tt.png |
+| `make test` | Runs the tests of the measurement code (`pytest tests`) |
+
+`make signoff` runs the whole sign-off, `signoff run signoff/hemlock.toml`, which CI runs through `.ci/run`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+
+![Eye at tt](doc/eye_tt.png)
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | input | Photodiode cathode. The anode is on the substrate. |
+| OUT | output | Follower output, 0.18 V DC at tt (0.11 V at ss_cold, 0.31 V at ff_hot), to the next stage's input (100 fF in every bench) |
+| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down |
+| EN | input | Asynchronous enable, VCCD domain |
+| CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
+| RST_N | input | Asynchronous reset of the sequencer, active low |
+| READY | output | High once OUT has settled, 295 ns after EN |
+| VDDA, VSSA | supply | Analog supply and ground, 1.62 to 1.98 V |
+| VCCD, VSSD | supply | Sequencer supply and ground, equal to VDDA at each corner |
+
+The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN_A_D and FC_D and buffers them with sky130_fd_sc_hd__buf_2 cells on VCCD. The sequencer itself runs in the benches through ngspice's d_cosim with Icarus (`circuits/wake_sequencer.spice`).
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, RF, CF, follower |
+| circuits/tia_bias.spice | Replica inverters, fold mirror, VCAS divider, IBIAS diode, decoupling |
+| circuits/pd_switches.spice | Footers, clamps, IBIAS series switch, fast-charge copies |
+| circuits/hemlock_pixel.spice | Analog top, included by the benches |
+| rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 10, N2 = 17) |
+| benches/ | ngspice decks, one for each bench of `signoff/hemlock.toml` |
+| hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, plots |
+| signoff/ | Sign-off configuration, the locked limits and the open items |
+| doc/ | Design review, design notes, recorded runs and plots |
+
+## Verification
+
+Every row of the specification is in `signoff/hemlock.limits.toml`, which `signoff/hemlock.toml` includes. The rows run at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). The configuration adds rows of its own for the design review's fixes: the headroom of MP1 and MP3 with dark current and with 20 uA, the fold pole, the follower's gain, the final OUT level of the wake run, and the wake settling under mismatch.
+
+| Bench | Analysis | Prints |
+|---|---|---|
+| ac | AC from photocurrent to OUT, and the operating point | zt_dbohm, bw_mhz, vout_v, follower_gain |
+| loop | Tian's loop break between the output node and RF | pm_deg, fold_pole_ghz |
+| headroom | Operating points with 1 nA and 20 uA | MP1 and MP3 margins beyond Vdsat |
+| noise | .noise at 50 MHz | in_pa |
+| power | Transient, enabled | active_mw |
+| powerdown | Transient, woken and powered down by the sequencer | idd_ua |
+| wake | Transient with the sequencer | ready_ns, settle_error_pct, final_offset_mv |
+| startup | 10 us supply ramp | ifold_error_pct against the enabled operating point |
+| eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
+| charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
+
+Runs kept outside CI are make targets whose output is committed in doc/runs/: `make mismatch-ff-cold` and `make cpu-times`.
