@@ -37,7 +37,7 @@ eye: build
 
 # Plot the transimpedance at every corner
 plots: build
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(SIM) ac --corner $$corner --samples 0 || exit 1; done
+	$(SIM) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	$(PYTHON) -m hemlock.plot ac doc/transimpedance.png \
 		$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/hemlock.sim.ac/spec/ac/$(corner)/ac.raw) \
 		--title "Transimpedance, 0.5 pF photodiode (signoff sim ac, schematic)"

@@ -19,7 +19,43 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from `signoff run signoff/hemlock.toml`, run by `.ci/run` in a clean clone of commit 7e4f929 with an empty HOME (verdict SIGNOFF OPEN). Every figure is from the schematic with estimated wire loads. No row is on extracted transistors yet, because the core is not drawn, and the rows left unmeasured are on the list of open items.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Midband transimpedance, photocurrent to OUT | at least 71 | 72.595 | dBohm | ff_cold | 72.595 | 75.385 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 256.65 | MHz | ss_cold | 256.65 | 385.34 | met on the schematic |
+| -3 dB bandwidth, stretch goal | at least 250 | 256.65 | MHz | ss_cold | 256.65 | 385.34 | met on the schematic (stretch) |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.594 | deg | ss_cold cpd=0.1p | 54.594 | 109.23 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.7081 | pA/rtHz | ff_cold temp=85 | 2.513 | 2.7081 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.7081 | pA/rtHz | ff_cold temp=85 | 2.513 | 2.7081 | met on the schematic (stretch) |
+| Active power of the channel, from a transient | at most 3.6 | 2.9581 | mW | tt | 2.9581 | 2.9581 | met on the schematic |
+| Supply current in power-down, from a transient | at most 2 | 0.20782 | uA | ff_hot | 0.20782 | 0.20782 | met on the schematic |
+| Output error against its settled level when READY rises | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Enable to READY | at most 400 | 295.15 | ns | tt | 295.15 | 295.15 | met on the schematic |
+| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.7216e-05 | % | ss_hot | 3.0037e-07 | 1.7216e-05 | met on the schematic |
+| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.946 | % | tt | 99.946 | 99.946 | met on the schematic |
+| Vertical eye opening at 250 Mb/s | at least 60 | 99.152 | % | ss_cold | 99.152 | 99.946 | met on the schematic |
+| Midband transimpedance under mismatch | at least 71 | 73.942 | dBohm | tt sample 24 | 73.942 | 74.68 | met on the schematic |
+| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0032929 | V | tt, sigma of 30 samples | 0.0032929 | 0.0032929 | measured on the schematic (stretch) |
+| Model against transistors, -3 dB bandwidth | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.10246 | V | ff_hot | 0.10246 | 0.26507 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.079197 | V | ff_hot | 0.079197 | 0.22622 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.23121 | V | ff_hot | 0.23121 | 0.52128 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.14159 | V | ff_hot | 0.14159 | 0.40958 | met on the schematic |
+| Fold-node pole with the output node at AC ground | at least 8 | 22.489 | GHz | ff_cold | 22.489 | 22.489 | met on the schematic |
+| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81376 |  | ss_hot | 0.81376 | 0.84149 | met on the schematic |
+| OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 1.0349e-05 | % | ss_cold sample 1 | 0 | 1.0349e-05 | met on the schematic |
+
+![Transimpedance at the five corners](doc/transimpedance.png)
+
+The transimpedance plot is made by `make plots` from `signoff sim signoff/hemlock.toml ac` at the five corners, on the schematic.
 
 ## Getting started
 
