@@ -62,3 +62,37 @@ The kit's res_high_po makes thermal noise in ngspice's .noise. At ff_hot and
 85 C the input noise at 50 MHz is 2.71 pA/rtHz with RF as drawn and 1.85
 pA/rtHz with RF replaced by a noiseless 6.1 kohm resistor, a one-off run outside
 the project's benches.
+
+IBIAS switch at ss_cold
+-----------------------
+
+A 2 um series switch saturated at ss_cold. The IBIAS pin rose to 1.39 V, the
+bench reference's pfet mirror lost compliance and delivered 8.4 uA, and VCAS
+moved by 6 mV. The switch is now 8 um. It drops 36 mV, the reference gives
+9.85 uA, and it leaks 0.7 nA when off at ff_hot.
+
+Clamp leakage into VCAS
+-----------------------
+
+An ordinary pfet_01v8 pull-up on VCAS leaks about 20 nA into the 25 kohm line at
+ff_hot while the channel is enabled. That raised VCAS 0.5 mV above its
+fast-charge copy, which then pulled it the wrong way during FC. The VREP and
+VCAS pull-ups and the fast-charge enable's pull-up are now pfet_01v8_hvt.
+
+Wide fast-charge copies
+-----------------------
+
+Copies built as single wide devices with many fingers gave up to 6% more or
+less current than the single-finger units that they copy, 2.7 mV of error on
+VCAS at ss_cold. Every copy is now built from repeated unit instances.
+
+Power-down leakage of the fold mirror
+-------------------------------------
+
+In power-down the fold mirror (MPM in tia_bias) has its gate at VDDA and its
+drain clamped to VSSA, so the full supply is across it. It leaks 161 nA of the
+176 nA that the channel draws at ff_hot 20 us after power-down, in a one-off
+run outside the benches with an ammeter on each block (the powerdown bench reads
+0.208 uA after 3 us). The budget is 1 uA and the specification's limit 2 uA. A drain switch would cut the total to about 16 nA, but it
+needs a new port on tia_bias and moves VSN by up to 0.9 mV, so it was not
+taken in this first cut.
