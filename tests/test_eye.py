@@ -115,14 +115,14 @@ def run_eye(*arguments):
     )
 
 
-def test_command_errors(tmp_path):
+def test_command_errors(tmp_path, garbled_header_raw):
     missing = run_eye(str(tmp_path / "absent.raw"), "--delay-ns", "0")
     print(f"missing file: exit {missing.returncode}, {missing.stderr.strip()}")
     assert missing.returncode != 0
     assert missing.stdout == ""
     assert "absent.raw" in missing.stderr
 
-    garbled = run_eye(str(ROOT / "tests" / "cases" / "garbled_header.raw"), "--delay-ns", "0")
+    garbled = run_eye(str(garbled_header_raw), "--delay-ns", "0")
     assert garbled.returncode != 0
     assert garbled.stdout == ""
     assert "No. Variables" in garbled.stderr

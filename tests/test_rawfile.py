@@ -1,13 +1,9 @@
 """Raw file reader tests"""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from hemlock.rawfile import RawFileError, read_plots, read_raw
-
-CASES = Path(__file__).parent / "cases"
 
 
 def binary_raw(plotname, names, table):
@@ -27,16 +23,16 @@ def binary_raw(plotname, names, table):
     return header + np.ascontiguousarray(values, dtype="<f8").tobytes()
 
 
-def test_ascii_plots():
-    plots = read_plots(CASES / "single_pole.raw")
+def test_ascii_plots(single_pole_raw):
+    plots = read_plots(single_pole_raw)
     print(f"read {len(plots)} plots: {[plot.plotname for plot in plots]}")
     assert [plot.plotname for plot in plots] == ["Operating Point", "AC Analysis"]
 
-    operating = read_raw(CASES / "single_pole.raw", "operating")
+    operating = read_raw(single_pole_raw, "operating")
     assert operating["V(OUT)"][0] == pytest.approx(0.35)
     assert operating["i(vdd)"][0] == pytest.approx(-1e-3)
 
-    ac = read_raw(CASES / "single_pole.raw")
+    ac = read_raw(single_pole_raw)
     assert ac.plotname == "AC Analysis"
     assert len(ac) == 5
     assert ac["frequency"].dtype == float
@@ -96,10 +92,10 @@ def test_binary_block_too_long(tmp_path):
         read_raw(path)
 
 
-def test_garbled_ascii_header():
+def test_garbled_ascii_header(garbled_header_raw):
     with pytest.raises(RawFileError, match="No. Variables"):
-        read_raw(CASES / "garbled_header.raw")
-    print("garbled_header.raw is refused")
+        read_raw(garbled_header_raw)
+    print("a header with 'No. Variables: two' is refused")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -109,12 +105,12 @@ def test_garbled_ascii_header():
     ("\t1\tv(out)\tvoltage", "\t1\tv(out)"),
     ("No. Points: 5", "No. Points: 6"),
     ("No. Points: 5", "No. Points: 4"),
-    ("9.900990099009900e+02,-9.900990099009900e+01", "9.900990099009900e+02"),
+    ("9.900990099009900e+02,-9.900990099009901e+01", "9.900990099009900e+02"),
     ("5.000000000000000e+02,", "5.00000000000x000e+02,"),
     (" 3\t", " 7\t"),
 ])
-def test_garbled_ascii(tmp_path, old, new):
-    text = (CASES / "single_pole.raw").read_text()
+def test_garbled_ascii(tmp_path, single_pole_raw, old, new):
+    text = single_pole_raw.read_text()
     assert old in text
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace(old, new))
@@ -122,20 +118,20 @@ def test_garbled_ascii(tmp_path, old, new):
         read_plots(path)
 
 
-def test_truncated_ascii(tmp_path):
-    text = (CASES / "single_pole.raw").read_text()
+def test_truncated_ascii(tmp_path, single_pole_raw):
+    text = single_pole_raw.read_text()
     path = tmp_path / "cut.raw"
     path.write_text(text[: text.rindex(" 4\t")])
     with pytest.raises(RawFileError, match="promises"):
         read_raw(path)
 
 
-def test_unknown_names():
-    plot = read_raw(CASES / "single_pole.raw")
+def test_unknown_names(single_pole_raw):
+    plot = read_raw(single_pole_raw)
     with pytest.raises(RawFileError, match="v\\(in\\)"):
         plot["v(in)"]
     with pytest.raises(RawFileError, match="no plot named"):
-        read_raw(CASES / "single_pole.raw", "transient")
+        read_raw(single_pole_raw, "transient")
     with pytest.raises(RawFileError, match="no plot 2"):
-        read_raw(CASES / "single_pole.raw", 2)
+        read_raw(single_pole_raw, 2)
     assert issubclass(RawFileError, ValueError)
