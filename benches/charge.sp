@@ -31,7 +31,7 @@ cload out 0 100f
 .csparam tend={tend}
 
 .control
-save v(out) v(xdut.vcas) v(xdut.vsn) v(xdut.vrep)
+save v(out) v(xdut.vcas) v(xdut.vsn) v(xdut.vrep) v(xdut.nr) v(xdut.xpd.nrc)
 tran 0.1n $&tend 0 1n
 
 * settled levels, mean of the last 100 ns
@@ -46,6 +46,10 @@ meas tran vcas_fc_v find v(xdut.vcas) at=$&tfc
 meas tran vsn_fc_v find v(xdut.vsn) at=$&tfc
 meas tran vrep_fc_v find v(xdut.vrep) at=$&tfc
 meas tran out_fc_v find v(out) at=$&tfc
+meas tran nr_fc_v find v(xdut.nr) at=$&tfc
+meas tran nrc_fc_v find v(xdut.xpd.nrc) at=$&tfc
+let footer_offset_mv = 1e3*(nrc_fc_v - nr_fc_v)
+print footer_offset_mv
 meas tran vcas_ready_v find v(xdut.vcas) at=$&tready
 meas tran vsn_ready_v find v(xdut.vsn) at=$&tready
 meas tran vrep_ready_v find v(xdut.vrep) at=$&tready

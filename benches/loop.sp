@@ -24,8 +24,8 @@ rpd pd in 50
 * the channel as in hemlock_pixel, with VO and FB apart for the probe
 xbufen en_a_d 0 0 vccd vccd en_a sky130_fd_sc_hd__buf_2
 xbuffc fc_d 0 0 vccd vccd fcb sky130_fd_sc_hd__buf_2
-xcore in out vo fb vcas vsn en_a vdda 0 tia_core
-xbias ibn vrep vcas vsn nr vdda 0 tia_bias
+xcore in out vo fb vcas vsn vsnd en_a vdda 0 tia_core
+xbias ibn vrep vcas vsn vsnd nr vdda 0 tia_bias
 xpd ibias ibn vrep vcas vsn nr en_a fcb vdda 0 pd_switches
 cload out 0 100f
 
@@ -64,6 +64,7 @@ let gfold = mag(v(xcore.fold)/v(in))
 meas ac gfold_low find gfold at=1e6
 meas ac fold_pole_hz when gfold=gfold_low/sqrt(2) fall=1
 let fold_pole_ghz = fold_pole_hz/1e9
-print fold_pole_ghz
+let fold_ratio = fold_pole_hz/ac2.crossover_hz
+print fold_pole_ghz fold_ratio
 .endc
 .end

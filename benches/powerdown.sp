@@ -37,7 +37,7 @@ xdut in out ibias en_a_d fc_d vdda_pin 0 vccd_pin 0 hemlock_pixel
 cload out 0 100f
 
 .control
-save v(ready) v(en_a_d) i(vmdda) i(vmccd) i(vmbias)
+save v(ready) v(en_a_d) v(vdda) v(xdut.vo) v(out) v(in) i(vmdda) i(vmccd) i(vmbias)
 tran 1n 3u
 
 * check the wake and the power-down
@@ -61,5 +61,18 @@ let idda_ua = 1e6*idda
 let iccd_ua = 1e6*iccd
 let ibias_ua = 1e6*ibias
 print idd_ua idda_ua iccd_ua ibias_ua
+
+* off levels of VO and OUT against VDDA, where the clamps hold them
+let vo_drop = v(vdda) - v(xdut.vo)
+let out_drop = v(vdda) - v(out)
+let in_drop = v(vdda) - v(in)
+meas tran vo_drop_avg avg vo_drop from=2.9u to=3u
+meas tran out_drop_avg avg out_drop from=2.9u to=3u
+meas tran in_drop_avg avg in_drop from=2.9u to=3u
+let vo_off_uv = 1e6*vo_drop_avg
+let out_off_uv = 1e6*out_drop_avg
+let in_off_uv = 1e6*in_drop_avg
+let off_level_uv = max(abs(vo_off_uv), abs(out_off_uv))
+print vo_off_uv out_off_uv in_off_uv off_level_uv
 .endc
 .end

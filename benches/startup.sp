@@ -1,5 +1,4 @@
 * hemlock-pixel bias start-up on a supply ramp
-.include circuits/hemlock_pixel.spice
 .param cpd=0.5p
 .param tramp=10u
 
@@ -25,26 +24,39 @@ iph pd 0 1n
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+* the channel as in hemlock_pixel, with an ammeter in the fold mirror's output
+* The fold-sink diode's current is read at the VSND pin, because the
+* extracted core renumbers its devices. The sinks copy it 2.75 times, and VSN
+* shows whether their gate line has followed.
+xbufen en_a_d 0 0 vccd vccd en_a sky130_fd_sc_hd__buf_2
+xbuffc fc_d 0 0 vccd vccd fc_a sky130_fd_sc_hd__buf_2
+xcore in out vo vo vcas vsn vsnd_core en_a vdda 0 tia_core
+xbias ibn vrep vcas vsn vsnd nr vdda 0 tia_bias
+xpd ibias ibn vrep vcas vsn nr en_a fc_a vdda 0 pd_switches
+vmsnd vsnd vsnd_core 0
 cload out 0 100f
 
 .control
-save @m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id]
+save i(vmsnd) v(vsn)
 tran 10n 13u
 
-* fold-sink current 1 us and 3 us after the ramp
-let ifold = @m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id]
-meas tran ifold_1us find ifold at=11u
-meas tran ifold_3us find ifold at=13u
+* diode current 1 us and 3 us after the ramp
+meas tran ifold_1us find i(vmsnd) at=11u
+meas tran ifold_3us find i(vmsnd) at=13u
+meas tran vsn_1us find v(vsn) at=11u
 
 * enabled operating point at the same corner
 op
-let ifold_op = @m.xdut.xcore.xmn4.msky130_fd_pr__nfet_01v8[id]
+let ifold_op = i(vmsnd)
+let vsn_op = v(vsn)
 
 let ifold_error_pct = 100*abs(tran1.ifold_1us - ifold_op)/ifold_op
 let ifold_1us_ua = 1e6*tran1.ifold_1us
 let ifold_3us_ua = 1e6*tran1.ifold_3us
 let ifold_op_ua = 1e6*ifold_op
+let vsn_error_mv = 1e3*(tran1.vsn_1us - vsn_op)
+let vsn_op_mv = 1e3*vsn_op
 print ifold_error_pct ifold_1us_ua ifold_3us_ua ifold_op_ua
+print vsn_error_mv vsn_op_mv
 .endc
 .end

@@ -20,8 +20,10 @@ xmne fce fcb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * At ss_cold a 2 um switch saturates and holds the reference to 8.4 uA.
 xmsi IBIAS EN_A IBN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* bias footer
-xmfr NR EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* bias footer, 36 um for the current density of the copy footer
+* Both replicas and the divider return through it, three replica units
+* against the four of the VCAS copy.
+xmfr NR EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * PMOS gate lines to VDDA, NMOS gate lines to VSSA
 * The pull-ups are high-threshold, because an ordinary one leaks about 20 nA
@@ -31,7 +33,7 @@ xmcc VCAS EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=
 xmcn VSN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb IBN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VSN copy, eight units of the fold mirror and of the core diode
+* VSN copy, eight half units of the fold mirror and of the core diode
 * Both copies are switched at their gates, so no switch carries their current.
 * Off, both copies are off in series and vsnc floats up to VDDA.
 xmtn VREP fce gsn VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,7 +57,10 @@ xmndc5 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74
 xmndc6 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xmndc7 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xmndc8 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmsn vsnc fce VSN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsn vsnc fce VSN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Half-size dummy on VSN, turned on as the switch turns off, so that the
+* switch's channel charge does not step the filtered line when FC falls.
+xmsnd VSN fcb VSN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCAS copy, four units of the second replica, its divider and the IBIAS sink
 xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,16 +79,16 @@ xrcbc1 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcbc2 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcbc3 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcbc4 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xmncc1 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncc2 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncc3 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncc4 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncc1 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmncc2 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmncc3 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmncc4 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpc vr2c fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc vcasc fce VCAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* copy footer, two units of the bias footer
-* They carry about the current density of the bias footer, so nrc matches NR
-* within 0.3 mV.
+* copy footer, 48 um
+* It carries about the current density of the bias footer, so nrc is within
+* about 3 mV of NR at every corner.
 xmfc1 nrc fce VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xmfc2 nrc fce VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 .ends pd_switches

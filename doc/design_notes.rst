@@ -96,3 +96,146 @@ run outside the benches with an ammeter on each block (the powerdown bench reads
 0.208 uA after 3 us). The budget is 1 uA and the specification's limit 2 uA. A drain switch would cut the total to about 16 nA, but it
 needs a new port on tia_bias and moves VSN by up to 0.9 mV, so it was not
 taken in this first cut.
+
+Sink gate filter
+----------------
+
+In the first cut the fold-sink diode MN4D sat on the sinks' gate line VSN. Its
+own resistance of about 2 kohm left its noise, and the fold mirror's, unfiltered
+at 50 MHz, and the sinks copied both five times into VO. MN4D and MPM gave 7.1
+and 3.7 nV/rtHz at OUT against 9.2 from RF.
+
+The diode now has its own node, VSND, a port of tia_core, and a 50 kohm
+res_high_po (0.35 um by 50 um) inside tia_core joins it to VSN, which carries
+the 0.5 pF decoupling in tia_bias. The filter's pole is at about 6 MHz. The
+resistor's own noise raises the input noise between 1 and 5 MHz, but at 50 MHz
+the input noise at 85 C fell from 2.51 to 2.01 pA/rtHz at tt (``signoff sim
+signoff/hemlock.toml noise --corner tt --at temp=85``, schematic, first with
+the first cut and then with the filter).
+
+Fast-charge switch on the filtered line
+---------------------------------------
+
+Behind the filter resistor, VSN is held only by its 0.5 pF when FC falls, so
+the channel charge of the 8 um copy switch stepped it by -5.5 mV at ss_cold,
+and OUT was still 0.16% off when READY rose (review run). The switch is now
+2 um, with a half-size dummy on VSN driven by the complement of its gate. The
+step is -0.2 mV at ss_cold and OUT is 0.011% off at READY (``signoff sim
+signoff/hemlock.toml charge --corner ss_cold --schematic``, and the wake bench
+at the same corner).
+
+Power-down level
+----------------
+
+The first cut left IN, VO and OUT floating in power-down, from -0.25 V at
+ss_cold to 1.97 V at ff_hot, and the level depended on how long the channel
+had been off. A clamp from VO to VSSA would put MP3's full off-current through
+it, because MP1 is fully on with IN low. The clamps pull VO and OUT to VDDA
+instead. With VO and IN at VDDA, MP1 and MN5 are off and MP3 has no
+drain-source voltage, so no new path is opened. The clamps are
+pfet_01v8_hvt, because they see about 1 V while enabled. VO and OUT sit within
+10 uV of VDDA in power-down at every corner, and VO and IN come down from VDDA
+within 50 ns of enable at ss_cold (review run).
+
+Phase margin at the slow crossing
+---------------------------------
+
+With slow transistors and low res and cap at 1.62 V and -20 C, the first cut had
+47.9 deg at 0.1 pF. Low res and cap put the feedback zero 1/(2 pi RF CF) higher,
+while the pair's current at ss_cold is a twelfth of tt, so the crossover sits
+only three times below the fold pole. These were tried in a one-off sweep with
+``signoff sim`` on the schematic, at ss_cold and ss_cold_rclow with 0.1 pF and
+at ff_hot_rchigh for bandwidth:
+
+- CF from 5.3 to 6 um: 51.5 deg, but 214 MHz at ss_cold, because the
+  transimpedance cannot be faster than the feedback zero.
+- The fold sinks from 20 to 26 fingers (alpha 0.38): 51.1 deg, but MP1 kept
+  only 25 mV beyond Vdsat at ff_hot with 20 uA, because the larger fold
+  current raises MP3's source-gate voltage and so the fold node.
+- MP3 from 40 to 30 um: 49.7 deg, MP1 at 16 mV at ff_hot.
+- An input capacitor of 50 to 150 fF: up to 55.7 deg, and bandwidth with fast
+  transistors and high passives fell about 4.5 MHz for each degree gained.
+
+The design takes alpha 0.34 (22 fingers), MP3 at 36 um, an input capacitor of
+about 135 fF (8 by 8 um MIM), and a larger VCAS current term (3 IBIAS/10 through
+25 kohm) that gives MP1 back some of its headroom at ff_hot. The drawn core
+first had 29 fF of wiring on the fold node, which cost 3.2 deg at ss_cold. The
+generators' full-height metal1 beside the fold columns was cut back and the
+enable track moved away from the fold bar, which brought the wiring to 16 fF.
+On the extracted core the margin at 0.1 pF is 59.1 deg at ss_cold and 51.3 deg
+at ss_cold_rclow, and the least of 30 mismatch samples is 56.4 and 48.6 deg
+(CI run of ``signoff run signoff/hemlock.toml``). The second stands on the open
+list.
+
+Bandwidth with fast transistors and high passives
+-------------------------------------------------
+
+At ff, 1.98 V and 85 C with high res and cap the loop is far overdamped, and
+the bandwidth is close to 1/(2 pi RF CF_eff), where CF_eff is CF plus Ct/A0, the
+input node's capacitance over the amplifier's gain. The folded cascode's gain
+at the fast corners is only about 28 dB, because MP1 at 3 mA and 0.15 um has
+about 400 ohm of output resistance and MP3's own gain there is about 5. The
+bandwidth is 172.3 MHz on the extracted core against 180, while the slow
+crossing needs the same RF, CF and input capacitance for its phase margin.
+Each attempt below is recorded by ``make bandwidth-attempts`` on the extracted
+core, against the design as committed:
+
+1. A larger VCAS current term (7 IBIAS/10), for more source-drain voltage and
+   output resistance in MP1 at the fast corners: 175.5 MHz, and MP3 at fs_hot
+   with 20 uA goes into triode (doc/runs/bandwidth_rchigh_attempt1.md).
+2. MP3 at 0.2 um and 48 um, for more gain in the cascode: 175.3 MHz, and the
+   longer MP3's higher threshold pushes MP1 into triode at ff_hot
+   (doc/runs/bandwidth_rchigh_attempt2.md).
+3. CF cut to 5.0 um and the input capacitor to 2 um: 201.6 MHz, but the phase
+   margin at ss_cold_rclow falls to 46.3 deg (doc/runs/bandwidth_rchigh_attempt3.md).
+
+More gain at the fast corners would need longer input devices or a gain-boosted
+cascode, and more current at ss_cold is not in the power budget, because the
+pair's current at ss_cold is a twelfth of tt. The row stands in
+``signoff/hemlock_crossings.toml`` as out of reach, with its best figure.
+
+Fold mirror matching
+--------------------
+
+Under mismatch at ss_cold the fold pole spread from 1.6 to 2.7 GHz (30 samples,
+sigma 0.22 GHz), mostly from the small replica inverter and the single-finger
+fold mirror. The replica is now a quarter of MN1 and MP1 instead of an eighth,
+the fold mirror doubles with it, and MN4D doubles so that alpha is unchanged.
+The phase margin's sigma at ss_cold with 0.1 pF fell from 1.7 to 1.2 deg
+(``signoff sim signoff/hemlock.toml loop --corner ss_cold --samples 30``,
+schematic, before and after). It costs 0.32 mW at tt.
+
+Second replica at one sixteenth
+-------------------------------
+
+To pay for the larger replica, the second replica (which only sets VCAS) was cut
+to a sixteenth. VCAS then spread with a sigma of 4.3 mV, MP1 at ff_hot with
+20 uA reached 45.1 mV in 30 samples, and the VCAS copy's footer no longer
+carried the bias footer's current density, so VCAS was 23.6 mV low when FC fell
+at ff_hot (review run). The second replica is back at an eighth. The bias
+footer is now 36 um, because it carries the larger replica too, and NR and the
+copy's nrc differ by 0.1 to 3.1 mV when FC falls (charge bench,
+``footer_offset_mv``). Active power at tt is 3.34 mW.
+
+Headroom under mismatch at ff_hot
+---------------------------------
+
+MP1 keeps 56.8 mV beyond Vdsat at ff_hot with 20 uA, but the least of 30
+samples is 48.6 mV (``mp1_headroom_20u_mismatch`` in
+``signoff/hemlock_schematic.toml``). A lower VCAS would mend it but would take
+the same margin from MP3 at fs_hot, which has 53.8 mV. VCAS follows half the
+trip point, while the window at these two corners moves with VDDA and with
+MP3's threshold, which the divider does not track. The row stands on the open
+list.
+
+Extracted core at ss_cold
+-------------------------
+
+``make netlists`` runs the loop, ac and noise benches at ss_cold on the
+schematic core without wire loads and on the extracted core, and writes
+doc/runs/netlists_ss_cold.md. Extraction adds 16.3 fF of wiring on the fold
+node, 24.9 fF on IN, 25.9 fF on VO and 25.3 fF on OUT. The fold pole falls from
+2.24 to 1.74 GHz, but the crossover with 0.1 pF falls too, from 473 to 379 MHz,
+so the phase margin falls only from 61.2 to 59.1 deg. The bandwidth falls from
+233 to 221 MHz, the transimpedance by 0.04 dB, and the input noise at 85 C
+rises from 2.08 to 2.09 pA/rtHz.

@@ -137,3 +137,180 @@ Second review
      - A fixed-seed mismatch run of the wake bench at tt and ss_cold, each
        sample against its own settled level.
      - ``wake_settling_mismatch`` (30 samples at tt and ss_cold).
+
+Third review: the first cut
+---------------------------
+
+A reviewer who had no part in the design read the specification, the plan
+and the landed first cut, and showed each case on the schematic. The fixes
+below were then made, and the figures in the last column are from the CI run
+of ``signoff run`` on the configurations named (``hemlock`` is
+``signoff/hemlock.toml``, with the core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Phase margin at ss_cold with 0.1 pF is 54.6 deg with nothing left for
+       the drawn fold node, and 52.6 deg at the least of 30 mismatch samples.
+       The fold current spreads widely under mismatch.
+     - blocks phase margin once extracted
+     - alpha raised to 0.34, MP3 cut to 36 um, an input capacitor of about
+       135 fF, the replica inverter and fold mirror doubled to one quarter of
+       the pair, and the fold node's wiring cut from 29 to 16 fF in the
+       layout (design notes "Phase margin at the slow crossing" and "Fold
+       mirror matching").
+     - ``phase_margin`` on the extracted core at every corner;
+       ``phase_margin_mismatch`` (30 samples, ss_cold, 0.1 pF);
+       ``phase_margin_schematic`` in ``hemlock_schematic``.
+   * - 2
+     - The fold-pole row at ff_cold cannot fail.
+     - cannot fail
+     - The loop bench prints the ratio of the fold pole to the crossover.
+       The old row stays, and proves little.
+     - ``fold_ratio`` (at least 3) at every corner and photodiode
+       capacitance, extracted.
+   * - 3
+     - IN, VO and OUT float in power-down, from -0.25 V to 1.97 V.
+     - violates the plan's power-down rule
+     - Two pfet_01v8_hvt clamps in tia_core pull VO and OUT to VDDA while
+       EN_A is low, and IN follows VO through RF. A clamp to VSSA was not
+       taken, because MP3's full off-current would flow through it.
+     - ``powerdown_level`` (at most 1000 uV) at every corner;
+       ``powerdown_current`` at ff_hot.
+   * - 4
+     - Slow transistors with low res and cap: 47.3 deg at 0.1 pF and
+       71.9 dBohm.
+     - blocks phase margin at a crossing
+     - Mended with case 1. The crossing is the corner ss_cold_rclow of
+       ``hemlock`` and ``hemlock_schematic``. Under mismatch it still misses,
+       and stands on the open list.
+     - every row of ``hemlock`` at ss_cold_rclow;
+       ``phase_margin_mismatch_rclow`` (open).
+   * - 5
+     - The fold-sink diode and the fold mirror give about as much noise at
+       50 MHz as RF, because the diode's own 1/gm leaves them unfiltered.
+     - degrades input noise
+     - A 50 kohm res_high_po in tia_core joins the diode (new port VSND) to
+       the sinks' gate line VSN, which carries 0.5 pF (design note "Sink
+       gate filter").
+     - ``input_noise`` and its stretch row at every corner and at
+       ss_cold_rclow, extracted; ``make crossings``.
+   * - 6
+     - The startup and headroom benches read devices inside tia_core, which
+       the extracted core renumbers.
+     - breaks bias start-up and headroom after drawing
+     - The startup bench reads the fold-sink diode's current with an
+       ammeter at the VSND pin. The headroom rows, and a schematic phase
+       margin, moved to ``signoff/hemlock_schematic.toml``, whose core stays
+       a schematic with estimated wire loads.
+     - ``bias_startup`` on the extracted core; the headroom rows in
+       ``hemlock_schematic``.
+   * - 7
+     - ``make eye`` rewrites a committed plot.
+     - degrades first use
+     - ``make eye`` writes build/eye_tt.png. ``make docs`` refreshes the
+       committed plots.
+     - a clean ``git status`` after ``make eye``.
+   * - 8
+     - hemlock/response.py and hemlock/worstcase.py are used only by their
+       tests.
+     - dead code until the model
+     - No change in this cut. The model, which is not built yet, is to use
+       them for its pole fits and worst-corner picks.
+     - the model bench (open item ``model``).
+
+Fourth review: the changed plan
+-------------------------------
+
+The changes to the plan in this cut (the sink gate filter and its new port,
+the power-down clamps, the re-centred loop with its input capacitor, the
+larger replica, a smaller second replica and the removal of the wire loads)
+were given to a reviewer who had no part in them, with the specification and
+the plan. The reviewer worked each case in a private copy with ``signoff sim``
+on the schematic, before the core was drawn ("review run").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Phase margin at ss_cold_rclow with 0.1 pF: 52.3 deg nominal and
+       48.97 deg at the least of 30 samples (review run); with a guess of the
+       drawn core's wiring, 47.1 deg.
+     - blocks a row at a crossing
+     - The fold wiring was cut in the layout and the input capacitor raised
+       from 90 to 135 fF. On the extracted core the nominal margin is
+       51.3 deg, but the least of 30 samples is 48.6 deg. More input
+       capacitance or alpha costs bandwidth with fast transistors and high
+       passives, or MP1's headroom at ff_hot. Not fixed.
+     - ``phase_margin`` at ss_cold_rclow; ``phase_margin_mismatch_rclow``,
+       which is on the open list.
+   * - 2
+     - The schematic core lost its estimated wire loads, so the schematic
+       rows run unloaded.
+     - breaks a rule of the specification
+     - The schematic sign-off takes tia_core from build/schematic/tia_core.spice,
+       which make builds from the schematic and
+       circuits/tia_core_wire_loads.spice (the drawn core's extracted wiring,
+       rounded up). The drawn cell's own netlist stays free of ideal
+       elements, so LVS passes.
+     - ``phase_margin_schematic`` and the headroom rows in
+       ``hemlock_schematic``.
+   * - 3
+     - MP1 at ff_hot with 20 uA: 53.5 mV nominal, 45.1 mV at the least of 30
+       samples, because the second replica was cut to one sixteenth (VCAS
+       sigma 4.3 mV).
+     - risks the headroom budget
+     - The second replica is back at one eighth. Under mismatch MP1 still
+       reaches 48.6 mV, because the window is shared with MP3 at fs_hot,
+       which has 53.8 mV nominal.
+     - ``mp1_headroom_20u_mismatch`` in ``hemlock_schematic`` (30 samples,
+       ff_hot), on the open list.
+   * - 4
+     - The VCAS copy's footer no longer matched the bias footer's current
+       density: NR 28.3 mV against nrc 11.9 mV at ff_hot during FC, VCAS
+       23.6 mV low when FC falls.
+     - degrades wake settling
+     - The second replica is back at one eighth and the bias footer is
+       36 um, for the copy footer's density. The two now differ by 0.1 to
+       3.1 mV.
+     - the charge bench prints footer_offset_mv (design bench, no row);
+       ``wake_settling`` and ``wake_settling_mismatch``.
+   * - 5
+     - Behind 50 kohm, VSN steps by -5.5 mV when the copy switch turns off,
+       and settles with about 49 ns. OUT is 0.16% off at READY at ss_cold and
+       0.35% under mismatch.
+     - risks wake settling
+     - The copy switch is cut to 2 um and a half-size dummy on VSN takes
+       its channel charge. The step is now -0.2 mV at ss_cold.
+     - ``wake_settling`` at every corner; ``wake_settling_mismatch``.
+   * - 6
+     - Bandwidth with fast transistors and high passives is 185.6 MHz on the
+       schematic, 1.6% above the limit, and ss_cold falls below the stretch
+       goal.
+     - risks bandwidth at a crossing
+     - Confirmed on the extracted core: 172.3 MHz. Three attempts are
+       recorded (design note "Bandwidth with fast transistors and high
+       passives"). It stands on the open list as out of reach while the
+       slow crossing keeps 50 deg.
+     - ``bandwidth_rchigh`` in ``signoff/hemlock_crossings.toml``;
+       ``make bandwidth-attempts``.
+
+Checked and found sound by the same reviewer, on the schematic: power-down
+current and levels at the corners and five crossings, the wake from VO and IN
+at VDDA, start-up, noise at the corners and hot crossings (the filter
+resistor's own noise raises the input noise at 1 to 5 MHz, but the output
+noise from 0.1 to 250 MHz falls from 210 to 179 uV), the filter's DC drop, the
+active power and the VSN copy's ratios.

@@ -1,0 +1,517 @@
+# hemlock-pixel TIA core layout
+
+# Device table: generator, finger width or resistor width, length, fingers
+# (rsn: series segments). Sizes follow circuits/tia_core.spice.
+array set dev {
+    mn1   {nfet_01v8_lvt    2    0.15 8}
+    mp1   {pfet_01v8        5    0.15 16}
+    mnf   {nfet_01v8        4    0.15 16}
+    mp3   {pfet_01v8        4    0.15 9}
+    mn5   {nfet_01v8_lvt    5    0.15 8}
+    mpvo  {pfet_01v8_hvt    1    0.15 1}
+    mpout {pfet_01v8_hvt    1    0.15 1}
+    mn4d  {nfet_01v8        2    0.5  8}
+    mn4   {nfet_01v8        2    0.5  22}
+    mn6   {nfet_01v8        2    0.5  16}
+    rsn   {res_high_po_0p35 0.35 50   2}
+    rf    {res_high_po_1p41 1.41 26.6 1}
+    cf    {cap_mim_m3_1     5.3  5.3  1}
+    cin   {cap_mim_m3_1     8    8    1}
+}
+
+# Column metal1 of the fold devices, odd columns first
+# Odd columns have their bar low in the finger and even ones high. A stub
+# keeps metal1 under its own bar only, which is enough for a drain, and
+# clear stops it short of the other bar. Full-length metal1 on these
+# columns was most of the wiring load on the fold node.
+array set colmetal {
+    mp1 {stub clear}
+    mn1 {stub clear}
+    mp3 {clear stub}
+}
+
+# Mirror row: gate net and drain net of each device
+set mirror {mn4d {VSND VSND} mn4 {VSN VO} mn6 {VSN OUT}}
+
+# Drawing helpers, in um
+proc i {v} { expr {int(round($v * 200))} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [i [expr {min($x0, $x1)}]] [i [expr {min($y0, $y1)}]] \
+        [i [expr {max($x0, $x1)}]] [i [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc hwire {layer x0 x1 y h} {
+    rect $layer $x0 [expr {$y - $h / 2.0}] $x1 [expr {$y + $h / 2.0}]
+}
+
+proc vwire {layer x y0 y1 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
+}
+
+# Pads are sized on the grid from their centre, so that a via keeps its size
+proc pad {layer x y hx hy} {
+    set cx [i $x]; set cy [i $y]; set dx [i $hx]; set dy [i $hy]
+    box values [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]
+    paint $layer
+}
+
+# Via1 with its metal1 pad long in x (h) or in y (v)
+proc via1 {x y {m1 v}} {
+    pad via1 $x $y 0.13 0.13
+    if {$m1 eq "v"} {
+        pad m1 $x $y 0.13 0.18
+        pad m2 $x $y 0.18 0.13
+    } else {
+        pad m1 $x $y 0.18 0.13
+        pad m2 $x $y 0.13 0.18
+    }
+}
+
+proc via2 {x y} {
+    pad via2 $x $y 0.14 0.14
+    pad m2 $x $y 0.19 0.14
+    pad m3 $x $y 0.165 0.19
+}
+
+proc via3 {x y} {
+    pad via3 $x $y 0.16 0.16
+    pad m3 $x $y 0.25 0.25
+    pad m4 $x $y 0.2 0.2
+}
+
+# Stack from metal1 to metal3
+proc via12 {x y {m1 v}} { via1 $x $y $m1; via2 $x $y }
+
+# Straight tap line on its centre line: diffusion, contacts, li and metal1
+proc tapline {x0 y0 x1 y1 tap contact} {
+    set h [expr {$y0 == $y1}]
+    set cx0 [expr {$h ? $x0 + 0.3 : $x0 - 0.085}]
+    set cx1 [expr {$h ? $x1 - 0.3 : $x1 + 0.085}]
+    set cy0 [expr {$h ? $y0 - 0.085 : $y0 + 0.3}]
+    set cy1 [expr {$h ? $y1 + 0.085 : $y1 - 0.3}]
+    foreach layer [list $tap li] {
+        rect $layer [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    }
+    rect $contact $cx0 $cy0 $cx1 $cy1
+    rect mcon $cx0 $cy0 $cx1 $cy1
+    rect m1 [expr {$x0 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
+}
+
+proc ring {x0 y0 x1 y1 tap contact} {
+    tapline $x0 $y0 $x1 $y0 $tap $contact
+    tapline $x0 $y1 $x1 $y1 $tap $contact
+    tapline $x0 $y0 $x0 $y1 $tap $contact
+    tapline $x1 $y0 $x1 $y1 $tap $contact
+}
+
+# Round to a 10 nm grid, on which every placed cell centre sits
+proc grid {v} { expr {round($v * 100) / 100.0} }
+
+# Move the selected cell so that its bounding box centre is at x y
+proc centre {name x y} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {[i $x] - ($x1 - $x0) / 2}] [expr {[i $y] - ($y1 - $y0) / 2}]
+    select clear
+}
+
+# Finger pitch of a transistor. The generator centres the gate fingers on
+# the cell, puts the contacts of fingers shorter than 0.26 um alternately
+# below and above, and spaces the diffusion contacts by twice (half the
+# effective length + 0.145 um), on a 5 nm grid.
+proc pitch {name} {
+    global dev
+    lassign $dev($name) type w l nf
+    set leff [expr {$nf > 1 ? max($l, 0.185) : $l}]
+    expr {2 * (round($leff / 2 / 0.005) * 0.005 + 0.145)}
+}
+
+proc half {name} {
+    global dev
+    expr {[lindex $dev($name) 3] * [pitch $name] / 2.0 + 0.145}
+}
+
+# Place a transistor with its diffusion centred at x y and record its geometry
+proc mos {name x y} {
+    global dev geo colmetal
+    lassign $dev($name) type w l nf
+    set vias {}
+    if {[info exists colmetal($name)]} {
+        lassign $colmetal($name) odd even
+        set vias [list viasrc "+[viacov $w $odd]" viadrn "-[viacov $w $even]"]
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc 1 botc 1 {*}$vias
+    set x [grid $x]; set y [grid $y]
+    centre $name $x $y
+    set padoff [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set geo($name) [dict create x $x y $y w $w nf $nf p [pitch $name] pad [expr {$w / 2.0 + $padoff}]]
+}
+
+# Generator via coverage, in percent of w - 0.12, for a column's metal1
+# measured from the end that its bar is at. The metal1 reaches 0.205 um
+# past the coverage, and a bar spans 0.07 to 0.57 um from its end.
+proc viacov {w kind} {
+    set length [expr {$kind eq "stub" ? 0.4 : $w - 0.875}]
+    expr {int(floor(100 * $length / ($w - 0.12)))}
+}
+
+proc g {name key} { global geo; dict get $geo($name) $key }
+
+proc column {name k} {
+    expr {[g $name x] + ($k - [g $name nf] / 2.0) * [g $name p]}
+}
+
+proc gatex {name k} {
+    expr {[g $name x] + ($k + 0.5 - [g $name nf] / 2.0) * [g $name p]}
+}
+
+# Tie every gate of a device together: a metal1 bar over each row of gate
+# contacts, joined beside the device on side w or e
+proc gates {name side {extend 0}} {
+    set x [g $name x]; set y [g $name y]; set pad [g $name pad]
+    set edge [expr {[g $name nf] * [g $name p] / 2.0}]
+    set joint [expr {$side eq "w" ? $x - $edge - 0.41 : $x + $edge + 0.41}]
+    set x0 [expr {$x - $edge}]; set x1 [expr {$x + $edge}]
+    if {$side eq "w"} { set x0 [expr {$joint - 0.13 - $extend}] } else { set x1 [expr {$joint + 0.13 + $extend}] }
+    foreach yc [list [expr {$y - $pad}] [expr {$y + $pad}]] {
+        hwire m1 $x0 $x1 $yc 0.23
+    }
+    vwire m1 $joint [expr {$y - $pad - 0.115}] [expr {$y + $pad + 0.115}] 0.26
+    return $joint
+}
+
+# Strap diffusion columns with a metal2 bar at height yc above the diffusion
+# bottom; the bar also covers x0 to x1
+proc strap {name cols yc h {x0 {}} {x1 {}}} {
+    set y [expr {[g $name y] - [g $name w] / 2.0 + $yc}]
+    set xs {}
+    foreach k $cols {
+        set cx [column $name $k]
+        via1 $cx $y v
+        lappend xs [expr {$cx - 0.18}] [expr {$cx + 0.18}]
+    }
+    if {$x0 ne ""} { lappend xs $x0 }
+    if {$x1 ne ""} { lappend xs $x1 }
+    hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y $h
+    return $y
+}
+
+proc evens {name} { set c {}; for {set k 0} {$k <= [g $name nf]} {incr k 2} { lappend c $k }; return $c }
+proc odds {name} { set c {}; for {set k 1} {$k <= [g $name nf]} {incr k 2} { lappend c $k }; return $c }
+
+# Bars low and high in a finger, for fingers of 1 um and more
+proc lowbar {name} { set h [barh $name]; expr {0.07 + $h / 2.0} }
+proc highbar {name} { set h [barh $name]; expr {[g $name w] - 0.07 - $h / 2.0} }
+proc barh {name} { expr {min(0.5, ([g $name w] - 0.28) / 2.0)} }
+
+# Common-centroid order of the mirror row in pairs of fingers that share a
+# drain: each half holds half of every device's pairs, spread by their
+# ideal positions, and the right half mirrors the left one
+proc centroid {mirror} {
+    global dev
+    set half {}
+    set middle {}
+    dict for {name nets} $mirror {
+        set pairs [expr {[lindex $dev($name) 3] / 2}]
+        if {[lindex $dev($name) 3] % 2} { error "$name needs an even finger count" }
+        if {$pairs % 2} {
+            if {$middle ne ""} { error "only one mirror device may have an odd number of finger pairs" }
+            set middle $name
+        }
+        set n [expr {$pairs / 2}]
+        for {set k 0} {$k < $n} {incr k} {
+            lappend half [list [expr {($k + 0.5) / $n}] $name]
+        }
+    }
+    set left {}
+    foreach item [lsort -real -index 0 $half] { lappend left [lindex $item 1] }
+    set order $left
+    if {$middle ne ""} { lappend order $middle }
+    return [concat $order [lreverse $left]]
+}
+
+# Place a transistor of the device row by its west diffusion edge
+proc rowmos {name xleft} {
+    global dev row_lo
+    set hx [half $name]
+    mos $name [expr {$xleft + $hx}] [expr {$row_lo + [lindex $dev($name) 1] / 2.0}]
+    return [expr {$xleft + 2 * $hx}]
+}
+
+# Place a MIM capacitor with its bottom plate's corner at x0 y0. The
+# generator puts the top plate 0.2 um inside the bottom plate on the west,
+# south and north, and the bottom plate's metal4 strap on the east.
+proc mim {name x0 y0} {
+    global dev
+    lassign $dev($name) type w l
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l
+    select cell $name
+    lassign [box values] b0 b1 b2 b3
+    set x1 [expr {$x0 + ($b2 - $b0) / 200.0}]
+    set y1 [expr {$y0 + ($b3 - $b1) / 200.0}]
+    centre $name [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+    list $x1 $y1 [expr {$x0 + 0.2 + $w / 2.0}] [expr {($y0 + $y1) / 2.0}]
+}
+
+# Start a new top cell
+drc off
+snap internal
+load tia_core
+
+# Mirror row: one device of all fingers, dummies at both ends
+set order [centroid $mirror]
+lassign $dev(mn4) mtype mw ml
+foreach name [dict keys $mirror] {
+    lassign $dev($name) type w l
+    if {$type ne $mtype || $w != $mw || $l != $ml} { error "mirror devices must share one finger" }
+}
+set dev(mirror) [list $mtype $mw $ml [expr {2 * [llength $order] + 2}]]
+
+# Vertical plan, bottom up
+set ring_lo 0.0
+set rsn_y 1.6
+set track_vss [expr {$rsn_y + 1.65}]
+set track_vsnd [expr {$track_vss + 0.5}]
+set track_vsn [expr {$track_vsnd + 0.5}]
+set mirror_lo [expr {$track_vsn + 0.8}]
+set strip_y [expr {$mirror_lo + $mw + 0.39 + 0.4}]
+set track_en [expr {$strip_y + 0.5}]
+set nring_lo [expr {$strip_y + 1.0}]
+set row_lo [expr {$nring_lo + 1.1}]
+set wmax [tcl::mathfunc::max {*}[lmap n {mn1 mp1 mnf mp3 mn5} {lindex $dev($n) 1}]]
+set nring_hi [expr {$row_lo + $wmax + 1.1}]
+set in_bus [expr {$row_lo + $wmax + 0.65}]
+
+# Device row, left to right: MN5, clamps, MP3, MP1 in the n-well, MN1, MNF
+set out_riser 0.7
+set vsnd_riser 1.5
+set x [rowmos mn5 1.2]
+set mn5_joint [gates mn5 e]
+set nring_l [expr {$mn5_joint + 0.13 + 0.8}]
+set x [rowmos mpout [expr {$nring_l + 0.115 + 0.14 + 0.26 + 0.14 + 0.5}]]
+set x [rowmos mpvo [expr {$x + 0.6}]]
+set vo_jog [expr {$x + 0.5}]
+set x [rowmos mp3 [expr {$vo_jog + 0.6}]]
+set mp3_joint [gates mp3 e]
+set x [rowmos mp1 [expr {$mp3_joint + 0.13 + 0.6}]]
+set mp1_joint [gates mp1 e]
+set nring_r [expr {$mp1_joint + 0.13 + 0.8}]
+set x [rowmos mn1 [expr {$nring_r + 0.8 + 0.5}]]
+set mn1_joint [gates mn1 w]
+set nsrc_jog [expr {$x + 0.6}]
+set x [rowmos mnf [expr {$nsrc_jog + 0.6}]]
+set mnf_joint [gates mnf e]
+set ring_r [expr {$mnf_joint + 1.0}]
+
+# RF and CF above the device row; the feedback end of RF is west, near VO
+lassign $dev(rf) ftype fw fl
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__$ftype rf w $fw l $fl guard 0
+select cell rf
+rotate 90
+set rf_y [grid [expr {$nring_hi + 0.265 + 2.0}]]
+set rf_x [grid [expr {1.2 + $fl / 2.0 + 2.1}]]
+centre rf $rf_x $rf_y
+set rf_end [expr {$fl / 2.0 + 0.9975}]
+set rf_fb [expr {$rf_x - $rf_end}]
+set rf_in [expr {$rf_x + $rf_end}]
+
+set cf_x0 [grid [expr {$rf_x + $fl / 2.0 + 2.1 + 0.6}]]
+set cf_y0 [grid [expr {$nring_hi - 0.3}]]
+lassign [mim cf $cf_x0 $cf_y0] cf_x1 cf_y1 cf_top_x cf_top_y
+lassign [mim cin [expr {$cf_x1 + 1.2}] $cf_y0] cin_x1 cin_y1 cin_top_x cin_top_y
+set ring_hi [expr {max($cf_y1, $cin_y1) + 1.2}]
+set ring_r [expr {max($ring_r, $cin_x1 + 1.0)}]
+set mx [grid [expr {4.6 + [half mirror]}]]
+set ring_r [expr {max($ring_r, $mx + [half mirror] + 1.2)}]
+
+# Clamp gates: one bar pair over both clamps, joined west of MPOUT
+set pad [g mpout pad]
+set clamp_joint [expr {[column mpout 0] - 0.41}]
+foreach yc [list [expr {[g mpout y] - $pad}] [expr {[g mpout y] + $pad}]] {
+    hwire m1 [expr {$clamp_joint - 0.13}] [expr {[g mpvo x] + 0.145}] $yc 0.23
+}
+vwire m1 $clamp_joint [expr {[g mpout y] - $pad - 0.115}] [expr {[g mpout y] + $pad + 0.115}] 0.26
+
+# Source and drain bars
+set y_fold [strap mp3 [odds mp3] [lowbar mp3] 0.5]
+strap mp1 [odds mp1] [lowbar mp1] 0.5
+strap mn1 [odds mn1] [lowbar mn1] 0.5 [column mp3 1]
+set y_vo [strap mp3 [evens mp3] [highbar mp3] 0.5 [expr {$mn5_joint - 0.2}]]
+set y_vdd [strap mp1 [evens mp1] [highbar mp1] 0.5 {} [expr {$nring_r + 0.2}]]
+via1 $nring_r $y_vdd v
+set y_nsrc [strap mn1 [evens mn1] [highbar mn1] 0.5 {} [expr {$nsrc_jog + 0.2}]]
+set y_nsrc2 [strap mnf [odds mnf] [highbar mnf] 0.5 [expr {$nsrc_jog - 0.2}]]
+vwire m2 $nsrc_jog [expr {$y_nsrc - 0.25}] [expr {$y_nsrc2 + 0.25}] 0.4
+set y_vssf [strap mnf [evens mnf] [lowbar mnf] 0.5 {} [expr {$ring_r + 0.2}]]
+via1 $ring_r $y_vssf v
+set y_out [strap mn5 [odds mn5] [lowbar mn5] 0.5 [expr {$out_riser - 0.2}]]
+set y_vdd5 [strap mn5 [evens mn5] [highbar mn5] 0.5 {} [expr {$nring_l + 0.2}]]
+via1 $nring_l $y_vdd5 v
+via1 $mn5_joint $y_vo v
+strap mpout {0} [lowbar mpout] 0.36 [expr {[g mn5 x]}]
+set y_cvdd [strap mpvo {1} [highbar mpvo] 0.36 [expr {$nring_l - 0.2}]]
+strap mpout {1} [highbar mpout] 0.36
+via1 $nring_l $y_cvdd v
+set y_cvo [strap mpvo {0} [lowbar mpvo] 0.36 {} [expr {$vo_jog + 0.2}]]
+vwire m2 $vo_jog [expr {$y_cvo - 0.18}] [expr {$y_vo + 0.25}] 0.4
+
+# Enable track from the clamps to MNF
+# It runs outside the n-well ring, with metal2 drops from the bottom gate
+# bars, because a track over the gate bars couples to the fold bar along
+# the whole row.
+set y_en $track_en
+hwire m2 [expr {[g mpvo x] - 0.2}] [expr {[g mnf x] + 0.2}] $y_en 0.36
+foreach name {mpvo mnf} {
+    set y_gate [expr {[g $name y] - [g $name pad]}]
+    via1 [g $name x] $y_gate h
+    vwire m2 [g $name x] $y_en $y_gate 0.26
+}
+
+# N-well and its ring around the PMOS
+ring $nring_l $nring_lo $nring_r $nring_hi nsd nsc
+rect nwell [expr {$nring_l - 0.265}] [expr {$nring_lo - 0.265}] [expr {$nring_r + 0.265}] [expr {$nring_hi + 0.265}]
+
+# Mirror row, under the device row
+mos mirror $mx [expr {$mirror_lo + $mw / 2.0}]
+set mirror_w [g mirror nf]
+
+# Nets of the mirror columns and fingers
+set colnet {}
+set gatenet {VSSA}
+lappend colnet VSSA VSSA
+foreach name $order {
+    lassign [dict get $mirror $name] gnet dnet
+    lappend colnet $dnet VSSA
+    lappend gatenet $gnet $gnet
+}
+lappend colnet VSSA
+lappend gatenet VSSA
+
+# Mirror drains and sources, four bars in the finger
+set bars {VSSA 0 VSND 1 OUT 2 VO 3}
+set mbar_h [expr {min(0.36, $mw / 4.0 - 0.14)}]
+foreach {net k} $bars {
+    set cols {}
+    for {set c 0} {$c < [llength $colnet]} {incr c} {
+        if {[lindex $colnet $c] eq $net} { lappend cols $c }
+    }
+    set yc [expr {($k + 0.5) * $mw / 4.0}]
+    switch $net {
+        VSSA { set ym($net) [strap mirror $cols $yc $mbar_h 0.0 $ring_r] }
+        VSND { set ym($net) [strap mirror $cols $yc $mbar_h [expr {$vsnd_riser - 0.2}]] }
+        OUT  { set ym($net) [strap mirror $cols $yc $mbar_h [expr {$out_riser - 0.2}]] }
+        VO   { set ym($net) [strap mirror $cols $yc $mbar_h $vo_jog] }
+    }
+}
+via1 0.0 $ym(VSSA) v
+via1 $ring_r $ym(VSSA) v
+
+# Mirror gates: stubs from the bottom contacts down to their tracks
+array set track [list VSN $track_vsn VSND $track_vsnd VSSA $track_vss]
+set bottom [expr {[g mirror y] - [g mirror pad]}]
+foreach net {VSN VSND VSSA} { set span($net) {} }
+for {set k 0} {$k < $mirror_w} {incr k} {
+    set net [lindex $gatenet $k]
+    set gx [gatex mirror $k]
+    vwire m1 $gx [expr {$track($net) - 0.18}] [expr {$bottom + 0.115}] 0.26
+    via1 $gx $track($net) v
+    lappend span($net) $gx
+}
+set rsn_a 2.4
+set rsn_b 3.4
+hwire m2 $rsn_a [expr {[tcl::mathfunc::max {*}$span(VSN)] + 0.2}] $track_vsn 0.36
+hwire m2 [expr {$vsnd_riser - 0.2}] [expr {[tcl::mathfunc::max {*}$span(VSND)] + 0.2}] $track_vsnd 0.36
+hwire m2 0.0 $ring_r $track_vss 0.36
+via1 0.0 $track_vss v
+via1 $ring_r $track_vss v
+
+# VSND diode: drain bar to its gate track
+via2 $vsnd_riser $ym(VSND)
+via2 $vsnd_riser $track_vsnd
+vwire m3 $vsnd_riser $track_vsnd $ym(VSND) 0.4
+
+# RSN: two segments in series, joined at the east end
+lassign $dev(rsn) rtype rw rl rn
+set seg [expr {$rl / $rn}]
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__$rtype rsn w $rw l $seg nx $rn guard 0
+select cell rsn
+rotate 90
+set rsn_x [grid [expr {1.9 + 0.055 + $seg / 2.0 + 2.05}]]
+centre rsn $rsn_x $rsn_y
+rect m1 [expr {$rsn_x + $seg / 2.0 - 0.055}] [expr {$rsn_y - 0.54}] [expr {$rsn_x + $seg / 2.0 + 2.05}] [expr {$rsn_y + 0.54}]
+via12 $rsn_a [expr {$rsn_y + 0.415}] h
+via12 $rsn_b [expr {$rsn_y - 0.415}] h
+vwire m3 $rsn_a [expr {$rsn_y + 0.415}] $track_vsn 0.4
+via2 $rsn_a $track_vsn
+vwire m3 $rsn_b [expr {$rsn_y - 0.415}] $track_vsnd 0.4
+via2 $rsn_b $track_vsnd
+
+# OUT and VO down to the mirror row
+via2 $out_riser $y_out
+via2 $out_riser $ym(OUT)
+vwire m3 $out_riser $ym(OUT) $y_out 0.4
+via2 $vo_jog [expr {$y_cvo}]
+via2 $vo_jog $ym(VO)
+vwire m3 $vo_jog $ym(VO) $y_cvo 0.4
+
+# Substrate strip between the mirror row and the device row
+tapline 0.0 $strip_y $ring_r $strip_y psd psc
+
+# IN: both gate bars up to one metal3 bus into CF's bottom plate
+set mp1_top [expr {[g mp1 y] + [g mp1 pad]}]
+set mn1_top [expr {[g mn1 y] + [g mn1 pad]}]
+via12 [expr {$mp1_joint - 0.5}] $mp1_top h
+via12 [g mn1 x] $mn1_top h
+vwire m3 [expr {$mp1_joint - 0.5}] $mp1_top $in_bus 0.4
+vwire m3 [g mn1 x] $mn1_top $in_bus 0.4
+hwire m3 [expr {$mp1_joint - 0.7}] [expr {$cf_x0 + 1.0}] $in_bus 0.4
+vwire m3 [expr {$cf_x0 + 0.8}] $in_bus [expr {$cf_y0 + 0.5}] 0.4
+via12 $rf_in $rf_y h
+hwire m3 $rf_in [expr {$cf_x0 + 0.5}] $rf_y 0.4
+
+# FB: CF's top plate to the west end of RF, above RF
+set fb_y [expr {$cf_y1 + 0.5}]
+vwire m4 $cf_top_x $cf_top_y $fb_y 0.6
+hwire m4 $rf_fb [expr {$cf_top_x + 0.3}] $fb_y 0.6
+vwire m4 $rf_fb $rf_y $fb_y 0.6
+via12 $rf_fb $rf_y h
+via3 $rf_fb $rf_y
+
+# CIN: top plate to CF's bottom-plate strap, bottom plate to the ring
+hwire m4 [expr {$cf_x1 - 0.3}] $cin_top_x $cf_top_y 0.6
+hwire m3 [expr {$cin_x1 - 0.3}] $ring_r $cin_top_y 0.6
+via12 $ring_r $cin_top_y v
+
+# Outer substrate ring
+ring 0.0 $ring_lo $ring_r $ring_hi psd psc
+
+# Ports and the fold label
+proc pin {name layer x y {index 0}} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
+pin IN m3 [expr {$cf_x0 + 0.8}] $in_bus 1
+pin OUT m2 [expr {$out_riser + 0.45}] $y_out 2
+pin VO m2 [expr {$mn5_joint + 0.6}] $y_vo 3
+pin FB m4 [expr {$rf_fb + 1.0}] $fb_y 4
+pin VCAS m1 $mp3_joint [g mp3 y] 5
+pin VSN m2 [expr {$rsn_a + 0.5}] $track_vsn 6
+pin VSND m2 [expr {$vsnd_riser + 0.5}] $track_vsnd 7
+pin EN_A m2 [expr {[g mpvo x] + 1.0}] $y_en 8
+pin VDDA m1 $nring_l $nring_lo 9
+pin VSSA m1 0.0 $ring_lo 10
+pin fold m2 [g mp1 x] $y_fold
+
+# Write the GDS
+select top cell
+file mkdir build/layout
+gds write build/layout/tia_core.gds
+puts [format "tia_core: %.2f x %.2f um, written to build/layout/tia_core.gds" [expr {$ring_r + 0.115}] [expr {$ring_hi + 0.115}]]
+quit -noprompt

@@ -55,7 +55,7 @@ The table is signoff's spec/table.md from `signoff run signoff/hemlock.toml`, ru
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
-The transimpedance plot is made by `make plots` from `signoff sim signoff/hemlock.toml ac` at the five corners, on the schematic.
+The transimpedance plot is made by `make docs` (through `make plots`) from `signoff sim signoff/hemlock.toml ac` at the five corners, on the schematic.
 
 ## Getting started
 
@@ -65,10 +65,12 @@ Two commands do all the set-up they need:
 
 | Command | What it does |
 |---|---|
-| `make eye` | Builds the PRBS source and the sequencer, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots doc/eye_tt.png |
+| `make eye` | Builds the PRBS source and the sequencer, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots build/eye_tt.png |
 | `make test` | Runs the tests of the measurement code (`pytest tests`) |
 
-`make signoff` runs the whole sign-off, `signoff run signoff/hemlock.toml`, which CI runs through `.ci/run`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+`make docs` refreshes the committed plots, doc/eye_tt.png and doc/transimpedance.png, and each plot's title names the run that made it.
+
+`make signoff` runs the whole sign-off, `signoff run` on every configuration in signoff/ but the locked limits, and stops at the first one whose last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. CI runs it through `.ci/run`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
 
 ![Eye at tt](doc/eye_tt.png)
 
@@ -97,14 +99,14 @@ The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN
 | circuits/pd_switches.spice | Footers, clamps, IBIAS series switch, fast-charge copies |
 | circuits/hemlock_pixel.spice | Analog top, included by the benches |
 | rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 10, N2 = 17) |
-| benches/ | ngspice decks, one for each bench of `signoff/hemlock.toml` |
+| benches/ | ngspice decks, one for each bench of the configurations in signoff/ |
 | hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, plots |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Design review, design notes, recorded runs and plots |
 
 ## Verification
 
-Every row of the specification is in `signoff/hemlock.limits.toml`, which `signoff/hemlock.toml` includes. The rows run at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). The configuration adds rows of its own for the design review's fixes: the headroom of MP1 and MP3 with dark current and with 20 uA, the fold pole, the follower's gain, the final OUT level of the wake run, and the wake settling under mismatch.
+Every row of the specification is in `signoff/hemlock.limits.toml`, which `signoff/hemlock.toml` includes. The rows run at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). The configuration adds rows of its own for the design review's fixes: the fold pole, the follower's gain, the final OUT level of the wake run, and the wake settling under mismatch.
 
 | Bench | Analysis | Prints |
 |---|---|---|
@@ -119,4 +121,6 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
 | charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
 
-Runs kept outside CI are make targets whose output is committed in doc/runs/: `make mismatch-ff-cold` and `make cpu-times`.
+`signoff/hemlock_schematic.toml` holds the rows that stay on the schematic once the core is drawn. The headroom of MP1 and MP3, with dark current and with 20 uA, reads devices inside tia_core by name, which a drawn core renumbers. The loop's phase margin is kept there as well, as the schematic's figure beside the one in `signoff/hemlock.toml`. The file has its own copies of the five corners and is never given a layout.
+
+Runs kept outside CI are make targets whose output is committed in doc/runs/: `make mismatch-ff-cold`, `make cpu-times` and `make crossings`. The last runs the shortest bench of each block at ten crossings of the ranges, defined in scripts/crossings.toml and scripts/crossings_schematic.toml, which are kept out of signoff/ so that CI does not run them.
