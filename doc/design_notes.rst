@@ -239,3 +239,15 @@ node, 24.9 fF on IN, 25.9 fF on VO and 25.3 fF on OUT. The fold pole falls from
 so the phase margin falls only from 61.2 to 59.1 deg. The bandwidth falls from
 233 to 221 MHz, the transimpedance by 0.04 dB, and the input noise at 85 C
 rises from 2.08 to 2.09 pA/rtHz.
+
+Wire loads of the schematic sign-off
+------------------------------------
+
+The schematic sign-off first loaded each of IN, fold, VO and OUT with its whole
+extracted wiring to ground. It gave 49.5 deg at ss_cold_rclow with 0.1 pF,
+against 51.3 deg on the extracted core (``signoff run
+signoff/hemlock_schematic.toml`` in a CI run of a clean clone). To ground, VO's
+coupling to OUT counts fully, although the follower carries OUT with VO, and IN's
+coupling to FB does not add to CF as it should. circuits/tia_core_wire_loads.spice
+now keeps the couplings between signal nets apart, and the schematic gives
+51.0 deg there.
