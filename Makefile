@@ -41,14 +41,14 @@ test: $(VENV)/ready
 eye: build
 	$(SIM) eye --corner tt --samples 0
 	$(PYTHON) -m hemlock.plot eye build/eye_tt.png build/signoff/hemlock.sim.eye/spec/eye/tt/eye.raw \
-		--title "OUT at 250 Mb/s, PRBS7, 10 uA, tt (signoff sim eye --corner tt)"
+		--title "OUT at 250 Mb/s, PRBS7, 10 uA, tt (signoff sim eye, core extracted)"
 
 # Plot the transimpedance at every corner
 plots: build
 	$(SIM) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	$(PYTHON) -m hemlock.plot ac doc/transimpedance.png \
 		$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/hemlock.sim.ac/spec/ac/$(corner)/ac.raw) \
-		--title "Transimpedance, 0.5 pF photodiode (signoff sim ac, schematic)"
+		--title "Transimpedance, 0.5 pF (signoff sim ac, core extracted)"
 
 # Refresh the committed plots
 docs: plots eye

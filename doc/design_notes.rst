@@ -197,9 +197,9 @@ pair's current at ss_cold is a twelfth of tt. The row stands in
 Fold mirror matching
 --------------------
 
-Under mismatch at ss_cold the fold pole spread from 1.6 to 2.7 GHz (30 samples,
-sigma 0.22 GHz), mostly from the small replica inverter and the single-finger
-fold mirror. The replica is now a quarter of MN1 and MP1 instead of an eighth,
+With the re-centred loop and the first cut's replica, the fold pole at ss_cold
+spread from 1.6 to 2.7 GHz under mismatch (30 samples, sigma 0.22 GHz), mostly
+from the small replica inverter and the single-finger fold mirror. The replica is now a quarter of MN1 and MP1 instead of an eighth,
 the fold mirror doubles with it, and MN4D doubles so that alpha is unchanged.
 The phase margin's sigma at ss_cold with 0.1 pF fell from 1.7 to 1.2 deg
 (``signoff sim signoff/hemlock.toml loop --corner ss_cold --samples 30``,

@@ -1,15 +1,15 @@
 # hemlock-pixel
 
-hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns.
+hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The core of the amplifier is drawn, and the channel is signed off with that core extracted.
 
 ```
              VDDA                                                  VCCD
                |                                                     |
  PD  ---> IN --+-- tia_core (inverter, cascode, fold sinks, RF, CF,  |
-               |            source follower) ------------------------+----> OUT (next stage)
-               |        ^ VREP, VCAS, VSN                             |
+               |            input capacitor, follower, clamps) ------+----> OUT (next stage)
+               |        ^ VCAS, VSN, VSND                             |
                |        |                                             |
- IBIAS ---> tia_bias (replica inverter, cascode-level divider)        |
+ IBIAS ---> tia_bias (replica inverters, fold mirror, VCAS divider)  |
                ^        ^                                             |
                | EN_A   | FC          pd_switches (footers, clamps,   |
                +--------+------------  fast-charge copies)            |
@@ -19,58 +19,98 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/hemlock.toml`, run by `.ci/run` in a clean clone of commit 7e4f929 with an empty HOME (verdict SIGNOFF OPEN). Every figure is from the schematic with estimated wire loads. No row is on extracted transistors yet, because the core is not drawn, and the rows left unmeasured are on the list of open items.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit c2a1894 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF OPEN for hemlock, hemlock_crossings and hemlock_schematic, and SIGNOFF PASS for tia_core. A row of a missed limit is on the list of open items, `signoff/pending`, with its reason.
+
+In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
+
+### The channel, core extracted (signoff/hemlock.toml)
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C), ff_hot (1.98 V, 85 C) and the crossing ss_cold_rclow (slow transistors with low res and cap, 1.62 V, -20 C). Mismatch rows run 30 fixed-seed samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband transimpedance, photocurrent to OUT | at least 71 | 72.595 | dBohm | ff_cold | 72.595 | 75.385 | met on the schematic |
-| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 256.65 | MHz | ss_cold | 256.65 | 385.34 | met on the schematic |
-| -3 dB bandwidth, stretch goal | at least 250 | 256.65 | MHz | ss_cold | 256.65 | 385.34 | met on the schematic (stretch) |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.594 | deg | ss_cold cpd=0.1p | 54.594 | 109.23 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.7081 | pA/rtHz | ff_cold temp=85 | 2.513 | 2.7081 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.7081 | pA/rtHz | ff_cold temp=85 | 2.513 | 2.7081 | met on the schematic (stretch) |
-| Active power of the channel, from a transient | at most 3.6 | 2.9581 | mW | tt | 2.9581 | 2.9581 | met on the schematic |
-| Supply current in power-down, from a transient | at most 2 | 0.20782 | uA | ff_hot | 0.20782 | 0.20782 | met on the schematic |
-| Output error against its settled level when READY rises | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Midband transimpedance, photocurrent to OUT | at least 71 | 71.843 | dBohm | ss_cold_rclow | 71.843 | 75.323 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 220.9 | MHz | ss_cold | 220.9 | 295.32 | met on the schematic |
+| -3 dB bandwidth, stretch goal | at least 250 | 220.9 | MHz | ss_cold | 220.9 | 295.32 | missed on the schematic (stretch) |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 51.285 | deg | ss_cold_rclow cpd=0.1p | 51.285 | 109.47 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.0657 | 2.4958 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.0657 | 2.4958 | met on the schematic (stretch) |
+| Active power of the channel, from a transient | at most 3.6 | 3.3374 | mW | tt | 3.3374 | 3.3374 | met on the schematic |
+| Supply current in power-down, from a transient | at most 2 | 0.32233 | uA | ff_hot | 0.32233 | 0.32233 | met on the schematic |
+| Output error against its settled level when READY rises | at most 1 | 0.087142 | % | ss_cold | 0.0017107 | 0.087142 | met on the schematic |
 | Enable to READY | at most 400 | 295.15 | ns | tt | 295.15 | 295.15 | met on the schematic |
-| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.7216e-05 | % | ss_hot | 3.0037e-07 | 1.7216e-05 | met on the schematic |
-| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.946 | % | tt | 99.946 | 99.946 | met on the schematic |
-| Vertical eye opening at 250 Mb/s | at least 60 | 99.152 | % | ss_cold | 99.152 | 99.946 | met on the schematic |
-| Midband transimpedance under mismatch | at least 71 | 73.942 | dBohm | tt sample 24 | 73.942 | 74.68 | met on the schematic |
-| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0032929 | V | tt, sigma of 30 samples | 0.0032929 | 0.0032929 | measured on the schematic (stretch) |
+| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.2184e-05 | % | tt | 1.4943e-06 | 2.2184e-05 | met on the schematic |
+| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 98.467 | % | tt | 98.467 | 98.467 | met on the schematic |
+| Vertical eye opening at 250 Mb/s | at least 60 | 98.051 | % | ss_cold_rclow | 98.051 | 98.546 | met on the schematic |
+| Midband transimpedance under mismatch | at least 71 | 73.933 | dBohm | tt sample 26 | 73.933 | 74.687 | met on the schematic |
+| Output DC level under mismatch, one sigma, reported as is | no limit | 0.00391 | V | tt, sigma of 30 samples | 0.00391 | 0.00391 | measured on the schematic (stretch) |
 | Model against transistors, -3 dB bandwidth | at most 10 |  | % |  |  |  | not measured |
 | Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.10246 | V | ff_hot | 0.10246 | 0.26507 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.079197 | V | ff_hot | 0.079197 | 0.22622 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.23121 | V | ff_hot | 0.23121 | 0.52128 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.14159 | V | ff_hot | 0.14159 | 0.40958 | met on the schematic |
-| Fold-node pole with the output node at AC ground | at least 8 | 22.489 | GHz | ff_cold | 22.489 | 22.489 | met on the schematic |
-| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81376 |  | ss_hot | 0.81376 | 0.84149 | met on the schematic |
+| Fold-node pole with the output node at AC ground | at least 8 | 19.285 | GHz | ff_cold | 19.285 | 19.285 | met on the schematic |
+| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.1466 |  | ss_cold_rclow cpd=0.1p | 4.1466 | 35.968 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 56.445 | deg | ss_cold cpd=0.1p sample 2 | 56.445 | 61.038 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 48.635 | deg | ss_cold_rclow cpd=0.1p sample 2 | 48.635 | 53.2 | missed on the schematic |
+| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.8541 | uV | ff_hot | 3.7012 | 9.8541 | met on the schematic |
+| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80926 |  | ss_hot | 0.80926 | 0.83763 | met on the schematic |
 | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 1.0349e-05 | % | ss_cold sample 1 | 0 | 1.0349e-05 | met on the schematic |
+| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.39722 | % | ss_cold sample 21 | 0.00039582 | 0.39722 | met on the schematic |
+
+### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
+
+The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C). The bandwidth at ff_hot_rchigh misses its limit. Three recorded attempts, in doc/runs/bandwidth_rchigh_attempt1.md to 3, show it out of reach while the slow crossing keeps its phase margin (design note "Bandwidth with fast transistors and high passives").
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 172.29 | MHz | ff_hot_rchigh | 172.29 | 190.47 | missed on the schematic |
+| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.082 | dBohm | ff_cold_rchigh | 75.082 | 75.588 | met on the schematic |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 94.712 | deg | ff_cold_rchigh cpd=0.1p | 94.712 | 117.18 | met on the schematic |
+
+### Rows on the schematic (signoff/hemlock_schematic.toml)
+
+The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors. The corners are the five above, ss_cold_rclow and ff_hot_rchigh.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.08072 | V | ff_hot | 0.08072 | 0.27704 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.056794 | V | ff_hot | 0.056794 | 0.2397 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.21445 | V | ff_hot_rchigh | 0.21445 | 0.51494 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.09538 | V | ff_hot_rchigh | 0.09538 | 0.434 | met on the schematic |
+| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 51.038 | deg | ss_cold_rclow cpd=0.1p | 51.038 | 115.92 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.048635 | V | ff_hot sample 7 | 0.048635 | 0.068171 | missed on the schematic |
+
+### The drawn core (signoff/tia_core.toml)
+
+drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core is 1,346 um2 (51.9 by 25.5 um to the outer ring) against a goal of 2,500 um2, and the open-loop gain is judged on the extracted core alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 25 | 27.585 | dB | ff_hot | 27.585 | 42.412 | met |
+
+![Layout of tia_core](doc/tia_core_layout.png)
+
+The layout picture is made by `make layout-png` from build/layout/tia_core.gds. MN4D, MN4 and MN6 share one common-centroid row with a dummy at each end, below MN5, the clamps, MP3, MP1 in its n-well ring, MN1 and the footer. RF, CF and the input capacitor are above.
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
-The transimpedance plot is made by `make docs` (through `make plots`) from `signoff sim signoff/hemlock.toml ac` at the five corners, on the schematic.
+The transimpedance plot is made by `make docs` (through `make plots`) from `signoff sim signoff/hemlock.toml ac` at the five corners, with tia_core extracted.
 
 ## Getting started
 
-You need the machine's tools on PATH: ngspice 45, Icarus Verilog, and `signoff`, the project's sign-off command. Python 3.11 with numpy is needed as well; scipy, pytest and matplotlib are installed from PyPI into `build/venv` by make (see `requirements.txt`).
-
-Two commands do all the set-up they need:
+You need the machine's tools on PATH: ngspice 45, Icarus Verilog, Magic, netgen, KLayout and `signoff`, the project's sign-off command. Python 3.11 with numpy is needed as well; scipy, pytest and matplotlib are installed from PyPI into `build/venv` by make (see `requirements.txt`).
 
 | Command | What it does |
 |---|---|
-| `make eye` | Builds the PRBS source and the sequencer, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots build/eye_tt.png |
+| `make eye` | Builds the PRBS source, the sequencer and the drawn core, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots build/eye_tt.png |
 | `make test` | Runs the tests of the measurement code (`pytest tests`) |
+| `make layout` | Draws tia_core into build/layout/tia_core.gds with layout/tia_core.tcl |
+| `make signoff` | Runs `signoff run` on every configuration in signoff/ but the locked limits |
+| `make docs` | Refreshes the committed plots, doc/eye_tt.png and doc/transimpedance.png |
 
-`make docs` refreshes the committed plots, doc/eye_tt.png and doc/transimpedance.png, and each plot's title names the run that made it.
-
-`make signoff` runs the whole sign-off, `signoff run` on every configuration in signoff/ but the locked limits, and stops at the first one whose last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. CI runs it through `.ci/run`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+`make signoff` stops at the first configuration whose last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. CI runs it through `.ci/run`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
 
 ![Eye at tt](doc/eye_tt.png)
 
@@ -79,7 +119,7 @@ Two commands do all the set-up they need:
 | Port | Direction | Description |
 |---|---|---|
 | IN | input | Photodiode cathode. The anode is on the substrate. |
-| OUT | output | Follower output, 0.18 V DC at tt (0.11 V at ss_cold, 0.31 V at ff_hot), to the next stage's input (100 fF in every bench) |
+| OUT | output | Follower output to the next stage's input (100 fF in every bench), 0.18 V DC at tt (0.10 V at ss_cold, 0.30 V at ff_hot), held at VDDA in power-down |
 | IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
@@ -88,39 +128,57 @@ Two commands do all the set-up they need:
 | VDDA, VSSA | supply | Analog supply and ground, 1.62 to 1.98 V |
 | VCCD, VSSD | supply | Sequencer supply and ground, equal to VDDA at each corner |
 
-The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN_A_D and FC_D and buffers them with sky130_fd_sc_hd__buf_2 cells on VCCD. The sequencer itself runs in the benches through ngspice's d_cosim with Icarus (`circuits/wake_sequencer.spice`).
+The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN_A_D and FC_D and buffers them with sky130_fd_sc_hd__buf_2 cells on VCCD. The sequencer itself runs in the benches through ngspice's d_cosim with Icarus (`circuits/wake_sequencer.spice`). In power-down, VO, IN and OUT are held at VDDA by two clamps in tia_core.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, RF, CF, follower |
+| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, sink gate filter, RF, CF, input capacitor, follower, power-down clamps |
+| circuits/tia_core_wire_loads.spice | Estimated wire loads of the core, for the schematic sign-off only |
 | circuits/tia_bias.spice | Replica inverters, fold mirror, VCAS divider, IBIAS diode, decoupling |
 | circuits/pd_switches.spice | Footers, clamps, IBIAS series switch, fast-charge copies |
 | circuits/hemlock_pixel.spice | Analog top, included by the benches |
+| layout/tia_core.tcl | Magic script that draws tia_core from the kit's device generators |
 | rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 10, N2 = 17) |
 | benches/ | ngspice decks, one for each bench of the configurations in signoff/ |
 | hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, plots |
-| signoff/ | Sign-off configuration, the locked limits and the open items |
+| scripts/ | Recorded runs outside CI, and the layout picture |
+| signoff/ | Sign-off configurations, the locked limits and the open items |
+| tests/ | Tests of the measurement code, their cases, and the planted faults |
 | doc/ | Design review, design notes, recorded runs and plots |
 
 ## Verification
 
-Every row of the specification is in `signoff/hemlock.limits.toml`, which `signoff/hemlock.toml` includes. The rows run at five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). The configuration adds rows of its own for the design review's fixes: the fold pole, the follower's gain, the final OUT level of the wake run, and the wake settling under mismatch.
+Every row of the specification is in `signoff/hemlock.limits.toml`, which `signoff/hemlock.toml` includes. The other configurations hold what that one cannot:
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/hemlock.toml | models | Every locked row and the own rows of the channel, with tia_core extracted, at the five corners and ss_cold_rclow |
+| signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance and phase margin with fast transistors and high res and cap, core extracted |
+| signoff/hemlock_schematic.toml | models | Headroom of MP1 and MP3, and the phase margin, on the schematic with estimated wire loads |
+| signoff/tia_core.toml | analog | DRC, LVS and extraction of the drawn core, and its open-loop gain |
 
 | Bench | Analysis | Prints |
 |---|---|---|
 | ac | AC from photocurrent to OUT, and the operating point | zt_dbohm, bw_mhz, vout_v, follower_gain |
-| loop | Tian's loop break between the output node and RF | pm_deg, fold_pole_ghz |
+| loop | Tian's loop break between the output node and RF | pm_deg, fold_pole_ghz, fold_ratio |
 | headroom | Operating points with 1 nA and 20 uA | MP1 and MP3 margins beyond Vdsat |
 | noise | .noise at 50 MHz | in_pa |
 | power | Transient, enabled | active_mw |
-| powerdown | Transient, woken and powered down by the sequencer | idd_ua |
+| powerdown | Transient, woken and powered down by the sequencer | idd_ua, off_level_uv |
 | wake | Transient with the sequencer | ready_ns, settle_error_pct, final_offset_mv |
-| startup | 10 us supply ramp | ifold_error_pct against the enabled operating point |
+| startup | 10 us supply ramp, fold-sink diode current at the VSND pin | ifold_error_pct against the enabled operating point |
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
+| openloop | The core's gain from IN to VO, loop broken at FB | gain_db |
 | charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
 
-`signoff/hemlock_schematic.toml` holds the rows that stay on the schematic once the core is drawn. The headroom of MP1 and MP3, with dark current and with 20 uA, reads devices inside tia_core by name, which a drawn core renumbers. The loop's phase margin is kept there as well, as the schematic's figure beside the one in `signoff/hemlock.toml`. The file has its own copies of the five corners and is never given a layout.
+Runs kept outside CI are make targets whose output is committed in doc/runs/:
 
-Runs kept outside CI are make targets whose output is committed in doc/runs/: `make mismatch-ff-cold`, `make cpu-times` and `make crossings`. The last runs the shortest bench of each block at ten crossings of the ranges, defined in scripts/crossings.toml and scripts/crossings_schematic.toml, which are kept out of signoff/ so that CI does not run them.
+| Command | Record |
+|---|---|
+| `make crossings` | The shortest benches at ten crossings of the ranges (scripts/crossings.toml and scripts/crossings_schematic.toml), doc/runs/crossings.md |
+| `make netlists` | Loop, ac and noise at ss_cold on the schematic and on the extracted core, doc/runs/netlists_ss_cold.md |
+| `make bandwidth-attempts` | The three attempts at the bandwidth with fast transistors and high passives, doc/runs/bandwidth_rchigh_attempt1.md to 3 |
+| `make mismatch-ff-cold` | 30 mismatch samples of the ac bench at ff_cold, doc/runs/ac_ff_cold_mismatch.md |
+| `make cpu-times` | CPU time of one run of each bench at tt, doc/runs/cpu_times.md |

@@ -6,13 +6,12 @@ seconds of the whole command, signoff's own start-up included.
 
 | Bench | Runs at tt | CPU s |
 |---|---|---|
-| ac | 1 | 1.6 |
-| loop | 5 | 3.4 |
-| headroom | 1 | 1.7 |
-| noise | 1 | 1.6 |
-| eye | 1 | 17.0 |
-| wake | 1 | 5.6 |
-| startup | 1 | 2.1 |
-| power | 1 | 1.7 |
-| powerdown | 1 | 3.1 |
-| charge | 1 | 2.6 |
+| ac | 1 | 3.0 |
+| loop | 5 | 7.2 |
+| noise | 1 | 3.1 |
+| eye | 1 | 44.8 |
+| wake | 1 | 13.7 |
+| startup | 1 | 4.5 |
+| power | 1 | 2.9 |
+| powerdown | 1 | 6.6 |
+| charge | 1 | 6.3 |
