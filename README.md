@@ -19,7 +19,7 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit c2a1894 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF OPEN for hemlock, hemlock_crossings and hemlock_schematic, and SIGNOFF PASS for tia_core. A row of a missed limit is on the list of open items, `signoff/pending`, with its reason.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit c2a1894 with an empty HOME and a copy of shared/ beside it, and again of commit 524b750, which changed only documents, plot titles and the CPU-time record and gave the same tables. The verdicts were SIGNOFF OPEN for hemlock, hemlock_crossings and hemlock_schematic, and SIGNOFF PASS for tia_core. A row of a missed limit is on the list of open items, `signoff/pending`, with its reason.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
