@@ -102,3 +102,197 @@ build/layout/tia_core.gds: layout/tia_core.tcl
 
 layout-png: build/layout/tia_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
+
+# Datasheet benches and plots, outside CI
+# These targets read the drawn core as it stands and never draw it, because a
+# datasheet run must not rewrite build/layout/tia_core.gds.
+.PHONY: datasheet datasheet-layout datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload \
+	datasheet-noise datasheet-loop datasheet-eye datasheet-wake
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+DATASHEET_SIM := signoff sim scripts/datasheet.toml
+DATASHEET_JOBS := 2
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_rclow
+DATASHEET_CORNER_LIST := $(subst $(space),$(comma),$(DATASHEET_CORNERS))
+DATASHEET_NEEDS := datasheet-layout $(VENV)/ready build/eye/prbs7.inc build/wake_sequencer.vvp
+DATASHEET_RUN = build/signoff/datasheet.sim.$(1)/spec/$(1)
+
+# Run one bench of the datasheet
+# signoff sim exits 1 for a row missed at a corner where the sign-off does not
+# hold it (active power at ff_hot, for one), so exit 1 passes only beside a
+# missed row. The records then refuse a run log with an error or a figure missing.
+DATASHEET_SIM_RUN = @echo "datasheet: signoff sim scripts/datasheet.toml $(1)"; \
+	{ $(DATASHEET_SIM) $(1) -j $(DATASHEET_JOBS) 2>&1; echo $$? > build/datasheet.status; } | tee build/datasheet.log; \
+	status=$$(cat build/datasheet.status); \
+	[ "$$status" -eq 0 ] || { [ "$$status" -eq 1 ] && grep -q '^row .*, missed' build/datasheet.log; } \
+		|| { echo "datasheet: signoff sim $(firstword $(1)) exited with $$status" >&2; exit 1; }
+DATASHEET_RECORD := $(PYTHON) -m hemlock.plot record --runs 'build/signoff/datasheet.sim.{bench}/spec/{bench}/{run}'
+DATASHEET_CORNER_ROWS := $(foreach corner,$(DATASHEET_CORNERS),--row $(corner)=$(corner))
+
+# Runs of the datasheet, each one signoff sim call
+DATASHEET_AC := ac --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_POWER := power --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_POWERDOWN := powerdown --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_PSRR := psrr --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_LINEARITY := linearity --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_OVERLOAD := overload --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_NOISE := noise_density --corner tt,ss_cold_rclow --at temp=27,85 --samples 0
+DATASHEET_LOOP := loop --corner ss_cold_rclow,tt --at cpd=0.1p,0.5p --samples 0
+DATASHEET_EYE := eye --corner tt,ss_cold_rclow --samples 0
+DATASHEET_WAKE := wake --corner tt --samples 0
+
+datasheet: datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload datasheet-noise \
+	datasheet-loop datasheet-eye datasheet-wake model-records
+
+# Stop when the drawn core is missing
+datasheet-layout:
+	@test -f build/layout/tia_core.gds \
+		|| { echo "datasheet: build/layout/tia_core.gds is missing, run make layout first" >&2; exit 1; }
+
+# Transimpedance, power and levels at every corner
+datasheet-levels: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_AC))
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_POWER))
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_POWERDOWN))
+	$(PYTHON) -m hemlock.plot transimpedance doc/datasheet/transimpedance.png \
+		$(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(call DATASHEET_RUN,ac)/$(corner)/ac.raw) \
+		--title "Transimpedance, 0.5 pF (signoff sim scripts/datasheet.toml ac, six corners, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_levels.md --made-by datasheet-levels \
+		--title "Transimpedance, power and levels at every corner" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_AC)" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_POWER)" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_POWERDOWN)" \
+		--note "Active power and its currents are averaged from 100 to 200 ns of an enabled transient, IBIAS counted at VDDA. The power-down current is the sum of the VDDA, VCCD and IBIAS currents over the last 100 ns of a 3 us run, after the sequencer has woken the channel and powered it down." \
+		$(DATASHEET_CORNER_ROWS) \
+		--column "ac.vout_v=OUT DC level (V)" --column "ac.zt_dbohm=Transimpedance (dBohm)" \
+		--column "ac.bw_mhz=Bandwidth (MHz)" --column "power.active_mw=Active power (mW)" \
+		--column "power.idda_ma=VDDA current (mA)" --column "power.iccd_ua=VCCD current (uA)" \
+		--column "power.ibias_ua=IBIAS (uA)" --column "powerdown.idd_ua=Power-down current (uA)" \
+		--column "powerdown.off_level_uv=VO and OUT below VDDA, off (uV)" \
+		--plot doc/datasheet/transimpedance.png
+
+# Supply rejection at every corner
+datasheet-psrr: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_PSRR))
+	$(PYTHON) -m hemlock.plot psrr doc/datasheet/psrr.png \
+		$(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(call DATASHEET_RUN,psrr)/$(corner)/psrr.raw) \
+		--title "VDDA ripple referred to IN, uA/V = nA/mV (signoff sim scripts/datasheet.toml psrr, six corners, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_psrr.md --made-by datasheet-psrr \
+		--title "Supply rejection at every corner" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_PSRR)" \
+		--note "The ripple on VDDA is referred to the input as the photocurrent that would give the same OUT, that is the supply-to-OUT gain over the transimpedance, in uA/V (equal to nA/mV). The bench's reference mirror sits on VDDA as well, so its ripple on IBIAS is included. VCCD is held quiet." \
+		$(DATASHEET_CORNER_ROWS) \
+		--column "psrr.psrr_1mhz_ua_v=1 MHz (uA/V)" --column "psrr.psrr_10mhz_ua_v=10 MHz (uA/V)" \
+		--column "psrr.psrr_100mhz_ua_v=100 MHz (uA/V)" --column "psrr.psrr_500mhz_ua_v=500 MHz (uA/V)" \
+		--column "psrr.supply_gain_1mhz_db=VDDA to OUT at 1 MHz (dB)" \
+		--plot doc/datasheet/psrr.png
+
+# Linear range at every corner, a record only
+datasheet-linearity: $(DATASHEET_NEEDS)
+	mkdir -p doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_LINEARITY))
+	$(DATASHEET_RECORD) doc/runs/datasheet_linearity.md --made-by datasheet-linearity \
+		--title "Linear range, photocurrent 0 to 20 uA" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_LINEARITY)" \
+		--note "A DC sweep takes the photocurrent from 0 to 20 uA in 0.1 uA steps. The nonlinearity is the largest distance of OUT from its least-squares straight line, as a percent of the swing from 0 to 20 uA. The incremental transimpedance is the slope of OUT against the photocurrent, compared with its value at zero. A 1 dB range of 20 uA with 0 in the next column means that it stays within 1 dB up to 20 uA." \
+		--note "The last three columns check the sweep against a slow transient ramp of the same photocurrent (1 uA/us), which a false operating point of the self-biased loop would not follow." \
+		$(DATASHEET_CORNER_ROWS) \
+		--column "linearity.swing_mv=Swing (mV)" --column "linearity.fit_kohm=Fitted slope (kohm)" \
+		--column "linearity.nonlinearity_pct=Nonlinearity (% of swing)" \
+		--column "linearity.rt_zero_kohm=Slope at 0 uA (kohm)" --column "linearity.rt_end_kohm=Slope at 20 uA (kohm)" \
+		--column "linearity.rt_worst_db=Largest slope change (dB)" \
+		--column "linearity.range_1db_ua=1 dB range (uA)" --column "linearity.beyond_1db=Leaves 1 dB" \
+		--column "linearity.gap_0ua_mv=Ramp minus sweep, 0 uA (mV)" \
+		--column "linearity.gap_10ua_mv=Ramp minus sweep, 10 uA (mV)" \
+		--column "linearity.gap_20ua_mv=Ramp minus sweep, 20 uA (mV)"
+
+# Overload recovery at every corner
+datasheet-overload: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_OVERLOAD))
+	$(PYTHON) -m hemlock.plot overload doc/datasheet/overload.png \
+		$(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(call DATASHEET_RUN,overload)/$(corner)/overload.raw) \
+		--title "200 uA for 200 ns after a 10 uA pulse (signoff sim scripts/datasheet.toml overload, six corners, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_overload.md --made-by datasheet-overload \
+		--title "Recovery from a 200 uA overload" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_OVERLOAD)" \
+		--note "On 1 nA of dark current, the photocurrent steps to 10 uA from 100 to 300 ns, which gives the signal swing, and to 200 uA from 501 to 701 ns, every edge 1 ns long. The recovery time runs from the end of the overload's falling edge (702 ns) to the last time that OUT is 1 % of the swing away from its dark level (averaged from 50 to 100 ns). OUT must be back inside that band over 1.9 to 2 us, or the bench prints no recovery time." \
+		$(DATASHEET_CORNER_ROWS) \
+		--column "overload.swing_mv=10 uA swing (mV)" --column "overload.peak_mv=Overload peak above dark (mV)" \
+		--column "overload.recovery_ns=Recovery into 1 % (ns)" \
+		--plot doc/datasheet/overload.png
+
+# Input noise density at 27 C and 85 C
+datasheet-noise: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_NOISE))
+	$(PYTHON) -m hemlock.plot noise doc/datasheet/noise.png \
+		$(foreach corner,tt ss_cold_rclow,$(foreach temp,27 85,"$(corner), $(temp) C=$(call DATASHEET_RUN,noise_density)/$(corner)_temp_$(temp).0/noise_density.raw")) \
+		--title "Input-referred current noise, 0.5 pF (signoff sim scripts/datasheet.toml noise_density, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_noise.md --made-by datasheet-noise \
+		--title "Input-referred current noise against frequency" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_NOISE)" \
+		--note "The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a decade, at tt and at ss_cold_rclow, where the sign-off finds the most noise at 50 MHz. Each corner runs at 27 C and at 85 C." \
+		$(foreach corner,tt ss_cold_rclow,$(foreach temp,27 85,--row "$(corner), $(temp) C=$(corner)_temp_$(temp).0")) \
+		--column "noise_density.in_1mhz_pa=1 MHz (pA/rtHz)" --column "noise_density.in_10mhz_pa=10 MHz (pA/rtHz)" \
+		--column "noise_density.in_100mhz_pa=100 MHz (pA/rtHz)" --column "noise_density.in_1ghz_pa=1 GHz (pA/rtHz)" \
+		--plot doc/datasheet/noise.png
+
+# Loop gain where the phase margin is least, and at tt
+datasheet-loop: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_LOOP))
+	$(PYTHON) -m hemlock.plot loop doc/datasheet/loop.png \
+		$(foreach run,ss_cold_rclow_cpd_0.1p tt_cpd_0.1p tt_cpd_0.5p,"$(subst _cpd_,$(comma) cpd ,$(run))=$(call DATASHEET_RUN,loop)/$(run)/loop.raw") \
+		--title "Loop gain by Tian's method (signoff sim scripts/datasheet.toml loop, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_loop.md --made-by datasheet-loop \
+		--title "Loop gain at ss_cold_rclow and tt" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_LOOP)" \
+		--note "The loop is broken between the output node and RF. The phase margin is least at ss_cold_rclow with the 0.1 pF photodiode. The plot shows that run and tt with 0.1 pF and 0.5 pF." \
+		$(foreach run,ss_cold_rclow_cpd_0.1p ss_cold_rclow_cpd_0.5p tt_cpd_0.1p tt_cpd_0.5p,--row "$(subst _cpd_,$(comma) cpd ,$(run))=$(run)") \
+		--column "loop.loop_gain_db=Loop gain at 100 kHz (dB)" --column "loop.crossover_mhz=Crossover (MHz)" \
+		--column "loop.pm_deg=Phase margin (deg)" --column "loop.fold_pole_ghz=Fold pole (GHz)" \
+		--plot doc/datasheet/loop.png
+
+# Eye at tt and where it is least open
+datasheet-eye: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_EYE))
+	$(PYTHON) -m hemlock.plot eyes doc/datasheet/eye.png \
+		$(foreach corner,tt ss_cold_rclow,$(corner)=$(call DATASHEET_RUN,eye)/$(corner)/eye.raw) \
+		--title "OUT at 250 Mb/s, PRBS7, 10 uA (signoff sim scripts/datasheet.toml eye, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_eye.md --made-by datasheet-eye \
+		--title "Eye at 250 Mb/s" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_EYE)" \
+		--note "The eye is drawn at tt and at ss_cold_rclow, the corner of the least vertical opening in the sign-off." \
+		--row tt=tt --row ss_cold_rclow=ss_cold_rclow \
+		--column "eye.eye_height_pct=Vertical opening (%)" \
+		--plot doc/datasheet/eye.png
+
+# Wake-up at tt
+datasheet-wake: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_WAKE))
+	$(PYTHON) -m hemlock.plot wake doc/datasheet/wake.png $(call DATASHEET_RUN,wake)/tt/wake.raw \
+		--title "Wake-up at tt (signoff sim scripts/datasheet.toml wake, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_wake.md --made-by datasheet-wake \
+		--title "Wake-up at tt" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_WAKE)" \
+		--note "EN rises at 20 ns. FC is the sequencer's fast-charge output before its buffer. The settling error is OUT at READY against its level over 2.3 to 2.4 us." \
+		--row tt=tt \
+		--column "wake.ready_ns=EN to READY (ns)" --column "wake.settle_error_pct=OUT error at READY (%)" \
+		--column "wake.fc_error_pct=OUT error at FC fall (%)" --column "wake.final_offset_mv=Final offset (mV)" \
+		--plot doc/datasheet/wake.png
+
+# Run the model at every corner and its long records
+# PRBS20 and a finer record check the PRBS15 figure that CI holds, and the
+# error ratio against amplitude is plotted at tt and at the worst corner.
+.PHONY: model-records
+model-records: datasheet-layout $(VENV)/ready
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,model --corner $(DATASHEET_CORNER_LIST) --at temp=-20$(comma)27$(comma)85 --samples 0)
+	$(PYTHON) scripts/model_records.py --out doc/runs/model_records.md --plot doc/datasheet/error_ratio.png

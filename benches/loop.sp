@@ -47,6 +47,7 @@ let tloop = (ac1.tvv*tii - 1)/(ac1.tvv + tii + 2)
 let tmag = mag(tloop)
 let tphase = 180/pi*cph(tloop)
 let tdb = db(tloop)
+write loop.raw tloop
 meas ac loop_gain_db find tdb at=1e5
 meas ac crossover_hz when tmag=1 fall=1
 meas ac phase_at_crossover find tphase when tmag=1 fall=1

@@ -62,6 +62,7 @@ cload2 out2 0 100f
 .control
 save v(out) v(out2) v(en) v(fc_d) v(ready)
 tran 1n 2.4u
+write wake.raw v(en) v(fc_d) v(ready) v(out)
 
 * enable to READY
 meas tran t_en when v(en)=$&vhalf rise=1

@@ -251,3 +251,59 @@ coupling to OUT counts fully, although the follower carries OUT with VO, and IN'
 coupling to FB does not add to CF as it should. circuits/tia_core_wire_loads.spice
 now keeps the couplings between signal nets apart, and the schematic gives
 51.0 deg there.
+
+Model of the output node
+------------------------
+
+The first model gave VO's output impedance and the follower one pole each. Its
+bandwidth was 6.8% above the transistors at tt (298.8 against 279.7 MHz,
+``signoff sim signoff/hemlock.toml model --corner tt``, core extracted). The
+sinks' gate line VSN is held only by its 0.5 pF behind the 50 kohm filter, so
+the sinks' gate-drain capacitance lets it follow VO above a few MHz, and VO's
+resistance falls from 7.0 kohm at 100 kHz to 3.4 kohm above 10 MHz. With VSN
+held at AC ground in a scratch run of the block deck, it stays at 7.0 kohm to
+10 MHz. The transistors' 1 MHz reference level carries that lag, and a model
+without it put the -3 dB point too high. The output impedance and the follower
+now have a lag term (hemlock.response.lag_pole), and the error at tt is 1.4%.
+
+Follower at the slow corners
+----------------------------
+
+With the lag term, the follower fit at ss_cold settled on a lag at 502 MHz and
+a pole at 2.9 THz, and after the lag was bounded two decades under the top of
+the band the model missed the transistors by 21.9% at ss_cold and 17.6% at
+ss_cold_rclow. There MN5 is weak, and its gate-source capacitance carries VO
+to OUT above the output pole, so the gain levels off at 0.14 at 10 GHz instead
+of falling. The follower now has that zero, and the bandwidth error is at most
+3.4% (ss_cold_rclow) over the six corners.
+
+Follower noise by difference
+----------------------------
+
+The first model took the follower's own noise as the noise at OUT less the
+follower's gain times the noise at VO. The two are within 1% of each other at
+50 MHz, so a small error in the gain gave 6.9 nV/rtHz at OUT, and the model's
+input noise was 2.28 pA/rtHz against 1.92 from the transistors at tt. A fourth
+.noise run now holds VO at AC ground and reads the follower's noise at OUT
+directly, and the model gives 1.89 pA/rtHz.
+
+Noise beyond the channel's band
+-------------------------------
+
+The first sensitivity integrated the noise at OUT up to 20 GHz and gave 1.63 uA
+at tt, with 558 uV rms at OUT. Above the closed-loop bandwidth the input noise
+rises as fast as the transimpedance falls, so OUT's noise stays near 12 nV/rtHz
+up to the amplifier's own bandwidth, 340 uV rms of it between 300 MHz and
+1 GHz. A decision circuit never sees that band. The record and the noise now
+both pass through a reference receiver, a fourth-order Bessel-Thomson low pass
+at 0.75 times the bit rate, which gives 152 uV rms and 0.443 uA at tt.
+
+Sampling instant of the sensitivity
+-----------------------------------
+
+The sensitivity first sampled each bit within its own bit period. At ss_cold
+the channel and the receiver delay the data by more than a bit, so a sample
+belonged to the bit before, and the worst margin was 0.21 of the amplitude
+where the record itself settles within 1% in one bit. ss_cold then needed
+1.25 uA. The instant is now searched over three bits from each bit's start,
+and ss_cold needs 0.553 uA.

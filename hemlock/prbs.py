@@ -1,4 +1,4 @@
-"""PRBS7 photocurrent source"""
+"""PRBS photocurrent source"""
 
 import argparse
 import os
@@ -12,15 +12,30 @@ LEAD_BITS = 4
 PERIODS = 2
 
 
-def prbs7(length=127):
-    """PRBS7 bits from x^7 + x^6 + 1, seed all ones, stage 7 shifted out first."""
-    stages = [1] * 7
+# Feedback taps of the usual PRBS polynomials, x^order + x^tap + 1
+TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 20: 3, 23: 18, 31: 28}
+
+
+def prbs(order, length=None):
+    """PRBS bits from x^order + x^tap + 1, seed all ones, the last stage shifted out first."""
+    if order not in TAPS:
+        raise ValueError(f"no PRBS{order}; known orders are {sorted(TAPS)}")
+    if length is None:
+        length = 2 ** order - 1
+    tap = TAPS[order]
+    state = (1 << order) - 1
     bits = []
     for _ in range(length):
-        bits.append(stages[6])
-        feedback = stages[6] ^ stages[5]
-        stages = [feedback] + stages[:6]
+        last = (state >> (order - 1)) & 1
+        bits.append(last)
+        feedback = last ^ ((state >> (tap - 1)) & 1)
+        state = ((state << 1) | feedback) & ((1 << order) - 1)
     return bits
+
+
+def prbs7(length=127):
+    """PRBS7 bits from x^7 + x^6 + 1, seed all ones, stage 7 shifted out first."""
+    return prbs(7, length)
 
 
 def bit_sequence(periods=PERIODS, lead_bits=LEAD_BITS):

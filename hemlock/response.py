@@ -62,14 +62,14 @@ def bandwidth_3db(frequency, response, midband_hz=None):
     return float(10 ** (np.log10(left_hz) + fraction * np.log10(right_hz / left_hz)))
 
 
-def fit_single_pole(frequency, response, max_hz=None):
+def fit_single_pole(frequency, response, max_hz=None, min_hz=None):
     """DC gain and pole frequency of gain / (1 + j f / pole), least squares on complex data."""
     frequency, response = _checked(frequency, response)
-    if max_hz is not None:
-        keep = frequency <= max_hz
+    if max_hz is not None or min_hz is not None:
+        keep = (frequency <= (np.inf if max_hz is None else max_hz)) & (frequency >= (min_hz or 0))
         frequency, response = frequency[keep], response[keep]
         if len(frequency) < 2:
-            raise ValueError(f"fewer than two points up to {max_hz:g} Hz")
+            raise ValueError(f"fewer than two points from {min_hz or 0:g} to {max_hz or np.inf:g} Hz")
     response = response.astype(complex)
 
     # Start from the linearized fit, response * (1 + j f / pole) = gain
@@ -93,3 +93,58 @@ def fit_single_pole(frequency, response, max_hz=None):
     if not result.success:
         raise ValueError(f"single-pole fit did not converge: {result.message}")
     return float(result.x[0]), float(np.exp(result.x[1]))
+
+
+
+def lag_pole(frequency, gain, pole, ratio, lag, zero=np.inf):
+    """gain (1 + (ratio - 1) / (1 + j f / lag)) (1 + j f / zero) / (1 + j f / pole)."""
+    frequency = np.asarray(frequency, dtype=float)
+    return (gain * (1 + (ratio - 1) / (1 + 1j * frequency / lag)) * (1 + 1j * frequency / zero)
+            / (1 + 1j * frequency / pole))
+
+
+def fit_lag_pole(frequency, response, max_hz=None, with_zero=False):
+    """Gain, pole, low-frequency ratio, lag frequency and zero of lag_pole, least squares on relative error.
+
+    ratio is the response at DC over gain, the level above the lag, so a
+    response that falls by half between kHz and MHz before its pole has
+    ratio 2. ratio is held between 0.1 and 10, and the lag two decades under
+    the top of the band, where it can't stand in for the pole. with_zero adds
+    a zero above the pole, for a stage with feedthrough; without it the zero
+    returned is inf.
+    """
+    frequency, response = _checked(frequency, response)
+    if max_hz is not None:
+        keep = frequency <= max_hz
+        frequency, response = frequency[keep], response[keep]
+    if len(frequency) < 6:
+        raise ValueError("a lag and a pole need at least six points")
+    response = response.astype(complex)
+    lowest, highest = np.log(frequency[0]), np.log(frequency[-1] / 100)
+    if highest <= lowest:
+        raise ValueError("a lag and a pole need a band of more than two decades")
+
+    # Start from one pole above the lag and the lowest point for the ratio
+    upper = frequency >= np.sqrt(frequency[0] * frequency[-1])
+    gain, pole = fit_single_pole(frequency[upper], response[upper])
+    ratio = float(np.real(response[0] / gain))
+    middle = np.abs(response) <= abs(gain) * (1 + ratio) / 2
+    lag = float(frequency[np.argmax(middle)]) if middle.any() else float(frequency[0])
+    floor = min(max(abs(response[-1] / gain), 1e-3), 0.5)
+
+    def unpack(parameters):
+        zero = parameters[1] + parameters[4] if with_zero else np.inf
+        return parameters[0], np.exp(parameters[1]), parameters[2], np.exp(parameters[3]), np.exp(zero)
+
+    def error(parameters):
+        difference = lag_pole(frequency, *unpack(parameters)) / response - 1
+        return np.concatenate([difference.real, difference.imag])
+
+    start = np.array([gain, np.log(pole), min(max(ratio, 0.2), 5.0), np.clip(np.log(lag), lowest, highest),
+                      -np.log(floor)])
+    bounds = ([-np.inf, -np.inf, 0.1, lowest, 0.0], [np.inf, np.inf, 10.0, highest, np.inf])
+    result = least_squares(error, start, bounds=bounds, x_scale=np.array([abs(gain), 1.0, 1.0, 1.0, 1.0]),
+                           xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ValueError(f"lag and pole fit did not converge: {result.message}")
+    return tuple(float(value) for value in unpack(result.x))

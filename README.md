@@ -100,15 +100,19 @@ The transimpedance plot is made by `make docs` (through `make plots`) from `sign
 
 ## Getting started
 
-You need the machine's tools on PATH: ngspice 45, Icarus Verilog, Magic, netgen, KLayout and `signoff`, the project's sign-off command. Python 3.11 with numpy is needed as well; scipy, pytest and matplotlib are installed from PyPI into `build/venv` by make (see `requirements.txt`).
+You need the machine's tools on PATH: ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD and `signoff`, the project's sign-off command, with the OpenROAD flow scripts in `$FLOW_HOME` and the SKY130 kit in `$PDK_ROOT`. Python 3.11 with numpy is needed as well; scipy, pytest and matplotlib are installed from PyPI into `build/venv` by make (see `requirements.txt`).
+
+The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Command | What it does |
 |---|---|
 | `make eye` | Builds the PRBS source, the sequencer and the drawn core, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots build/eye_tt.png |
-| `make test` | Runs the tests of the measurement code (`pytest tests`) |
+| `make test` | Runs the tests of the measurement code and the model (`pytest tests`) |
 | `make layout` | Draws tia_core into build/layout/tia_core.gds with layout/tia_core.tcl |
 | `make signoff` | Runs `signoff run` on every configuration in signoff/ but the locked limits |
 | `make docs` | Refreshes the committed plots, doc/eye_tt.png and doc/transimpedance.png |
+| `make datasheet` | Runs the datasheet's benches and the model's long records, and refreshes doc/datasheet/ and their records in doc/runs/ |
+| `scripts/flow.sh` | Takes the sequencer through the OpenROAD flow into build/flow |
 
 `make signoff` stops at the first configuration whose last line is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. CI runs it through `.ci/run`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
 
@@ -141,12 +145,14 @@ The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN
 | circuits/hemlock_pixel.spice | Analog top, included by the benches |
 | layout/tia_core.tcl | Magic script that draws tia_core from the kit's device generators |
 | rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 10, N2 = 17) |
-| benches/ | ngspice decks, one for each bench of the configurations in signoff/ |
+| flow/ | OpenROAD flow settings, constraints and timing script of the sequencer |
+| benches/ | ngspice decks, one for each bench of the configurations in signoff/, and the sequencer's testbench and reset test |
+| hemlock/model.py, hemlock/model_bench.py | The channel's model of transfer, noise and bit errors, and its bench |
 | hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, plots |
-| scripts/ | Recorded runs outside CI, and the layout picture |
+| scripts/ | The sequencer's bench and flow scripts, recorded runs outside CI, datasheet tables and the layout picture |
 | signoff/ | Sign-off configurations, the locked limits and the open items |
 | tests/ | Tests of the measurement code, their cases, and the planted faults |
-| doc/ | Design review, design notes, recorded runs and plots |
+| doc/ | Datasheet, design review, design notes, recorded runs and plots |
 
 ## Verification
 
@@ -172,6 +178,22 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
 | openloop | The core's gain from IN to VO, loop broken at FB | gain_db |
 | charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
+| model | `python3 -m hemlock.model_bench`: block runs, the model, and the closed-loop AC as reference | bw_error_pct, sensitivity_ua, and the model's transimpedance, bandwidth and noise |
+| sequencer | `scripts/sequencer.sh`: the sequencer's testbench and reset test in Icarus | failures, unknown_outputs |
+| flow | `scripts/flow.sh`: the sequencer through the OpenROAD flow, timed at its slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations, power_100mhz_uw |
+
+The model (hemlock/model.py) takes its parameters from block runs that its bench makes at the same corner with the core extracted: the amplifier with the loop broken at FB, the feedback network, the input node and three open-loop .noise runs. It is compared with the closed-loop AC of the whole channel on the -3 dB bandwidth (row model_bandwidth). Its sensitivity comes from a PRBS15 record at 250 Mb/s through a reference receiver (a fourth-order Bessel-Thomson low pass at 0.75 times the bit rate), with the output noise taken as Gaussian; the error ratio is the mean over the record's bits of the tail beyond each bit's distance to the threshold. The own row sensitivity holds it at 85 C against 0.64 uA, the figure of a channel at the specification's transimpedance, bandwidth and noise limits (doc/runs/model_records.md). The same bound at each corner's own temperature is a stretch row, missed at ss_cold_rclow and -20 C.
+
+Four faults are planted, each a patch that signoff applies to a copy of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/rf_half_length.patch | RF netlisted and drawn at half its length | transimpedance |
+| tests/faults/cf_decimal_slip.patch | CF netlisted and drawn 53 um wide instead of 5.3 um | sensitivity, a figure of the model |
+| tests/faults/layout_missing_vdda_via.patch | A via from MP1's sources to the ring left out of the layout | lvs (signoff/tia_core.toml) |
+| tests/faults/sync_not_cleared.patch | The synchroniser left out of the sequencer's asynchronous clear | sequencer_bench |
+
+The raw files are read by the project's own reader, hemlock/rawfile.py. spicelib's RawRead (PyPI, 1.6.4) was tried through a wrapper on the reader's own test cases (tests/test_rawfile.py). It reads several plots in one file and refuses a binary block that is cut short, but it accepted a binary block with bytes beyond its header's count, an ascii file that holds more points than its header gives, an unknown flag and a misnumbered variable, and it returns no plot at all for a file cut inside its header. The project needs a file that does not match its header to fail, so the own reader stays, and spicelib is not installed.
 
 Runs kept outside CI are make targets whose output is committed in doc/runs/:
 
@@ -182,3 +204,5 @@ Runs kept outside CI are make targets whose output is committed in doc/runs/:
 | `make bandwidth-attempts` | The three attempts at the bandwidth with fast transistors and high passives, doc/runs/bandwidth_rchigh_attempt1.md to 3 |
 | `make mismatch-ff-cold` | 30 mismatch samples of the ac bench at ff_cold, doc/runs/ac_ff_cold_mismatch.md |
 | `make cpu-times` | CPU time of one run of each bench at tt, doc/runs/cpu_times.md |
+| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: supply rejection, linear range to 20 uA, overload, noise density) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
+| `make model-records` | The model at every corner and at 85 C, with PRBS20 and finer PRBS15 records and the error-ratio plot, doc/runs/model_records.md |

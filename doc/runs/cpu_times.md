@@ -6,12 +6,15 @@ seconds of the whole command, signoff's own start-up included.
 
 | Bench | Runs at tt | CPU s |
 |---|---|---|
-| ac | 1 | 3.0 |
-| loop | 5 | 7.2 |
-| noise | 1 | 3.1 |
-| eye | 1 | 44.8 |
-| wake | 1 | 13.7 |
-| startup | 1 | 4.5 |
-| power | 1 | 2.9 |
-| powerdown | 1 | 6.6 |
-| charge | 1 | 6.3 |
+| ac | 1 | 2.9 |
+| loop | 5 | 6.4 |
+| noise | 1 | 3.2 |
+| eye | 1 | 48.5 |
+| wake | 1 | 14.3 |
+| startup | 1 | 3.7 |
+| power | 1 | 2.7 |
+| powerdown | 1 | 6.8 |
+| charge | 1 | 5.1 |
+| model | 2 | 10.9 |
+| sequencer | 1 | 2.3 |
+| flow | 1 | 76.5 |
