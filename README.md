@@ -19,13 +19,15 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit c2a1894 with an empty HOME and a copy of shared/ beside it, and again of commit 524b750, which changed only documents, plot titles and the CPU-time record and gave the same tables. The verdicts were SIGNOFF OPEN for hemlock, hemlock_crossings and hemlock_schematic, and SIGNOFF PASS for tia_core. A row of a missed limit is on the list of open items, `signoff/pending`, with its reason.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit eecfb85 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF OPEN for hemlock, hemlock_crossings and hemlock_schematic, and SIGNOFF PASS for tia_core, and the faults of hemlock and tia_core were all caught. A row of a missed limit is on the list of open items, `signoff/pending`, with its reason.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
 ### The channel, core extracted (signoff/hemlock.toml)
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C), ff_hot (1.98 V, 85 C) and the crossing ss_cold_rclow (slow transistors with low res and cap, 1.62 V, -20 C). Mismatch rows run 30 fixed-seed samples.
+
+The model's rows come from its bench's block runs on the extracted core. The sequencer's rows come from Icarus and from the routed sequencer, so signoff labels them met without naming a netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,12 +46,12 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 | Vertical eye opening at 250 Mb/s | at least 60 | 98.051 | % | ss_cold_rclow | 98.051 | 98.546 | met on the schematic |
 | Midband transimpedance under mismatch | at least 71 | 73.933 | dBohm | tt sample 26 | 73.933 | 74.687 | met on the schematic |
 | Output DC level under mismatch, one sigma, reported as is | no limit | 0.00391 | V | tt, sigma of 30 samples | 0.00391 | 0.00391 | measured on the schematic (stretch) |
-| Model against transistors, -3 dB bandwidth | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, -3 dB bandwidth | at most 10 | 3.4103 | % | ss_cold_rclow | 0.76911 | 3.4103 | met on the schematic |
+| Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners | at least 0 | 1.2314 | ns | tt | 1.2314 | 1.2314 | met |
+| Worst hold slack, slow and fast corners | at least 0 | 0.1577 | ns | tt | 0.1577 | 0.1577 | met |
+| Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Fold-node pole with the output node at AC ground | at least 8 | 19.285 | GHz | ff_cold | 19.285 | 19.285 | met on the schematic |
 | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.1466 |  | ss_cold_rclow cpd=0.1p | 4.1466 | 35.968 | met on the schematic |
 | Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 56.445 | deg | ss_cold cpd=0.1p sample 2 | 56.445 | 61.038 | met on the schematic |
@@ -58,6 +60,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80926 |  | ss_hot | 0.80926 | 0.83763 | met on the schematic |
 | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
 | Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.39722 | % | ss_cold sample 21 | 0.00039582 | 0.39722 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.60965 | uA | ss_cold_rclow temp=85 | 0.47585 | 0.60965 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.67957 | uA | ss_cold_rclow | 0.43472 | 0.67957 | missed on the schematic (stretch) |
 
 ### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
 
