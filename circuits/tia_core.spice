@@ -27,9 +27,11 @@ xrsn VSND VSN VSSA sky130_fd_pr__res_high_po w=0.35 l=50
 * feedback from FB, which the top joins to VO (the loop bench breaks it there)
 * RF about 6.4 kohm at tt (body 325 ohm/sq, one 221 ohm head)
 xrf FB IN VSSA sky130_fd_pr__res_high_po w=1.41 l=26.6
-* CF about 57 fF, bottom plate on IN, where its few fF to the substrate only
+* CF about 66 fF, bottom plate on IN, where its few fF to the substrate only
 * add to the input capacitor
-xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* 5.7 um keeps 50 deg under mismatch at the slow crossing with 0.1 pF; each
+* 0.1 um costs about 5 MHz of bandwidth with fast transistors and high passives.
+xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 
 * input capacitance, about 135 fF
 * It lowers the crossover with a 0.1 pF photodiode, where the fold pole

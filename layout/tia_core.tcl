@@ -15,7 +15,7 @@ array set dev {
     mn6   {nfet_01v8        2    0.5  16}
     rsn   {res_high_po_0p35 0.35 50   2}
     rf    {res_high_po_1p41 1.41 26.6 1}
-    cf    {cap_mim_m3_1     5.3  5.3  1}
+    cf    {cap_mim_m3_1     5.7  5.7  1}
     cin   {cap_mim_m3_1     8    8    1}
 }
 
