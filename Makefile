@@ -82,10 +82,10 @@ netlists: build
 	scripts/netlists.sh doc/runs/netlists_ss_cold.md
 
 bandwidth-attempts: build
-	scripts/attempts.sh bandwidth
+	scripts/bandwidth_attempts.sh
 
 headroom-attempts: build
-	scripts/attempts.sh headroom
+	scripts/headroom_attempts.sh
 
 mismatch-ff-cold: build
 	$(SIM) ac --corner ff_cold --samples 30

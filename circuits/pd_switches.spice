@@ -79,10 +79,10 @@ xrcbc1 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcbc2 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcbc3 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcbc4 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xmncc1 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmncc2 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmncc3 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmncc4 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmncc1 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncc2 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncc3 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncc4 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc vr2c fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc vcasc fce VCAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

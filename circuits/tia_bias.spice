@@ -15,16 +15,16 @@ xmpm VSND VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2r vr2 vr2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* VCAS = vr2/2 - (3 IBIAS/10) x 25 kohm, about 0.37 V at tt; a ratio of matched
+* VCAS = vr2/2 - (IBIAS/5) x 25 kohm, about 0.40 V at tt; a ratio of matched
 * resistors, because the fold window at ff_hot is too narrow for IBIAS x R alone;
 * the lower one returns to the footed NR so power-down cuts it; 50 kohm each keeps
 * the divider's 8 uA small against the second replica's 125 uA at tt
 xrct vr2 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 xrcb VCAS NR VSSA sky130_fd_pr__res_high_po w=0.69 l=105
 
-* IBIAS diode and its 3:10 sink from VCAS, long L for matching
+* IBIAS diode and its 1:5 sink from VCAS, long L for matching
 xmnb IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnc VCAS IBN NR VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnc VCAS IBN NR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling, 0.5 pF each: VCAS settles in about 13 ns at tt (25 kohm), and its
 * resistor noise is cut about fourfold at 50 MHz

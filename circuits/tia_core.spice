@@ -11,9 +11,11 @@ xmp1 fold IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.0
 * footer, about 10 ohm at tt so it degenerates gm_n by less than 10%
 xmnf nsrc EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
-* cascode at minimum length; 36 um trades the fold pole at ss_cold against
-* its Vdsat at ff_hot, where the fold window is narrowest
-xmp3 VO VCAS fold VDDA sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=5.22 as=5.8 pd=40.32 ps=46.4
+* cascode at minimum length, 9 fingers of 4.4 um
+* Its source-gate voltage sets the fold node, so its width moves headroom from
+* MP3 at fs_hot to MP1 at ff_hot; with the VCAS term at IBIAS/5 both keep 50 mV
+* under mismatch there.
+xmp3 VO VCAS fold VDDA sky130_fd_pr__pfet_01v8 w=39.6 l=0.15 nf=9 ad=5.742 as=6.38 pd=43.92 ps=50.4
 
 * fold sinks and their diode, ratio 2.75 so alpha is about 0.34; long L for output resistance
 xmn4d VSND VSND VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
@@ -27,10 +29,10 @@ xrsn VSND VSN VSSA sky130_fd_pr__res_high_po w=0.35 l=50
 * feedback from FB, which the top joins to VO (the loop bench breaks it there)
 * RF about 6.4 kohm at tt (body 325 ohm/sq, one 221 ohm head)
 xrf FB IN VSSA sky130_fd_pr__res_high_po w=1.41 l=26.6
-* CF about 66 fF, bottom plate on IN, where its few fF to the substrate only
+* CF about 70 fF, bottom plate on IN, where its few fF to the substrate only
 * add to the input capacitor
 * 5.7 um keeps 50 deg under mismatch at the slow crossing with 0.1 pF; each
-* 0.1 um costs about 5 MHz of bandwidth with fast transistors and high passives.
+* 0.1 um costs about 4 MHz of bandwidth with fast transistors and high passives.
 xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 
 * input capacitance, about 135 fF

@@ -162,10 +162,33 @@ about 135 fF (8 by 8 um MIM), and a larger VCAS current term (3 IBIAS/10 through
 first had 29 fF of wiring on the fold node, which cost 3.2 deg at ss_cold. The
 generators' full-height metal1 beside the fold columns was cut back and the
 enable track moved away from the fold bar, which brought the wiring to 16 fF.
-On the extracted core the margin at 0.1 pF is 59.1 deg at ss_cold and 51.3 deg
-at ss_cold_rclow, and the least of 30 mismatch samples is 56.4 and 48.6 deg
-(CI run of ``signoff run signoff/hemlock.toml``). The second stands on the open
-list.
+On the extracted core the margin at 0.1 pF was then 59.1 deg at ss_cold and
+51.3 deg at ss_cold_rclow, and the least of 30 mismatch samples 56.4 and
+48.6 deg (CI run of ``signoff run signoff/hemlock.toml`` on commit eecfb85).
+
+Phase margin under mismatch at the slow crossing
+------------------------------------------------
+
+The least of 30 samples at ss_cold_rclow with 0.1 pF, 48.6 deg, missed the
+50 deg of ``phase_margin_mismatch_rclow``, with a spread of about 1 deg rms.
+These were tried with ``signoff sim signoff/hemlock.toml loop --corner
+ss_cold_rclow --at cpd=0.1p --samples 30`` in scratch copies of the sources,
+each with its core drawn again:
+
+- MN4D, MN4 and MN6 at 0.75 um and 1.5 times their widths, for less mismatch
+  in the fold mirror: least 48.7 deg, so the sinks do not set the spread.
+- MPM and MN4D at twice their widths: least 48.9 deg, at 3.57 mW.
+- The input capacitor at 9, 10 and 11 um: least 49.3, 50.1 and 50.9 deg, but
+  at 11 um the model's sensitivity at ss_cold_rclow and 85 C is 0.637 uA
+  against its bound of 0.64.
+- CF at 5.6 and 5.8 um: least 50.1 and 51.5 deg, with 207 and 198 MHz at
+  ss_cold and 161 and 154 MHz at ff_hot_rchigh, and the sensitivity falls to
+  0.604 and 0.601 uA.
+
+CF is now 5.7 um. The fresh review of the change (fifth table of the design
+review) found it sound at the locked corners, and its costs are at the fast
+crossing with high passives (note "Bandwidth with fast transistors and high
+passives").
 
 Bandwidth with fast transistors and high passives
 -------------------------------------------------
@@ -174,25 +197,43 @@ At ff, 1.98 V and 85 C with high res and cap the loop is far overdamped, and
 the bandwidth is close to 1/(2 pi RF CF_eff), where CF_eff is CF plus Ct/A0, the
 input node's capacitance over the amplifier's gain. The folded cascode's gain
 at the fast corners is only about 28 dB, because MP1 at 3 mA and 0.15 um has
-about 400 ohm of output resistance and MP3's own gain there is about 5. The
-bandwidth is 172.3 MHz on the extracted core against 180, while the slow
-crossing needs the same RF, CF and input capacitance for its phase margin.
-Each attempt below is recorded by ``make bandwidth-attempts`` on the extracted
-core, against the design as committed:
+about 400 ohm of output resistance and MP3's own gain there is about 5. With
+CF at 5.3 um the bandwidth was 172.3 MHz on the extracted core against 180.
+Since CF is 5.7 um, for the phase margin under mismatch at the slow crossing,
+it is 158.8 MHz at 85 C and 173.9 MHz at -20 C. Each attempt below is
+recorded by ``make bandwidth-attempts`` on the extracted core, against the
+design as committed:
 
 1. A larger VCAS current term (7 IBIAS/10), for more source-drain voltage and
-   output resistance in MP1 at the fast corners: 175.5 MHz, and MP3 at fs_hot
+   output resistance in MP1 at the fast corners: 162.0 MHz, and MP3 at fs_hot
    with 20 uA goes into triode (doc/runs/bandwidth_rchigh_attempt1.md).
-2. MP3 at 0.2 um and 48 um, for more gain in the cascode: 175.3 MHz, and the
+2. MP3 at 0.2 um and 48 um, for more gain in the cascode: 154.1 MHz, and the
    longer MP3's higher threshold pushes MP1 into triode at ff_hot
    (doc/runs/bandwidth_rchigh_attempt2.md).
-3. CF cut to 5.0 um and the input capacitor to 2 um: 201.6 MHz, but the phase
-   margin at ss_cold_rclow falls to 46.3 deg (doc/runs/bandwidth_rchigh_attempt3.md).
+3. CF back at 5.3 um: 173.8 MHz, but 48.0 deg at the least of 30 mismatch
+   samples at ss_cold_rclow (doc/runs/bandwidth_rchigh_attempt3.md).
+4. CF at 5.3 um with the input capacitor at 11 um, as the fifth review
+   proposed: 162.5 MHz, 50.3 deg under mismatch, and a sensitivity of
+   0.637 uA at ss_cold_rclow and 85 C against its bound of 0.64
+   (doc/runs/bandwidth_rchigh_attempt4.md).
 
 More gain at the fast corners would need longer input devices or a gain-boosted
 cascode, and more current at ss_cold is not in the power budget, because the
 pair's current at ss_cold is a twelfth of tt. The row stands in
 ``signoff/hemlock_crossings.toml`` as out of reach, with its best figure.
+
+Attempts drawn without a match
+------------------------------
+
+In this cut, a variant with CF at 5.3 um and a 2 um input capacitor gave an
+amplifier gain of 0.01 in the model's block runs. ``signoff extract`` of that
+variant found the input capacitor's top plate unconnected, because the layout
+script does not reach so small a capacitor. The previous cut's third bandwidth
+attempt used the same 2 um capacitor with the same script, so it was very
+likely simulated without it. Nothing checked a variant's drawing against its
+netlist. scripts/attempts_lib.sh now runs ``signoff extract
+signoff/tia_core.toml tia_core`` on every variant and stops when it does not
+match, and that attempt was replaced by CF at 5.3 um alone.
 
 Fold mirror matching
 --------------------
@@ -220,13 +261,45 @@ copy's nrc differ by 0.1 to 3.1 mV when FC falls (charge bench,
 Headroom under mismatch at ff_hot
 ---------------------------------
 
-MP1 keeps 56.8 mV beyond Vdsat at ff_hot with 20 uA, but the least of 30
-samples is 48.6 mV (``mp1_headroom_20u_mismatch`` in
-``signoff/hemlock_schematic.toml``). A lower VCAS would mend it but would take
-the same margin from MP3 at fs_hot, which has 53.8 mV. VCAS follows half the
-trip point, while the window at these two corners moves with VDDA and with
-MP3's threshold, which the divider does not track. The row stands on the open
-list.
+MP1 kept 56.8 mV beyond Vdsat at ff_hot with 20 uA, but the least of 30
+samples was 48.6 mV (``mp1_headroom_20u_mismatch`` in
+``signoff/hemlock_schematic.toml``), while MP3 had 53.8 mV at fs_hot. VCAS
+follows half the trip point, and the window at these two corners moves with
+VDDA and with MP3's threshold, which the divider does not track. Three
+attempts were recorded by ``scripts/attempts.sh headroom`` in commit 161ca09
+(doc/runs/mp1_headroom_attempt1.md to 3 there), each against CF at 5.7 um and
+MP3 at 36 um:
+
+1. The VCAS current term at 4 IBIAS/10: 63.4 mV under mismatch, but MP3 at
+   fs_hot falls to 32.0 mV.
+2. MP3 at 44 um: 85.3 mV, with MP3 at fs_hot at 43.4 mV.
+3. MP1 at 90 um: 55.9 mV, with MP3 at fs_hot at 37.3 mV and 3.45 mW at tt.
+
+A smaller step, MP3 at 37.8 um, gave MP1 58.7 mV under mismatch and MP3
+52.2 mV nominal at fs_hot, but the sixth review found MP3 at 38.6 mV under
+mismatch there, where no row looked. MP3 is now 39.6 um (9 fingers of 4.4 um)
+and the VCAS term IBIAS/5, which raises VCAS by about 25 mV at tt. MP1 keeps
+52.8 mV under mismatch at ff_hot, and MP3 61.8 mV at fs_hot (``signoff sim
+signoff/hemlock_schematic.toml headroom --samples 30`` at each corner, in a
+scratch copy before the change was taken).
+
+With high res and cap at the same fs corner, VCAS is 9 mV lower and 20 uA
+through the larger RF raises VO further, so MP3 keeps 52.4 mV nominal but
+40.1 mV at the least of 30 samples (``mp3_headroom_20u_mismatch``). Three
+attempts are recorded by ``make headroom-attempts``:
+
+1. The second replica at a quarter of the pair: 43.4 mV, with MP1 at 49.1 mV
+   under mismatch (doc/runs/mp3_headroom_attempt1.md).
+2. The VCAS term at IBIAS/10: 67.4 mV, with MP1 at 36.9 mV
+   (doc/runs/mp3_headroom_attempt2.md).
+3. MP3 back at 37.8 um: 41.5 mV, with MP1 at 43.6 mV
+   (doc/runs/mp3_headroom_attempt3.md).
+
+Both devices under mismatch need about 4 mV more window than the fold has at
+1.98 V and 85 C. The VCAS term is IBIAS through res_high_po, so it moves with
+the res corner where the window needs the opposite. A VCAS generator that
+tracks MP3's threshold and RF's value would be the next cut's change. The row
+stands on the open list as out of reach.
 
 Extracted core at ss_cold
 -------------------------

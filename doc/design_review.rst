@@ -314,3 +314,121 @@ at VDDA, start-up, noise at the corners and hot crossings (the filter
 resistor's own noise raises the input noise at 1 to 5 MHz, but the output
 noise from 0.1 to 250 MHz falls from 210 to 179 uV), the filter's DC drop, the
 active power and the VSN copy's ratios.
+
+Fifth review: CF at 5.7 um
+--------------------------
+
+CF was widened from 5.3 to 5.7 um to hold the loop's phase margin under
+mismatch at ss_cold_rclow with 0.1 pF. The change was given to a reviewer who
+had no part in it, with the specification and the plan. The reviewer ran
+``signoff sim`` on the extracted core with CF at 5.7 um and MP3 still at 36 um
+("review run").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Phase margin at ss_cold_rclow with 0.1 pF under mismatch: 53.62 deg
+       nominal, 1.0 deg rms, 51.26 deg at the least of the row's own 30
+       samples (review run). The size was chosen against those same seeds.
+     - note
+     - None. The nominal margin is more than three sigma above 50 deg. The
+       sixth reviewer checked two other seed sets (50.57 and 51.56 deg with
+       MP3 at 37.8 um).
+     - ``phase_margin_mismatch_rclow``
+   * - 2
+     - Bandwidth with fast transistors and high res and cap falls from 172.3
+       to 157.6 MHz at ff_hot_rchigh and from 190.5 to 173.4 MHz at
+       ff_cold_rchigh, which was met before.
+     - degrades a crossing row
+     - The attempts were recorded again against the new design, and the open
+       item's figure follows them.
+     - ``bandwidth_rchigh``; ``make bandwidth-attempts``
+   * - 3
+     - Input capacitance instead of CF: 50 fF more buys 1.2 deg for about
+       two thirds of CF's bandwidth cost at the fast crossing (review run,
+       with the photodiode standing in).
+     - risks a better trade being missed
+     - Recorded as attempt 4 (CF at 5.3 um, input capacitor at 11 um): 162.8
+       and 180.2 MHz, but the sensitivity at ss_cold_rclow and 85 C rises to
+       0.637 uA against its bound of 0.64, where CF gives 0.602. CF stays.
+     - doc/runs/bandwidth_rchigh_attempt4.md
+   * - 4
+     - Bandwidth at tt falls to 250.5 MHz and at ss_cold to 202.8 MHz; the
+       stretch row is missed at three corners.
+     - low
+     - None; the locked row has 11% in hand under mismatch at ss_cold.
+     - ``bandwidth``, ``bandwidth_stretch``
+   * - 5
+     - Records quoted 57 fF, 48.6 deg and 172.3 MHz, the new comment 5 MHz
+       for each 0.1 um where the runs give 3.7 to 4.3, and the pending row
+       of the phase margin no longer failed.
+     - degrades records
+     - The comment, the pending list, the notes, the README and the
+       datasheet were brought up to date.
+     - CI prints signoff/pending
+
+Checked and found sound by the same reviewer: the phase margin and fold ratio
+at every corner from 0.1 to 0.5 pF and at nine crossings, the schematic phase
+margin with the wire loads (53.3 deg at ss_cold_rclow), noise, the eye, the
+wake, the overload recovery and the model's agreement.
+
+Sixth review: MP3 and the VCAS term
+-----------------------------------
+
+MP3 was then widened from 36 to 37.8 um to give MP1 its 50 mV under mismatch
+at ff_hot with 20 uA. A second fresh reviewer worked the change in a private
+copy, on the schematic for headroom and on the extracted core for the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - MP3 at fs_hot with 20 uA under mismatch: 38.6 mV at the least of 30
+       samples, 12 of them under 50 mV, where no row looked. Its spread
+       follows VCAS (r = 0.81).
+     - risks the headroom budget
+     - MP3 is now 39.6 um and the VCAS term IBIAS/5 (the reviewer's variant
+       C), with the VCAS copy's sinks alike: MP1 keeps 52.8 mV under
+       mismatch at ff_hot and MP3 61.8 mV at fs_hot. fs_hot is a corner of
+       the schematic sign-off.
+     - ``mp1_headroom_20u_mismatch``; ``mp3_headroom_20u`` at fs_hot
+   * - 2
+     - fs at 1.98 V and 85 C with high res and cap, on no list: MP3 keeps
+       28.5 mV with 20 uA, because high res lowers VCAS and raises VO
+       through RF.
+     - risks headroom at a crossing
+     - With the rebalance it keeps 52.4 mV nominal, but 40.1 mV at the least
+       of 30 samples. fs_hot_rchigh is a corner of the schematic sign-off
+       with a mismatch row, out of reach after three recorded attempts.
+     - ``mp3_headroom_20u_mismatch``; ``make headroom-attempts``
+   * - 3
+     - The comment's ratio of MP1 to MP3 headroom (3.5 to 1) came from a
+       larger step; at this step it is about 6 to 1.
+     - degrades the written reasoning
+     - The comment no longer gives a ratio.
+     - none
+   * - 4
+     - The change costs 0.3 deg of phase margin at ss_cold_rclow (50.94 deg
+       at the least of 30 samples).
+     - none
+     - None. With the rebalance it is 50.61 deg.
+     - ``phase_margin_mismatch_rclow``
+
+Checked and found sound by the same reviewer: MP1 and MP3 leave saturation
+during the 200 uA overload but are back above 50 mV within 4 ns of its end;
+both are saturated 30 to 40 ns after EN, long before READY; MP1 and MP3 keep
+50 mV nominal at the five corners and ten crossings from -20 to 85 C, and the
+fold sinks keep 0.53 V beyond Vdsat up to 100 uA.

@@ -6,7 +6,7 @@ array set dev {
     mn1   {nfet_01v8_lvt    2    0.15 8}
     mp1   {pfet_01v8        5    0.15 16}
     mnf   {nfet_01v8        4    0.15 16}
-    mp3   {pfet_01v8        4    0.15 9}
+    mp3   {pfet_01v8        4.4  0.15 9}
     mn5   {nfet_01v8_lvt    5    0.15 8}
     mpvo  {pfet_01v8_hvt    1    0.15 1}
     mpout {pfet_01v8_hvt    1    0.15 1}

@@ -65,7 +65,7 @@ The model's rows come from its bench's block runs on the extracted core. The seq
 
 ### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
 
-The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C). The bandwidth at ff_hot_rchigh misses its limit. Three recorded attempts, in doc/runs/bandwidth_rchigh_attempt1.md to 3, show it out of reach while the slow crossing keeps its phase margin (design note "Bandwidth with fast transistors and high passives").
+The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C). The bandwidth misses its limit at both. Four recorded attempts, in doc/runs/bandwidth_rchigh_attempt1.md to 4, show it out of reach while the slow crossing keeps its phase margin under mismatch (design note "Bandwidth with fast transistors and high passives").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C).
 
 ### Rows on the schematic (signoff/hemlock_schematic.toml)
 
-The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors. The corners are the five above, ss_cold_rclow and ff_hot_rchigh.
+The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors. The corners are the five above, ss_cold_rclow, ff_hot_rchigh, and fs_hot and fs_hot_rchigh (fast NMOS and slow PMOS at 1.98 V and 85 C, with typical and with high res and cap), where MP3 has the least headroom. MP3 under mismatch at fs_hot_rchigh misses its 50 mV, out of reach after three recorded attempts (doc/runs/mp3_headroom_attempt1.md to 3, design note "Headroom under mismatch at ff_hot").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/rf_half_length.patch | RF netlisted and drawn at half its length | transimpedance |
-| tests/faults/cf_decimal_slip.patch | CF netlisted and drawn 53 um wide instead of 5.3 um | sensitivity, a figure of the model |
+| tests/faults/cf_decimal_slip.patch | CF netlisted and drawn 57 um wide instead of 5.7 um | sensitivity, a figure of the model |
 | tests/faults/layout_missing_vdda_via.patch | A via from MP1's sources to the ring left out of the layout | lvs (signoff/tia_core.toml) |
 | tests/faults/sync_not_cleared.patch | The synchroniser left out of the sequencer's asynchronous clear | sequencer_bench |
 
@@ -205,7 +205,8 @@ Runs kept outside CI are make targets whose output is committed in doc/runs/:
 |---|---|
 | `make crossings` | The shortest benches at ten crossings of the ranges (scripts/crossings.toml and scripts/crossings_schematic.toml), doc/runs/crossings.md |
 | `make netlists` | Loop, ac and noise at ss_cold on the schematic and on the extracted core, doc/runs/netlists_ss_cold.md |
-| `make bandwidth-attempts` | The three attempts at the bandwidth with fast transistors and high passives, doc/runs/bandwidth_rchigh_attempt1.md to 3 |
+| `make bandwidth-attempts` | The four attempts at the bandwidth with fast transistors and high passives, doc/runs/bandwidth_rchigh_attempt1.md to 4 |
+| `make headroom-attempts` | The three attempts at MP3's headroom under mismatch at fs_hot_rchigh, doc/runs/mp3_headroom_attempt1.md to 3 |
 | `make mismatch-ff-cold` | 30 mismatch samples of the ac bench at ff_cold, doc/runs/ac_ff_cold_mismatch.md |
 | `make cpu-times` | CPU time of one run of each bench at tt, doc/runs/cpu_times.md |
 | `make datasheet` | The datasheet's benches (scripts/datasheet.toml: supply rejection, linear range to 20 uA, overload, noise density) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |

@@ -25,236 +25,240 @@ crossing, because `signoff sim` moves them to the corner that it is given.
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 190.47 | MHz | ff_cold_rchigh | 190.47 | 190.47 | missed on the schematic (stretch) |
-| ff_hot_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 172.29 | MHz | ff_hot_rchigh | 172.29 | 172.29 | missed on the schematic |
-| ff_hot_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 172.29 | MHz | ff_hot_rchigh | 172.29 | 172.29 | missed on the schematic (stretch) |
-| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.7458 | GHz | ss_cold_rclow | 1.7458 | 1.7458 | missed on the schematic |
-| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8641 | GHz | ss_hot_rclow | 4.8641 | 4.8641 | missed on the schematic |
-| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.7348 | GHz | sf_cold | 3.7348 | 3.7348 | missed on the schematic |
-| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.8183 | GHz | fs_cold | 4.8183 | 4.8183 | missed on the schematic |
-| ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.8389 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8389 | 2.8389 | missed on the schematic (stretch) |
+| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 222.07 | MHz | ss_cold_hv | 222.07 | 222.07 | missed on the schematic (stretch) |
+| ff_cold_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic |
+| ff_cold_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic (stretch) |
+| ff_hot_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 158.84 | missed on the schematic |
+| ff_hot_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 158.84 | missed on the schematic (stretch) |
+| sf_hot | -3 dB bandwidth, stretch goal | at least 250 | 229.37 | MHz | sf_hot | 229.37 | 229.37 | missed on the schematic (stretch) |
+| fs_hot | -3 dB bandwidth, stretch goal | at least 250 | 231.12 | MHz | fs_hot | 231.12 | 231.12 | missed on the schematic (stretch) |
+| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.6968 | GHz | ss_cold_rclow | 1.6968 | 1.6968 | missed on the schematic |
+| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8183 | GHz | ss_hot_rclow | 4.8183 | 4.8183 | missed on the schematic |
+| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.6482 | GHz | sf_cold | 3.6482 | 3.6482 | missed on the schematic |
+| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.7304 | GHz | fs_cold | 4.7304 | 4.7304 | missed on the schematic |
+| ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.8435 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8435 | 2.8435 | missed on the schematic (stretch) |
 
 ## ac
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Midband transimpedance, photocurrent to OUT | at least 71 | 75.108 | dBohm | ss_cold_hv | 75.108 | 75.108 | met on the schematic |
-| ss_cold_hv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 250.28 | MHz | ss_cold_hv | 250.28 | 250.28 | met on the schematic |
-| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 250.28 | MHz | ss_cold_hv | 250.28 | 250.28 | met on the schematic (stretch) |
-| ss_cold_hv | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.82461 |  | ss_cold_hv | 0.82461 | 0.82461 | met on the schematic |
-| ff_hot_lv | Midband transimpedance, photocurrent to OUT | at least 71 | 72.633 | dBohm | ff_hot_lv | 72.633 | 72.633 | met on the schematic |
-| ff_hot_lv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 281.07 | MHz | ff_hot_lv | 281.07 | 281.07 | met on the schematic |
-| ff_hot_lv | -3 dB bandwidth, stretch goal | at least 250 | 281.07 | MHz | ff_hot_lv | 281.07 | 281.07 | met on the schematic (stretch) |
-| ff_hot_lv | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.79592 |  | ff_hot_lv | 0.79592 | 0.79592 | met on the schematic |
-| ss_cold_rclow | Midband transimpedance, photocurrent to OUT | at least 71 | 71.843 | dBohm | ss_cold_rclow | 71.843 | 71.843 | met on the schematic |
-| ss_cold_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 295.32 | MHz | ss_cold_rclow | 295.32 | 295.32 | met on the schematic |
-| ss_cold_rclow | -3 dB bandwidth, stretch goal | at least 250 | 295.32 | MHz | ss_cold_rclow | 295.32 | 295.32 | met on the schematic (stretch) |
-| ss_cold_rclow | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81635 |  | ss_cold_rclow | 0.81635 | 0.81635 | met on the schematic |
-| ss_hot_rclow | Midband transimpedance, photocurrent to OUT | at least 71 | 72.751 | dBohm | ss_hot_rclow | 72.751 | 72.751 | met on the schematic |
-| ss_hot_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 388.68 | MHz | ss_hot_rclow | 388.68 | 388.68 | met on the schematic |
-| ss_hot_rclow | -3 dB bandwidth, stretch goal | at least 250 | 388.68 | MHz | ss_hot_rclow | 388.68 | 388.68 | met on the schematic (stretch) |
-| ss_hot_rclow | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80925 |  | ss_hot_rclow | 0.80925 | 0.80925 | met on the schematic |
-| ff_cold_rchigh | Midband transimpedance, photocurrent to OUT | at least 71 | 75.082 | dBohm | ff_cold_rchigh | 75.082 | 75.082 | met on the schematic |
-| ff_cold_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 190.47 | MHz | ff_cold_rchigh | 190.47 | 190.47 | met on the schematic |
-| ff_cold_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 190.47 | MHz | ff_cold_rchigh | 190.47 | 190.47 | missed on the schematic (stretch) |
-| ff_cold_rchigh | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.82539 |  | ff_cold_rchigh | 0.82539 | 0.82539 | met on the schematic |
-| ff_hot_rchigh | Midband transimpedance, photocurrent to OUT | at least 71 | 75.588 | dBohm | ff_hot_rchigh | 75.588 | 75.588 | met on the schematic |
-| ff_hot_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 172.29 | MHz | ff_hot_rchigh | 172.29 | 172.29 | missed on the schematic |
-| ff_hot_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 172.29 | MHz | ff_hot_rchigh | 172.29 | 172.29 | missed on the schematic (stretch) |
-| ff_hot_rchigh | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.83856 |  | ff_hot_rchigh | 0.83856 | 0.83856 | met on the schematic |
-| sf_cold | Midband transimpedance, photocurrent to OUT | at least 71 | 73.529 | dBohm | sf_cold | 73.529 | 73.529 | met on the schematic |
-| sf_cold | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 282.23 | MHz | sf_cold | 282.23 | 282.23 | met on the schematic |
-| sf_cold | -3 dB bandwidth, stretch goal | at least 250 | 282.23 | MHz | sf_cold | 282.23 | 282.23 | met on the schematic (stretch) |
-| sf_cold | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80135 |  | sf_cold | 0.80135 | 0.80135 | met on the schematic |
-| fs_cold | Midband transimpedance, photocurrent to OUT | at least 71 | 73.73 | dBohm | fs_cold | 73.73 | 73.73 | met on the schematic |
-| fs_cold | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 292.21 | MHz | fs_cold | 292.21 | 292.21 | met on the schematic |
-| fs_cold | -3 dB bandwidth, stretch goal | at least 250 | 292.21 | MHz | fs_cold | 292.21 | 292.21 | met on the schematic (stretch) |
-| fs_cold | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81363 |  | fs_cold | 0.81363 | 0.81363 | met on the schematic |
-| sf_hot | Midband transimpedance, photocurrent to OUT | at least 71 | 74.46 | dBohm | sf_hot | 74.46 | 74.46 | met on the schematic |
-| sf_hot | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 252.4 | MHz | sf_hot | 252.4 | 252.4 | met on the schematic |
-| sf_hot | -3 dB bandwidth, stretch goal | at least 250 | 252.4 | MHz | sf_hot | 252.4 | 252.4 | met on the schematic (stretch) |
-| sf_hot | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.83164 |  | sf_hot | 0.83164 | 0.83164 | met on the schematic |
-| fs_hot | Midband transimpedance, photocurrent to OUT | at least 71 | 74.523 | dBohm | fs_hot | 74.523 | 74.523 | met on the schematic |
-| fs_hot | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 253.78 | MHz | fs_hot | 253.78 | 253.78 | met on the schematic |
-| fs_hot | -3 dB bandwidth, stretch goal | at least 250 | 253.78 | MHz | fs_hot | 253.78 | 253.78 | met on the schematic (stretch) |
-| fs_hot | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.83772 |  | fs_hot | 0.83772 | 0.83772 | met on the schematic |
+| ss_cold_hv | Midband transimpedance, photocurrent to OUT | at least 71 | 75.102 | dBohm | ss_cold_hv | 75.102 | 75.102 | met on the schematic |
+| ss_cold_hv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 222.07 | MHz | ss_cold_hv | 222.07 | 222.07 | met on the schematic |
+| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 222.07 | MHz | ss_cold_hv | 222.07 | 222.07 | missed on the schematic (stretch) |
+| ss_cold_hv | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.82381 |  | ss_cold_hv | 0.82381 | 0.82381 | met on the schematic |
+| ff_hot_lv | Midband transimpedance, photocurrent to OUT | at least 71 | 72.632 | dBohm | ff_hot_lv | 72.632 | 72.632 | met on the schematic |
+| ff_hot_lv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 259.14 | MHz | ff_hot_lv | 259.14 | 259.14 | met on the schematic |
+| ff_hot_lv | -3 dB bandwidth, stretch goal | at least 250 | 259.14 | MHz | ff_hot_lv | 259.14 | 259.14 | met on the schematic (stretch) |
+| ff_hot_lv | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.79531 |  | ff_hot_lv | 0.79531 | 0.79531 | met on the schematic |
+| ss_cold_rclow | Midband transimpedance, photocurrent to OUT | at least 71 | 71.834 | dBohm | ss_cold_rclow | 71.834 | 71.834 | met on the schematic |
+| ss_cold_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 279.37 | MHz | ss_cold_rclow | 279.37 | 279.37 | met on the schematic |
+| ss_cold_rclow | -3 dB bandwidth, stretch goal | at least 250 | 279.37 | MHz | ss_cold_rclow | 279.37 | 279.37 | met on the schematic (stretch) |
+| ss_cold_rclow | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81563 |  | ss_cold_rclow | 0.81563 | 0.81563 | met on the schematic |
+| ss_hot_rclow | Midband transimpedance, photocurrent to OUT | at least 71 | 72.746 | dBohm | ss_hot_rclow | 72.746 | 72.746 | met on the schematic |
+| ss_hot_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 350.45 | MHz | ss_hot_rclow | 350.45 | 350.45 | met on the schematic |
+| ss_hot_rclow | -3 dB bandwidth, stretch goal | at least 250 | 350.45 | MHz | ss_hot_rclow | 350.45 | 350.45 | met on the schematic (stretch) |
+| ss_hot_rclow | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80857 |  | ss_hot_rclow | 0.80857 | 0.80857 | met on the schematic |
+| ff_cold_rchigh | Midband transimpedance, photocurrent to OUT | at least 71 | 75.075 | dBohm | ff_cold_rchigh | 75.075 | 75.075 | met on the schematic |
+| ff_cold_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic |
+| ff_cold_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic (stretch) |
+| ff_cold_rchigh | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.82434 |  | ff_cold_rchigh | 0.82434 | 0.82434 | met on the schematic |
+| ff_hot_rchigh | Midband transimpedance, photocurrent to OUT | at least 71 | 75.595 | dBohm | ff_hot_rchigh | 75.595 | 75.595 | met on the schematic |
+| ff_hot_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 158.84 | missed on the schematic |
+| ff_hot_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 158.84 | missed on the schematic (stretch) |
+| ff_hot_rchigh | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.83837 |  | ff_hot_rchigh | 0.83837 | 0.83837 | met on the schematic |
+| sf_cold | Midband transimpedance, photocurrent to OUT | at least 71 | 73.508 | dBohm | sf_cold | 73.508 | 73.508 | met on the schematic |
+| sf_cold | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 255.83 | MHz | sf_cold | 255.83 | 255.83 | met on the schematic |
+| sf_cold | -3 dB bandwidth, stretch goal | at least 250 | 255.83 | MHz | sf_cold | 255.83 | 255.83 | met on the schematic (stretch) |
+| sf_cold | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.7993 |  | sf_cold | 0.7993 | 0.7993 | met on the schematic |
+| fs_cold | Midband transimpedance, photocurrent to OUT | at least 71 | 73.716 | dBohm | fs_cold | 73.716 | 73.716 | met on the schematic |
+| fs_cold | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 263.36 | MHz | fs_cold | 263.36 | 263.36 | met on the schematic |
+| fs_cold | -3 dB bandwidth, stretch goal | at least 250 | 263.36 | MHz | fs_cold | 263.36 | 263.36 | met on the schematic (stretch) |
+| fs_cold | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81216 |  | fs_cold | 0.81216 | 0.81216 | met on the schematic |
+| sf_hot | Midband transimpedance, photocurrent to OUT | at least 71 | 74.462 | dBohm | sf_hot | 74.462 | 74.462 | met on the schematic |
+| sf_hot | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 229.37 | MHz | sf_hot | 229.37 | 229.37 | met on the schematic |
+| sf_hot | -3 dB bandwidth, stretch goal | at least 250 | 229.37 | MHz | sf_hot | 229.37 | 229.37 | missed on the schematic (stretch) |
+| sf_hot | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.83132 |  | sf_hot | 0.83132 | 0.83132 | met on the schematic |
+| fs_hot | Midband transimpedance, photocurrent to OUT | at least 71 | 74.528 | dBohm | fs_hot | 74.528 | 74.528 | met on the schematic |
+| fs_hot | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 231.12 | MHz | fs_hot | 231.12 | 231.12 | met on the schematic |
+| fs_hot | -3 dB bandwidth, stretch goal | at least 250 | 231.12 | MHz | fs_hot | 231.12 | 231.12 | missed on the schematic (stretch) |
+| fs_hot | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.83745 |  | fs_hot | 0.83745 | 0.83745 | met on the schematic |
 
 ## loop
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 77.62 | deg | ss_cold_hv cpd=0.1p | 77.62 | 90.296 | met on the schematic |
-| ss_cold_hv | Fold-node pole with the output node at AC ground | at least 8 | 8.94 | GHz | ss_cold_hv | 8.94 | 8.94 | met on the schematic |
-| ss_cold_hv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.8133 |  | ss_cold_hv cpd=0.1p | 5.8133 | 10.936 | met on the schematic |
-| ff_hot_lv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 89.38 | deg | ff_hot_lv cpd=0.1p | 89.38 | 99.723 | met on the schematic |
-| ff_hot_lv | Fold-node pole with the output node at AC ground | at least 8 | 12.058 | GHz | ff_hot_lv | 12.058 | 12.058 | met on the schematic |
-| ff_hot_lv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 10.35 |  | ff_hot_lv cpd=0.1p | 10.35 | 23.329 | met on the schematic |
-| ss_cold_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 51.285 | deg | ss_cold_rclow cpd=0.1p | 51.285 | 60.798 | met on the schematic |
-| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.7458 | GHz | ss_cold_rclow | 1.7458 | 1.7458 | missed on the schematic |
-| ss_cold_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.1466 |  | ss_cold_rclow cpd=0.1p | 4.1466 | 6.7036 | met on the schematic |
-| ss_hot_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 66.605 | deg | ss_hot_rclow cpd=0.1p | 66.605 | 74.243 | met on the schematic |
-| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8641 | GHz | ss_hot_rclow | 4.8641 | 4.8641 | missed on the schematic |
-| ss_hot_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.4111 |  | ss_hot_rclow cpd=0.1p | 5.4111 | 9.6094 | met on the schematic |
-| ff_cold_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 94.712 | deg | ff_cold_rchigh cpd=0.1p | 94.712 | 114.18 | met on the schematic |
-| ff_cold_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 19.075 | GHz | ff_cold_rchigh | 19.075 | 19.075 | met on the schematic |
-| ff_cold_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 10.393 |  | ff_cold_rchigh cpd=0.1p | 10.393 | 24.059 | met on the schematic |
-| ff_hot_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 98.667 | deg | ff_hot_rchigh cpd=0.1p | 98.667 | 117.18 | met on the schematic |
-| ff_hot_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 18.708 | GHz | ff_hot_rchigh | 18.708 | 18.708 | met on the schematic |
-| ff_hot_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 12.165 |  | ff_hot_rchigh cpd=0.1p | 12.165 | 30.558 | met on the schematic |
-| sf_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 67.683 | deg | sf_cold cpd=0.1p | 67.683 | 75.181 | met on the schematic |
-| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.7348 | GHz | sf_cold | 3.7348 | 3.7348 | missed on the schematic |
-| sf_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.7542 |  | sf_cold cpd=0.1p | 5.7542 | 10.1 | met on the schematic |
-| fs_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 70.32 | deg | fs_cold cpd=0.1p | 70.32 | 77.706 | met on the schematic |
-| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.8183 | GHz | fs_cold | 4.8183 | 4.8183 | missed on the schematic |
-| fs_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 6.4174 |  | fs_cold cpd=0.1p | 6.4174 | 11.454 | met on the schematic |
-| sf_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 88.072 | deg | sf_hot cpd=0.1p | 88.072 | 102.45 | met on the schematic |
-| sf_hot | Fold-node pole with the output node at AC ground | at least 8 | 13.326 | GHz | sf_hot | 13.326 | 13.326 | met on the schematic |
-| sf_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 8.6035 |  | sf_hot cpd=0.1p | 8.6035 | 18.529 | met on the schematic |
-| fs_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 88.377 | deg | fs_hot cpd=0.1p | 88.377 | 102.41 | met on the schematic |
-| fs_hot | Fold-node pole with the output node at AC ground | at least 8 | 14.013 | GHz | fs_hot | 14.013 | 14.013 | met on the schematic |
-| fs_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.0584 |  | fs_hot cpd=0.1p | 9.0584 | 19.439 | met on the schematic |
+| ss_cold_hv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 77.017 | deg | ss_cold_hv cpd=0.1p | 77.017 | 90.586 | met on the schematic |
+| ss_cold_hv | Fold-node pole with the output node at AC ground | at least 8 | 8.958 | GHz | ss_cold_hv | 8.958 | 8.958 | met on the schematic |
+| ss_cold_hv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.4914 |  | ss_cold_hv cpd=0.1p | 5.4914 | 10.272 | met on the schematic |
+| ff_hot_lv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 89.084 | deg | ff_hot_lv cpd=0.1p | 89.084 | 101.61 | met on the schematic |
+| ff_hot_lv | Fold-node pole with the output node at AC ground | at least 8 | 11.975 | GHz | ff_hot_lv | 11.975 | 11.975 | met on the schematic |
+| ff_hot_lv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.4938 |  | ff_hot_lv cpd=0.1p | 9.4938 | 21.563 | met on the schematic |
+| ss_cold_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 53.03 | deg | ss_cold_rclow cpd=0.1p | 53.03 | 61.916 | met on the schematic |
+| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.6968 | GHz | ss_cold_rclow | 1.6968 | 1.6968 | missed on the schematic |
+| ss_cold_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.0402 |  | ss_cold_rclow cpd=0.1p | 4.0402 | 6.5786 | met on the schematic |
+| ss_hot_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 67.955 | deg | ss_hot_rclow cpd=0.1p | 67.955 | 76.127 | met on the schematic |
+| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8183 | GHz | ss_hot_rclow | 4.8183 | 4.8183 | missed on the schematic |
+| ss_hot_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.1527 |  | ss_hot_rclow cpd=0.1p | 5.1527 | 9.2983 | met on the schematic |
+| ff_cold_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 92.783 | deg | ff_cold_rchigh cpd=0.1p | 92.783 | 112.99 | met on the schematic |
+| ff_cold_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 19.062 | GHz | ff_cold_rchigh | 19.062 | 19.062 | met on the schematic |
+| ff_cold_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.5669 |  | ff_cold_rchigh cpd=0.1p | 9.5669 | 21.028 | met on the schematic |
+| ff_hot_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 96.278 | deg | ff_hot_rchigh cpd=0.1p | 96.278 | 116.17 | met on the schematic |
+| ff_hot_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 18.675 | GHz | ff_hot_rchigh | 18.675 | 18.675 | met on the schematic |
+| ff_hot_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 11.042 |  | ff_hot_rchigh cpd=0.1p | 11.042 | 25.853 | met on the schematic |
+| sf_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 68.949 | deg | sf_cold cpd=0.1p | 68.949 | 76.791 | met on the schematic |
+| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.6482 | GHz | sf_cold | 3.6482 | 3.6482 | missed on the schematic |
+| sf_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.4666 |  | sf_cold cpd=0.1p | 5.4666 | 9.729 | met on the schematic |
+| fs_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 71.39 | deg | fs_cold cpd=0.1p | 71.39 | 79.396 | met on the schematic |
+| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.7304 | GHz | fs_cold | 4.7304 | 4.7304 | missed on the schematic |
+| fs_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 6.0557 |  | fs_cold cpd=0.1p | 6.0557 | 10.962 | met on the schematic |
+| sf_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 86.933 | deg | sf_hot cpd=0.1p | 86.933 | 102.63 | met on the schematic |
+| sf_hot | Fold-node pole with the output node at AC ground | at least 8 | 13.362 | GHz | sf_hot | 13.362 | 13.362 | met on the schematic |
+| sf_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 7.9917 |  | sf_hot cpd=0.1p | 7.9917 | 16.871 | met on the schematic |
+| fs_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 87.12 | deg | fs_hot cpd=0.1p | 87.12 | 102.47 | met on the schematic |
+| fs_hot | Fold-node pole with the output node at AC ground | at least 8 | 14.041 | GHz | fs_hot | 14.041 | 14.041 | met on the schematic |
+| fs_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 8.3794 |  | fs_hot cpd=0.1p | 8.3794 | 17.609 | met on the schematic |
 
 ## noise
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 1.6455 | pA/rtHz | ss_cold_hv temp=-20.0 | 1.6455 | 1.6455 | met on the schematic |
-| ss_cold_hv | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 1.6455 | pA/rtHz | ss_cold_hv temp=-20.0 | 1.6455 | 1.6455 | met on the schematic (stretch) |
-| ff_hot_lv | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.3271 | pA/rtHz | ff_hot_lv temp=85 | 2.3271 | 2.3271 | met on the schematic |
-| ff_hot_lv | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.3271 | pA/rtHz | ff_hot_lv temp=85 | 2.3271 | 2.3271 | met on the schematic (stretch) |
-| ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.8389 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8389 | 2.8389 | met on the schematic |
-| ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.8389 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8389 | 2.8389 | missed on the schematic (stretch) |
+| ss_cold_hv | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 1.6449 | pA/rtHz | ss_cold_hv temp=-20.0 | 1.6449 | 1.6449 | met on the schematic |
+| ss_cold_hv | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 1.6449 | pA/rtHz | ss_cold_hv temp=-20.0 | 1.6449 | 1.6449 | met on the schematic (stretch) |
+| ff_hot_lv | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.3137 | pA/rtHz | ff_hot_lv temp=85 | 2.3137 | 2.3137 | met on the schematic |
+| ff_hot_lv | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.3137 | pA/rtHz | ff_hot_lv temp=85 | 2.3137 | 2.3137 | met on the schematic (stretch) |
+| ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.8435 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8435 | 2.8435 | met on the schematic |
+| ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.8435 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8435 | 2.8435 | missed on the schematic (stretch) |
 | ss_hot_rclow | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.4958 | pA/rtHz | ss_hot_rclow temp=85 | 2.4958 | 2.4958 | met on the schematic |
 | ss_hot_rclow | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.4958 | pA/rtHz | ss_hot_rclow temp=85 | 2.4958 | 2.4958 | met on the schematic (stretch) |
-| ff_cold_rchigh | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 1.6473 | pA/rtHz | ff_cold_rchigh temp=-20.0 | 1.6473 | 1.6473 | met on the schematic |
-| ff_cold_rchigh | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 1.6473 | pA/rtHz | ff_cold_rchigh temp=-20.0 | 1.6473 | 1.6473 | met on the schematic (stretch) |
-| ff_hot_rchigh | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 1.9448 | pA/rtHz | ff_hot_rchigh temp=85 | 1.9448 | 1.9448 | met on the schematic |
-| ff_hot_rchigh | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 1.9448 | pA/rtHz | ff_hot_rchigh temp=85 | 1.9448 | 1.9448 | met on the schematic (stretch) |
-| sf_cold | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.1009 | pA/rtHz | sf_cold temp=-20.0 | 2.1009 | 2.1009 | met on the schematic |
-| sf_cold | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.1009 | pA/rtHz | sf_cold temp=-20.0 | 2.1009 | 2.1009 | met on the schematic (stretch) |
-| fs_cold | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.0059 | pA/rtHz | fs_cold temp=-20.0 | 2.0059 | 2.0059 | met on the schematic |
-| fs_cold | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.0059 | pA/rtHz | fs_cold temp=-20.0 | 2.0059 | 2.0059 | met on the schematic (stretch) |
-| sf_hot | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.0516 | pA/rtHz | sf_hot temp=85 | 2.0516 | 2.0516 | met on the schematic |
-| sf_hot | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.0516 | pA/rtHz | sf_hot temp=85 | 2.0516 | 2.0516 | met on the schematic (stretch) |
-| fs_hot | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.0375 | pA/rtHz | fs_hot temp=85 | 2.0375 | 2.0375 | met on the schematic |
-| fs_hot | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.0375 | pA/rtHz | fs_hot temp=85 | 2.0375 | 2.0375 | met on the schematic (stretch) |
+| ff_cold_rchigh | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 1.637 | pA/rtHz | ff_cold_rchigh temp=-20.0 | 1.637 | 1.637 | met on the schematic |
+| ff_cold_rchigh | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 1.637 | pA/rtHz | ff_cold_rchigh temp=-20.0 | 1.637 | 1.637 | met on the schematic (stretch) |
+| ff_hot_rchigh | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 1.9304 | pA/rtHz | ff_hot_rchigh temp=85 | 1.9304 | 1.9304 | met on the schematic |
+| ff_hot_rchigh | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 1.9304 | pA/rtHz | ff_hot_rchigh temp=85 | 1.9304 | 1.9304 | met on the schematic (stretch) |
+| sf_cold | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.1028 | pA/rtHz | sf_cold temp=-20.0 | 2.1028 | 2.1028 | met on the schematic |
+| sf_cold | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.1028 | pA/rtHz | sf_cold temp=-20.0 | 2.1028 | 2.1028 | met on the schematic (stretch) |
+| fs_cold | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.0064 | pA/rtHz | fs_cold temp=-20.0 | 2.0064 | 2.0064 | met on the schematic |
+| fs_cold | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.0064 | pA/rtHz | fs_cold temp=-20.0 | 2.0064 | 2.0064 | met on the schematic (stretch) |
+| sf_hot | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.0433 | pA/rtHz | sf_hot temp=85 | 2.0433 | 2.0433 | met on the schematic |
+| sf_hot | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.0433 | pA/rtHz | sf_hot temp=85 | 2.0433 | 2.0433 | met on the schematic (stretch) |
+| fs_hot | Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.0301 | pA/rtHz | fs_hot temp=85 | 2.0301 | 2.0301 | met on the schematic |
+| fs_hot | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.0301 | pA/rtHz | fs_hot temp=85 | 2.0301 | 2.0301 | met on the schematic (stretch) |
 
 ## headroom
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.22587 | V | ss_cold_hv | 0.22587 | 0.22587 | met on the schematic |
-| ss_cold_hv | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.20614 | V | ss_cold_hv | 0.20614 | 0.20614 | met on the schematic |
-| ss_cold_hv | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.5055 | V | ss_cold_hv | 0.5055 | 0.5055 | met on the schematic |
-| ss_cold_hv | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.37807 | V | ss_cold_hv | 0.37807 | 0.37807 | met on the schematic |
-| ff_hot_lv | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.099634 | V | ff_hot_lv | 0.099634 | 0.099634 | met on the schematic |
-| ff_hot_lv | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.075607 | V | ff_hot_lv | 0.075607 | 0.075607 | met on the schematic |
-| ff_hot_lv | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.23298 | V | ff_hot_lv | 0.23298 | 0.23298 | met on the schematic |
-| ff_hot_lv | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.14234 | V | ff_hot_lv | 0.14234 | 0.14234 | met on the schematic |
-| ss_cold_rclow | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.26627 | V | ss_cold_rclow | 0.26627 | 0.26627 | met on the schematic |
-| ss_cold_rclow | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.23178 | V | ss_cold_rclow | 0.23178 | 0.23178 | met on the schematic |
-| ss_cold_rclow | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.51494 | V | ss_cold_rclow | 0.51494 | 0.51494 | met on the schematic |
-| ss_cold_rclow | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.434 | V | ss_cold_rclow | 0.434 | 0.434 | met on the schematic |
-| ss_hot_rclow | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.17698 | V | ss_hot_rclow | 0.17698 | 0.17698 | met on the schematic |
-| ss_hot_rclow | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.1553 | V | ss_hot_rclow | 0.1553 | 0.1553 | met on the schematic |
-| ss_hot_rclow | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.31255 | V | ss_hot_rclow | 0.31255 | 0.31255 | met on the schematic |
-| ss_hot_rclow | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.21439 | V | ss_hot_rclow | 0.21439 | 0.21439 | met on the schematic |
-| ff_cold_rchigh | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.17858 | V | ff_cold_rchigh | 0.17858 | 0.17858 | met on the schematic |
-| ff_cold_rchigh | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.15209 | V | ff_cold_rchigh | 0.15209 | 0.15209 | met on the schematic |
-| ff_cold_rchigh | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.43822 | V | ff_cold_rchigh | 0.43822 | 0.43822 | met on the schematic |
-| ff_cold_rchigh | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.32259 | V | ff_cold_rchigh | 0.32259 | 0.32259 | met on the schematic |
-| ff_hot_rchigh | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.096345 | V | ff_hot_rchigh | 0.096345 | 0.096345 | met on the schematic |
-| ff_hot_rchigh | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.06482 | V | ff_hot_rchigh | 0.06482 | 0.06482 | met on the schematic |
-| ff_hot_rchigh | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.21445 | V | ff_hot_rchigh | 0.21445 | 0.21445 | met on the schematic |
-| ff_hot_rchigh | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.09538 | V | ff_hot_rchigh | 0.09538 | 0.09538 | met on the schematic |
-| sf_cold | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.2363 | V | sf_cold | 0.2363 | 0.2363 | met on the schematic |
-| sf_cold | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.20794 | V | sf_cold | 0.20794 | 0.20794 | met on the schematic |
-| sf_cold | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.57851 | V | sf_cold | 0.57851 | 0.57851 | met on the schematic |
-| sf_cold | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.47536 | V | sf_cold | 0.47536 | 0.47536 | met on the schematic |
-| fs_cold | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.24753 | V | fs_cold | 0.24753 | 0.24753 | met on the schematic |
-| fs_cold | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.22131 | V | fs_cold | 0.22131 | 0.22131 | met on the schematic |
-| fs_cold | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.39691 | V | fs_cold | 0.39691 | 0.39691 | met on the schematic |
-| fs_cold | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.29146 | V | fs_cold | 0.29146 | 0.29146 | met on the schematic |
-| sf_hot | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.11456 | V | sf_hot | 0.11456 | 0.11456 | met on the schematic |
-| sf_hot | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.091839 | V | sf_hot | 0.091839 | 0.091839 | met on the schematic |
-| sf_hot | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.34925 | V | sf_hot | 0.34925 | 0.34925 | met on the schematic |
-| sf_hot | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.2365 | V | sf_hot | 0.2365 | 0.2365 | met on the schematic |
-| fs_hot | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.11622 | V | fs_hot | 0.11622 | 0.11622 | met on the schematic |
-| fs_hot | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.090593 | V | fs_hot | 0.090593 | 0.090593 | met on the schematic |
-| fs_hot | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.16546 | V | fs_hot | 0.16546 | 0.16546 | met on the schematic |
-| fs_hot | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.053786 | V | fs_hot | 0.053786 | 0.053786 | met on the schematic |
+| ss_cold_hv | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.20916 | V | ss_cold_hv | 0.20916 | 0.20916 | met on the schematic |
+| ss_cold_hv | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.19023 | V | ss_cold_hv | 0.19023 | 0.19023 | met on the schematic |
+| ss_cold_hv | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.53224 | V | ss_cold_hv | 0.53224 | 0.53224 | met on the schematic |
+| ss_cold_hv | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.40439 | V | ss_cold_hv | 0.40439 | 0.40439 | met on the schematic |
+| ff_hot_lv | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.096151 | V | ff_hot_lv | 0.096151 | 0.096151 | met on the schematic |
+| ff_hot_lv | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.072714 | V | ff_hot_lv | 0.072714 | 0.072714 | met on the schematic |
+| ff_hot_lv | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.24875 | V | ff_hot_lv | 0.24875 | 0.24875 | met on the schematic |
+| ff_hot_lv | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.15784 | V | ff_hot_lv | 0.15784 | 0.15784 | met on the schematic |
+| ss_cold_rclow | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.25118 | V | ss_cold_rclow | 0.25118 | 0.25118 | met on the schematic |
+| ss_cold_rclow | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.21727 | V | ss_cold_rclow | 0.21727 | 0.21727 | met on the schematic |
+| ss_cold_rclow | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.53379 | V | ss_cold_rclow | 0.53379 | 0.53379 | met on the schematic |
+| ss_cold_rclow | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.45311 | V | ss_cold_rclow | 0.45311 | 0.45311 | met on the schematic |
+| ss_hot_rclow | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.16656 | V | ss_hot_rclow | 0.16656 | 0.16656 | met on the schematic |
+| ss_hot_rclow | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.14557 | V | ss_hot_rclow | 0.14557 | 0.14557 | met on the schematic |
+| ss_hot_rclow | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.33086 | V | ss_hot_rclow | 0.33086 | 0.33086 | met on the schematic |
+| ss_hot_rclow | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.2325 | V | ss_hot_rclow | 0.2325 | 0.2325 | met on the schematic |
+| ff_cold_rchigh | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.16942 | V | ff_cold_rchigh | 0.16942 | 0.16942 | met on the schematic |
+| ff_cold_rchigh | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.14352 | V | ff_cold_rchigh | 0.14352 | 0.14352 | met on the schematic |
+| ff_cold_rchigh | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.46186 | V | ff_cold_rchigh | 0.46186 | 0.46186 | met on the schematic |
+| ff_cold_rchigh | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.34592 | V | ff_cold_rchigh | 0.34592 | 0.34592 | met on the schematic |
+| ff_hot_rchigh | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.09434 | V | ff_hot_rchigh | 0.09434 | 0.09434 | met on the schematic |
+| ff_hot_rchigh | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.063953 | V | ff_hot_rchigh | 0.063953 | 0.063953 | met on the schematic |
+| ff_hot_rchigh | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.2331 | V | ff_hot_rchigh | 0.2331 | 0.2331 | met on the schematic |
+| ff_hot_rchigh | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.11336 | V | ff_hot_rchigh | 0.11336 | 0.11336 | met on the schematic |
+| sf_cold | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.22001 | V | sf_cold | 0.22001 | 0.22001 | met on the schematic |
+| sf_cold | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.19225 | V | sf_cold | 0.19225 | 0.19225 | met on the schematic |
+| sf_cold | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.60073 | V | sf_cold | 0.60073 | 0.60073 | met on the schematic |
+| sf_cold | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.49754 | V | sf_cold | 0.49754 | 0.49754 | met on the schematic |
+| fs_cold | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.23148 | V | fs_cold | 0.23148 | 0.23148 | met on the schematic |
+| fs_cold | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.20591 | V | fs_cold | 0.20591 | 0.20591 | met on the schematic |
+| fs_cold | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.41981 | V | fs_cold | 0.41981 | 0.41981 | met on the schematic |
+| fs_cold | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.31421 | V | fs_cold | 0.31421 | 0.31421 | met on the schematic |
+| sf_hot | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.10971 | V | sf_hot | 0.10971 | 0.10971 | met on the schematic |
+| sf_hot | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.087812 | V | sf_hot | 0.087812 | 0.087812 | met on the schematic |
+| sf_hot | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.36893 | V | sf_hot | 0.36893 | 0.36893 | met on the schematic |
+| sf_hot | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.25571 | V | sf_hot | 0.25571 | 0.25571 | met on the schematic |
+| fs_hot | MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.11182 | V | fs_hot | 0.11182 | 0.11182 | met on the schematic |
+| fs_hot | MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.087572 | V | fs_hot | 0.087572 | 0.087572 | met on the schematic |
+| fs_hot | MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.18552 | V | fs_hot | 0.18552 | 0.18552 | met on the schematic |
+| fs_hot | MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.073154 | V | fs_hot | 0.073154 | 0.073154 | met on the schematic |
 
 ## startup
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 3.4003e-05 | % | ss_cold_hv | 3.4003e-05 | 3.4003e-05 | met on the schematic |
-| ff_hot_lv | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.1744e-05 | % | ff_hot_lv | 2.1744e-05 | 2.1744e-05 | met on the schematic |
-| ss_cold_rclow | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.1473e-05 | % | ss_cold_rclow | 2.1473e-05 | 2.1473e-05 | met on the schematic |
-| ss_hot_rclow | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 4.1397e-06 | % | ss_hot_rclow | 4.1397e-06 | 4.1397e-06 | met on the schematic |
-| ff_cold_rchigh | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 4.4634e-06 | % | ff_cold_rchigh | 4.4634e-06 | 4.4634e-06 | met on the schematic |
-| ff_hot_rchigh | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 8.6774e-06 | % | ff_hot_rchigh | 8.6774e-06 | 8.6774e-06 | met on the schematic |
-| sf_cold | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 7.0893e-06 | % | sf_cold | 7.0893e-06 | 7.0893e-06 | met on the schematic |
-| fs_cold | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 5.4819e-06 | % | fs_cold | 5.4819e-06 | 5.4819e-06 | met on the schematic |
-| sf_hot | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 9.8228e-06 | % | sf_hot | 9.8228e-06 | 9.8228e-06 | met on the schematic |
-| fs_hot | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 5.5379e-06 | % | fs_hot | 5.5379e-06 | 5.5379e-06 | met on the schematic |
+| ss_cold_hv | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 3.7885e-06 | % | ss_cold_hv | 3.7885e-06 | 3.7885e-06 | met on the schematic |
+| ff_hot_lv | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.5814e-05 | % | ff_hot_lv | 2.5814e-05 | 2.5814e-05 | met on the schematic |
+| ss_cold_rclow | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 8.4753e-06 | % | ss_cold_rclow | 8.4753e-06 | 8.4753e-06 | met on the schematic |
+| ss_hot_rclow | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 6.0347e-06 | % | ss_hot_rclow | 6.0347e-06 | 6.0347e-06 | met on the schematic |
+| ff_cold_rchigh | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.4979e-06 | % | ff_cold_rchigh | 1.4979e-06 | 1.4979e-06 | met on the schematic |
+| ff_hot_rchigh | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.3152e-05 | % | ff_hot_rchigh | 1.3152e-05 | 1.3152e-05 | met on the schematic |
+| sf_cold | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.4586e-05 | % | sf_cold | 1.4586e-05 | 1.4586e-05 | met on the schematic |
+| fs_cold | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 7.0251e-06 | % | fs_cold | 7.0251e-06 | 7.0251e-06 | met on the schematic |
+| sf_hot | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.5164e-05 | % | sf_hot | 1.5164e-05 | 1.5164e-05 | met on the schematic |
+| fs_hot | Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 1.5858e-05 | % | fs_hot | 1.5858e-05 | 1.5858e-05 | met on the schematic |
 
 ## powerdown
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Supply current in power-down, from a transient | at most 2 | 0.013253 | uA | ss_cold_hv | 0.013253 | 0.013253 | met on the schematic |
-| ss_cold_hv | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 4.4444 | uV | ss_cold_hv | 4.4444 | 4.4444 | met on the schematic |
+| ss_cold_hv | Supply current in power-down, from a transient | at most 2 | 0.0031139 | uA | ss_cold_hv | 0.0031139 | 0.0031139 | met on the schematic |
+| ss_cold_hv | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 4.4447 | uV | ss_cold_hv | 4.4447 | 4.4447 | met on the schematic |
 | ff_hot_lv | Supply current in power-down, from a transient | at most 2 | 0.16186 | uA | ff_hot_lv | 0.16186 | 0.16186 | met on the schematic |
-| ff_hot_lv | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.093 | uV | ff_hot_lv | 10.093 | 10.093 | met on the schematic |
-| ss_cold_rclow | Supply current in power-down, from a transient | at most 2 | 0.0032158 | uA | ss_cold_rclow | 0.0032158 | 0.0032158 | met on the schematic |
-| ss_cold_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.8293 | uV | ss_cold_rclow | 5.8293 | 5.8293 | met on the schematic |
-| ss_hot_rclow | Supply current in power-down, from a transient | at most 2 | 0.0098012 | uA | ss_hot_rclow | 0.0098012 | 0.0098012 | met on the schematic |
-| ss_hot_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.0778 | uV | ss_hot_rclow | 9.0778 | 9.0778 | met on the schematic |
-| ff_cold_rchigh | Supply current in power-down, from a transient | at most 2 | 0.0089695 | uA | ff_cold_rchigh | 0.0089695 | 0.0089695 | met on the schematic |
-| ff_cold_rchigh | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 3.7004 | uV | ff_cold_rchigh | 3.7004 | 3.7004 | met on the schematic |
+| ff_hot_lv | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.273 | uV | ff_hot_lv | 10.273 | 10.273 | met on the schematic |
+| ss_cold_rclow | Supply current in power-down, from a transient | at most 2 | 0.00398 | uA | ss_cold_rclow | 0.00398 | 0.00398 | met on the schematic |
+| ss_cold_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.8299 | uV | ss_cold_rclow | 5.8299 | 5.8299 | met on the schematic |
+| ss_hot_rclow | Supply current in power-down, from a transient | at most 2 | 0.005995 | uA | ss_hot_rclow | 0.005995 | 0.005995 | met on the schematic |
+| ss_hot_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.088 | uV | ss_hot_rclow | 9.088 | 9.088 | met on the schematic |
+| ff_cold_rchigh | Supply current in power-down, from a transient | at most 2 | 0.009082 | uA | ff_cold_rchigh | 0.009082 | 0.009082 | met on the schematic |
+| ff_cold_rchigh | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 3.6994 | uV | ff_cold_rchigh | 3.6994 | 3.6994 | met on the schematic |
 | ff_hot_rchigh | Supply current in power-down, from a transient | at most 2 | 0.31942 | uA | ff_hot_rchigh | 0.31942 | 0.31942 | met on the schematic |
-| ff_hot_rchigh | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.8537 | uV | ff_hot_rchigh | 9.8537 | 9.8537 | met on the schematic |
-| sf_cold | Supply current in power-down, from a transient | at most 2 | 0.0052002 | uA | sf_cold | 0.0052002 | 0.0052002 | met on the schematic |
-| sf_cold | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.9287 | uV | sf_cold | 5.9287 | 5.9287 | met on the schematic |
-| fs_cold | Supply current in power-down, from a transient | at most 2 | 0.01029 | uA | fs_cold | 0.01029 | 0.01029 | met on the schematic |
-| fs_cold | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 4.4189 | uV | fs_cold | 4.4189 | 4.4189 | met on the schematic |
-| sf_hot | Supply current in power-down, from a transient | at most 2 | 0.019771 | uA | sf_hot | 0.019771 | 0.019771 | met on the schematic |
-| sf_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.6732 | uV | sf_hot | 9.6732 | 9.6732 | met on the schematic |
-| fs_hot | Supply current in power-down, from a transient | at most 2 | 0.093348 | uA | fs_hot | 0.093348 | 0.093348 | met on the schematic |
-| fs_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.2073 | uV | fs_hot | 5.2073 | 5.2073 | met on the schematic |
+| ff_hot_rchigh | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.054 | uV | ff_hot_rchigh | 10.054 | 10.054 | met on the schematic |
+| sf_cold | Supply current in power-down, from a transient | at most 2 | 0.0049674 | uA | sf_cold | 0.0049674 | 0.0049674 | met on the schematic |
+| sf_cold | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.9292 | uV | sf_cold | 5.9292 | 5.9292 | met on the schematic |
+| fs_cold | Supply current in power-down, from a transient | at most 2 | 0.0066612 | uA | fs_cold | 0.0066612 | 0.0066612 | met on the schematic |
+| fs_cold | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 4.4165 | uV | fs_cold | 4.4165 | 4.4165 | met on the schematic |
+| sf_hot | Supply current in power-down, from a transient | at most 2 | 0.01978 | uA | sf_hot | 0.01978 | 0.01978 | met on the schematic |
+| sf_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.7589 | uV | sf_hot | 9.7589 | 9.7589 | met on the schematic |
+| fs_hot | Supply current in power-down, from a transient | at most 2 | 0.093345 | uA | fs_hot | 0.093345 | 0.093345 | met on the schematic |
+| fs_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.2451 | uV | fs_hot | 5.2451 | 5.2451 | met on the schematic |
 
 ## wake
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Output error against its settled level when READY rises | at most 1 | 0.041053 | % | ss_cold_hv | 0.041053 | 0.041053 | met on the schematic |
+| ss_cold_hv | Output error against its settled level when READY rises | at most 1 | 0.041089 | % | ss_cold_hv | 0.041089 | 0.041089 | met on the schematic |
 | ss_cold_hv | Enable to READY | at most 400 | 295.15 | ns | ss_cold_hv | 295.15 | 295.15 | met on the schematic |
 | ss_cold_hv | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | ss_cold_hv | 0 | 0 | met on the schematic |
-| ff_hot_lv | Output error against its settled level when READY rises | at most 1 | 0.0075247 | % | ff_hot_lv | 0.0075247 | 0.0075247 | met on the schematic |
+| ff_hot_lv | Output error against its settled level when READY rises | at most 1 | 0.0074911 | % | ff_hot_lv | 0.0074911 | 0.0074911 | met on the schematic |
 | ff_hot_lv | Enable to READY | at most 400 | 295.15 | ns | ff_hot_lv | 295.15 | 295.15 | met on the schematic |
 | ff_hot_lv | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | ff_hot_lv | 0 | 0 | met on the schematic |
-| ss_cold_rclow | Output error against its settled level when READY rises | at most 1 | 0.014977 | % | ss_cold_rclow | 0.014977 | 0.014977 | met on the schematic |
+| ss_cold_rclow | Output error against its settled level when READY rises | at most 1 | 0.015006 | % | ss_cold_rclow | 0.015006 | 0.015006 | met on the schematic |
 | ss_cold_rclow | Enable to READY | at most 400 | 295.15 | ns | ss_cold_rclow | 295.15 | 295.15 | met on the schematic |
 | ss_cold_rclow | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | ss_cold_rclow | 0 | 0 | met on the schematic |
-| ss_hot_rclow | Output error against its settled level when READY rises | at most 1 | 0.0085125 | % | ss_hot_rclow | 0.0085125 | 0.0085125 | met on the schematic |
+| ss_hot_rclow | Output error against its settled level when READY rises | at most 1 | 0.0084852 | % | ss_hot_rclow | 0.0084852 | 0.0084852 | met on the schematic |
 | ss_hot_rclow | Enable to READY | at most 400 | 295.15 | ns | ss_hot_rclow | 295.15 | 295.15 | met on the schematic |
 | ss_hot_rclow | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | ss_hot_rclow | 0 | 0 | met on the schematic |
-| ff_cold_rchigh | Output error against its settled level when READY rises | at most 1 | 0.040264 | % | ff_cold_rchigh | 0.040264 | 0.040264 | met on the schematic |
+| ff_cold_rchigh | Output error against its settled level when READY rises | at most 1 | 0.040089 | % | ff_cold_rchigh | 0.040089 | 0.040089 | met on the schematic |
 | ff_cold_rchigh | Enable to READY | at most 400 | 295.15 | ns | ff_cold_rchigh | 295.15 | 295.15 | met on the schematic |
 | ff_cold_rchigh | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | ff_cold_rchigh | 0 | 0 | met on the schematic |
-| ff_hot_rchigh | Output error against its settled level when READY rises | at most 1 | 0.028667 | % | ff_hot_rchigh | 0.028667 | 0.028667 | met on the schematic |
+| ff_hot_rchigh | Output error against its settled level when READY rises | at most 1 | 0.028471 | % | ff_hot_rchigh | 0.028471 | 0.028471 | met on the schematic |
 | ff_hot_rchigh | Enable to READY | at most 400 | 295.15 | ns | ff_hot_rchigh | 295.15 | 295.15 | met on the schematic |
 | ff_hot_rchigh | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | ff_hot_rchigh | 0 | 0 | met on the schematic |
-| sf_cold | Output error against its settled level when READY rises | at most 1 | 0.019694 | % | sf_cold | 0.019694 | 0.019694 | met on the schematic |
+| sf_cold | Output error against its settled level when READY rises | at most 1 | 0.019986 | % | sf_cold | 0.019986 | 0.019986 | met on the schematic |
 | sf_cold | Enable to READY | at most 400 | 295.15 | ns | sf_cold | 295.15 | 295.15 | met on the schematic |
 | sf_cold | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | sf_cold | 0 | 0 | met on the schematic |
-| fs_cold | Output error against its settled level when READY rises | at most 1 | 0.020462 | % | fs_cold | 0.020462 | 0.020462 | met on the schematic |
+| fs_cold | Output error against its settled level when READY rises | at most 1 | 0.020615 | % | fs_cold | 0.020615 | 0.020615 | met on the schematic |
 | fs_cold | Enable to READY | at most 400 | 295.15 | ns | fs_cold | 295.15 | 295.15 | met on the schematic |
 | fs_cold | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | fs_cold | 0 | 0 | met on the schematic |
-| sf_hot | Output error against its settled level when READY rises | at most 1 | 0.015657 | % | sf_hot | 0.015657 | 0.015657 | met on the schematic |
+| sf_hot | Output error against its settled level when READY rises | at most 1 | 0.015577 | % | sf_hot | 0.015577 | 0.015577 | met on the schematic |
 | sf_hot | Enable to READY | at most 400 | 295.15 | ns | sf_hot | 295.15 | 295.15 | met on the schematic |
 | sf_hot | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | sf_hot | 0 | 0 | met on the schematic |
-| fs_hot | Output error against its settled level when READY rises | at most 1 | 0.013926 | % | fs_hot | 0.013926 | 0.013926 | met on the schematic |
+| fs_hot | Output error against its settled level when READY rises | at most 1 | 0.013814 | % | fs_hot | 0.013814 | 0.013814 | met on the schematic |
 | fs_hot | Enable to READY | at most 400 | 295.15 | ns | fs_hot | 295.15 | 295.15 | met on the schematic |
 | fs_hot | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | fs_hot | 0 | 0 | met on the schematic |

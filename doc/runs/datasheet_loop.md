@@ -8,10 +8,10 @@ The loop is broken between the output node and RF. The phase margin is least at 
 
 | Run | Loop gain at 100 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Fold pole (GHz) |
 |---|---|---|---|---|
-| ss_cold_rclow, cpd 0.1p | 42.389 | 421.01 | 51.285 | 1.7458 |
-| ss_cold_rclow, cpd 0.5p | 42.38 | 260.43 | 60.798 | 1.7458 |
-| tt, cpd 0.1p | 35.772 | 1388.3 | 81.452 | 9.9538 |
-| tt, cpd 0.5p | 35.771 | 693.93 | 93.78 | 9.9538 |
+| ss_cold_rclow, cpd 0.1p | 42.531 | 419.99 | 53.03 | 1.6968 |
+| ss_cold_rclow, cpd 0.5p | 42.521 | 257.93 | 61.916 | 1.6968 |
+| tt, cpd 0.1p | 35.89 | 1481.4 | 80.972 | 9.9237 |
+| tt, cpd 0.5p | 35.89 | 743.96 | 94.547 | 9.9237 |
 
 | Plot | Pixels | Size |
 |---|---|---|

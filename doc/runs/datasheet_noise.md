@@ -8,10 +8,10 @@ The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a d
 
 | Run | 1 MHz (pA/rtHz) | 10 MHz (pA/rtHz) | 100 MHz (pA/rtHz) | 1 GHz (pA/rtHz) |
 |---|---|---|---|---|
-| tt, 27 C | 5.4065 | 2.4823 | 2.1187 | 10.991 |
-| tt, 85 C | 5.6344 | 2.6149 | 2.2942 | 12.2 |
-| ss_cold_rclow, 27 C | 7.3285 | 3.6437 | 2.7794 | 16.917 |
-| ss_cold_rclow, 85 C | 7.038 | 3.5281 | 2.7334 | 15.177 |
+| tt, 27 C | 5.3592 | 2.4623 | 2.1206 | 11.103 |
+| tt, 85 C | 5.583 | 2.5922 | 2.2954 | 12.309 |
+| ss_cold_rclow, 27 C | 7.3145 | 3.6369 | 2.7898 | 17.217 |
+| ss_cold_rclow, 85 C | 7.0169 | 3.5182 | 2.741 | 15.386 |
 
 | Plot | Pixels | Size |
 |---|---|---|

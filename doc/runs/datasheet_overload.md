@@ -8,12 +8,12 @@ On 1 nA of dark current, the photocurrent steps to 10 uA from 100 to 300 ns, whi
 
 | Run | 10 uA swing (mV) | Overload peak above dark (mV) | Recovery into 1 % (ns) |
 |---|---|---|---|
-| tt | 51.583 | 787.95 | 153.05 |
-| ss_cold | 54.494 | 763.16 | 188.48 |
-| ss_hot | 59.883 | 678.33 | 173.65 |
-| ff_cold | 43.09 | 805.58 | 133.9 |
-| ff_hot | 45.388 | 722.43 | 134.41 |
-| ss_cold_rclow | 39.766 | 734.28 | 137.76 |
+| tt | 51.563 | 793.56 | 153.19 |
+| ss_cold | 54.451 | 765.59 | 188.82 |
+| ss_hot | 59.857 | 682.54 | 173.96 |
+| ff_cold | 43.099 | 810.54 | 133.76 |
+| ff_hot | 45.476 | 730.02 | 134.14 |
+| ss_cold_rclow | 39.741 | 736.48 | 137.94 |
 
 | Plot | Pixels | Size |
 |---|---|---|

@@ -10,15 +10,15 @@ is judged.
 
 | Corner | Temperature (C) | PRBS15, 16 a bit (uA) | PRBS15, 64 a bit (uA) | PRBS20, 16 a bit (uA) | Noise at the decision (uV rms) | PRBS15 at 85 C (uA) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 0.4433 | 0.4437 | 0.4451 | 152.2 | 0.4759 |
-| ss_cold | -20 | 0.5530 | 0.5532 | 0.5548 | 203.6 | 0.5119 |
-| ss_hot | 85 | 0.5119 | 0.5118 | 0.5132 | 202.2 | 0.5119 |
-| ff_cold | -20 | 0.4347 | 0.4345 | 0.4377 | 124.8 | 0.5181 |
-| ff_hot | 85 | 0.5181 | 0.5185 | 0.5215 | 157.1 | 0.5181 |
-| ss_cold_rclow | -20 | 0.6796 | 0.6795 | 0.6823 | 184.0 | 0.6097 |
+| tt | 27 | 0.4380 | 0.4381 | 0.4398 | 148.7 | 0.4707 |
+| ss_cold | -20 | 0.5482 | 0.5473 | 0.5501 | 198.9 | 0.5056 |
+| ss_hot | 85 | 0.5056 | 0.5063 | 0.5071 | 196.5 | 0.5056 |
+| ff_cold | -20 | 0.4268 | 0.4270 | 0.4297 | 122.0 | 0.5080 |
+| ff_hot | 85 | 0.5080 | 0.5084 | 0.5113 | 153.4 | 0.5080 |
+| ss_cold_rclow | -20 | 0.6734 | 0.6736 | 0.6761 | 181.9 | 0.6018 |
 
-The worst corner of the PRBS20 record is ss_cold_rclow, at 0.6823 uA, and the worst
-at 85 C is ss_cold_rclow, at 0.6097 uA.
+The worst corner of the PRBS20 record is ss_cold_rclow, at 0.6761 uA, and the worst
+at 85 C is ss_cold_rclow, at 0.6018 uA.
 
 The bound of the sensitivity row is the same figure for a channel at the specification's limits:
 71 dBohm with one pole at 180 MHz and 3.5 pA/rtHz of white input noise, which gives 0.6353 uA

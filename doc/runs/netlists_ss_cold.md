@@ -6,35 +6,35 @@ no wire loads. The other blocks are schematic in both.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| loop pm_deg, cpd 0.1p | 61.241 | 59.092 |
-| loop crossover_mhz, cpd 0.1p | 472.84 | 379.2 |
-| loop fold_pole_ghz, cpd 0.1p | 2.243 | 1.7368 |
-| loop fold_ratio, cpd 0.1p | 4.7437 | 4.5801 |
-| loop pm_deg, cpd 0.2p | 63.572 | 60.857 |
-| loop crossover_mhz, cpd 0.2p | 398.26 | 325.86 |
-| loop fold_pole_ghz, cpd 0.2p | 2.243 | 1.7368 |
-| loop fold_ratio, cpd 0.2p | 5.6321 | 5.3298 |
-| loop pm_deg, cpd 0.3p | 65.578 | 62.493 |
-| loop crossover_mhz, cpd 0.3p | 346.14 | 287.07 |
-| loop fold_pole_ghz, cpd 0.3p | 2.243 | 1.7368 |
-| loop fold_ratio, cpd 0.3p | 6.4801 | 6.05 |
-| loop pm_deg, cpd 0.5p | 68.935 | 65.414 |
-| loop crossover_mhz, cpd 0.5p | 276.16 | 233.91 |
-| loop fold_pole_ghz, cpd 0.5p | 2.243 | 1.7368 |
-| loop fold_ratio, cpd 0.5p | 8.1222 | 7.4251 |
-| ac zt_dbohm | 74.593 | 74.554 |
-| ac bw_mhz | 232.91 | 220.9 |
-| ac follower_gain | 0.81628 | 0.81586 |
-| ac vout_v | 0.10484 | 0.10477 |
-| noise in_pa at 85 C | 2.0763 | 2.0887 |
+| loop pm_deg, cpd 0.1p | 62.414 | 60.672 |
+| loop crossover_mhz, cpd 0.1p | 479.58 | 383.15 |
+| loop fold_pole_ghz, cpd 0.1p | 2.1682 | 1.6847 |
+| loop fold_ratio, cpd 0.1p | 4.5211 | 4.3971 |
+| loop pm_deg, cpd 0.2p | 64.895 | 62.505 |
+| loop crossover_mhz, cpd 0.2p | 402.12 | 327.75 |
+| loop fold_pole_ghz, cpd 0.2p | 2.1682 | 1.6847 |
+| loop fold_ratio, cpd 0.2p | 5.3919 | 5.1403 |
+| loop pm_deg, cpd 0.3p | 66.941 | 64.122 |
+| loop crossover_mhz, cpd 0.3p | 348.07 | 287.8 |
+| loop fold_pole_ghz, cpd 0.3p | 2.1682 | 1.6847 |
+| loop fold_ratio, cpd 0.3p | 6.2292 | 5.8539 |
+| loop pm_deg, cpd 0.5p | 70.218 | 66.897 |
+| loop crossover_mhz, cpd 0.5p | 276.28 | 233.4 |
+| loop fold_pole_ghz, cpd 0.5p | 2.1682 | 1.6847 |
+| loop fold_ratio, cpd 0.5p | 7.848 | 7.218 |
+| ac zt_dbohm | 74.581 | 74.542 |
+| ac bw_mhz | 213.44 | 203.52 |
+| ac follower_gain | 0.8153 | 0.81489 |
+| ac vout_v | 0.10365 | 0.10359 |
+| noise in_pa at 85 C | 2.0795 | 2.0922 |
 
 Wiring capacitance of the drawn core, summed per net from `signoff extract signoff/tia_core.toml tia_core` (devices' own
 junctions excluded):
 
 | Net | Wiring |
 |---|---|
-| fold | 16.3 fF |
-| IN | 24.9 fF |
-| VO | 25.9 fF |
+| fold | 16.7 fF |
+| IN | 25.4 fF |
+| VO | 26.3 fF |
 | OUT | 25.3 fF |
-| FB | 7.4 fF |
+| FB | 7.9 fF |
