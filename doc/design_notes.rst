@@ -222,6 +222,18 @@ cascode, and more current at ss_cold is not in the power budget, because the
 pair's current at ss_cold is a twelfth of tt. The row stands in
 ``signoff/hemlock_crossings.toml`` as out of reach, with its best figure.
 
+MP3's fingers and metal2
+------------------------
+
+With 9 fingers of 4.4 um, MP3's VO bar sat 0.10 um below MN5's supply bar,
+where both run over the clamps, and the CI run of commit 7913fb6 failed
+Magic's met2.2 and KLayout's m2.2 in signoff/tia_core.toml. Eleven fingers of
+3.6 um, the same width, were clean but not the same device: the narrower
+fingers cost MP1 3.2 mV at ff_hot and MP3 4.6 mV at fs_hot_rchigh
+(scripts/headroom_attempts.sh run once on that variant, whose records were
+not kept). The layout script now keeps the VO bar
+0.66 um under MN5's bar, and MP3 stays at 9 fingers of 4.4 um.
+
 Attempts drawn without a match
 ------------------------------
 

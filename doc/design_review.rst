@@ -401,7 +401,7 @@ copy, on the schematic for headroom and on the extracted core for the loop.
        follows VCAS (r = 0.81).
      - risks the headroom budget
      - MP3 is now 39.6 um and the VCAS term IBIAS/5 (the reviewer's variant
-       C), with the VCAS copy's sinks alike: MP1 keeps 52.8 mV under
+       C, 9 fingers of 4.4 um), with the VCAS copy's sinks alike: MP1 keeps 52.8 mV under
        mismatch at ff_hot and MP3 61.8 mV at fs_hot. fs_hot is a corner of
        the schematic sign-off.
      - ``mp1_headroom_20u_mismatch``; ``mp3_headroom_20u`` at fs_hot

@@ -341,7 +341,9 @@ vwire m1 $clamp_joint [expr {[g mpout y] - $pad - 0.115}] [expr {[g mpout y] + $
 set y_fold [strap mp3 [odds mp3] [lowbar mp3] 0.5]
 strap mp1 [odds mp1] [lowbar mp1] 0.5
 strap mn1 [odds mn1] [lowbar mn1] 0.5 [column mp3 1]
-set y_vo [strap mp3 [evens mp3] [highbar mp3] 0.5 [expr {$mn5_joint - 0.2}]]
+# Keep MP3's VO bar clear of MN5's supply bar, which runs beside it over the clamps
+set vo_bar [expr {min([highbar mp3], [highbar mn5] - 0.66)}]
+set y_vo [strap mp3 [evens mp3] $vo_bar 0.5 [expr {$mn5_joint - 0.2}]]
 set y_vdd [strap mp1 [evens mp1] [highbar mp1] 0.5 {} [expr {$nring_r + 0.2}]]
 via1 $nring_r $y_vdd v
 set y_nsrc [strap mn1 [evens mn1] [highbar mn1] 0.5 {} [expr {$nsrc_jog + 0.2}]]

@@ -103,11 +103,11 @@ The table is generated from `signoff run` on each configuration in signoff/, run
 
 ![Transimpedance and phase at every corner](datasheet/transimpedance.png)
 
-The transimpedance from the photodiode current to OUT is 74.0 dBohm at tt and 71.8 to 75.3 dBohm over the corners, with a -3 dB bandwidth of 280 MHz at tt and 221 MHz at ss_cold (`make datasheet-levels`, doc/runs/datasheet_levels.md). With fast transistors and high res and cap the bandwidth at 85 C is 172 MHz, which misses the limit of 180 MHz. That row is out of reach while the slow crossing keeps its phase margin, as three recorded attempts show (doc/runs/bandwidth_rchigh_attempt1.md to 3).
+The transimpedance from the photodiode current to OUT is 74.0 dBohm at tt and 71.8 to 75.3 dBohm over the corners, with a -3 dB bandwidth of 251 MHz at tt and 204 MHz at ss_cold (`make datasheet-levels`, doc/runs/datasheet_levels.md). With fast transistors and high res and cap the bandwidth is 159 MHz at 85 C and 174 MHz at -20 C, which misses the limit of 180 MHz. That row is out of reach while the slow crossing keeps its phase margin under mismatch, as four recorded attempts show (doc/runs/bandwidth_rchigh_attempt1.md to 4).
 
 ![Loop gain and phase](datasheet/loop.png)
 
-The loop is broken between VO and RF by Tian's method. The least phase margin is 51.3 deg, at ss_cold_rclow with a 0.1 pF photodiode, where the loop crosses over at 421 MHz and the fold pole is at 1.75 GHz. At tt the margin is 81.5 deg with 0.1 pF and 93.8 deg with 0.5 pF (`make datasheet-loop`, doc/runs/datasheet_loop.md).
+The loop is broken between VO and RF by Tian's method. The least phase margin is 53.0 deg, at ss_cold_rclow with a 0.1 pF photodiode, where the loop crosses over at 420 MHz and the fold pole is at 1.70 GHz. At tt the margin is 81.0 deg with 0.1 pF and 94.5 deg with 0.5 pF (`make datasheet-loop`, doc/runs/datasheet_loop.md). Under mismatch the least of 30 samples at ss_cold_rclow is 50.6 deg (row phase_margin_mismatch_rclow).
 
 ## Noise and sensitivity
 
@@ -121,31 +121,31 @@ The sensitivity is the least photocurrent amplitude (high level less low level) 
 
 | Corner | Temperature (C) | Sensitivity (uA) | At 85 C (uA) |
 |---|---|---|---|
-| tt | 27 | 0.443 | 0.476 |
-| ss_cold | -20 | 0.553 | 0.512 |
-| ss_hot | 85 | 0.512 | 0.512 |
-| ff_cold | -20 | 0.435 | 0.518 |
-| ff_hot | 85 | 0.518 | 0.518 |
-| ss_cold_rclow | -20 | 0.680 | 0.610 |
+| tt | 27 | 0.438 | 0.471 |
+| ss_cold | -20 | 0.548 | 0.506 |
+| ss_hot | 85 | 0.506 | 0.506 |
+| ff_cold | -20 | 0.427 | 0.508 |
+| ff_hot | 85 | 0.508 | 0.508 |
+| ss_cold_rclow | -20 | 0.673 | 0.602 |
 
-These figures are from `make model-records` (doc/runs/model_records.md). A PRBS20 record and a record of 64 samples a bit give the same figures to within 0.7%. The sign-off holds the sensitivity at 85 C against 0.64 uA, the figure of a channel that just meets the specification's transimpedance, bandwidth and noise limits (one pole at 180 MHz and 3.5 pA/rtHz of white noise). At ss_cold_rclow and -20 C the channel needs 0.680 uA, more than that bound, because RF is low there and the amplifier's voltage noise rises with frequency. The sign-off prints that case as a missed stretch row.
+These figures are from `make model-records` (doc/runs/model_records.md). A PRBS20 record and a record of 64 samples a bit give the same figures to within 0.7%. The sign-off holds the sensitivity at 85 C against 0.64 uA, the figure of a channel that just meets the specification's transimpedance, bandwidth and noise limits (one pole at 180 MHz and 3.5 pA/rtHz of white noise). At ss_cold_rclow and -20 C the channel needs 0.673 uA, more than that bound, because RF is low there and the amplifier's voltage noise rises with frequency. The sign-off prints that case as a missed stretch row.
 
 ## Eye
 
 ![Eye at tt and at ss_cold_rclow](datasheet/eye.png)
 
-With a 10 uA PRBS7 photocurrent at 250 Mb/s the vertical eye opening is 98.5% at tt and 98.1% at ss_cold_rclow, the least over the corners (`make datasheet-eye`, doc/runs/datasheet_eye.md).
+With a 10 uA PRBS7 photocurrent at 250 Mb/s the vertical eye opening is 98.4% at tt and 98.1% at ss_cold_rclow (`make datasheet-eye`, doc/runs/datasheet_eye.md).
 
 ## Power and levels
 
 | Corner | Active power (mW) | Power-down current (uA) | OUT DC level (V) | VO and OUT below VDDA in power-down (uV) |
 |---|---|---|---|---|
-| tt | 3.34 | 0.004 | 0.175 | 4.6 |
-| ss_cold | 0.27 | 0.004 | 0.105 | 5.8 |
-| ss_hot | 1.35 | 0.006 | 0.162 | 9.0 |
-| ff_cold | 7.92 | 0.003 | 0.205 | 3.7 |
-| ff_hot | 10.41 | 0.322 | 0.302 | 9.9 |
-| ss_cold_rclow | 0.27 | 0.003 | 0.104 | 5.8 |
+| tt | 3.33 | 0.002 | 0.174 | 4.6 |
+| ss_cold | 0.27 | 0.001 | 0.104 | 5.8 |
+| ss_hot | 1.35 | 0.036 | 0.161 | 9.0 |
+| ff_cold | 7.92 | 0.003 | 0.204 | 3.7 |
+| ff_hot | 10.41 | 0.322 | 0.302 | 10.1 |
+| ss_cold_rclow | 0.27 | 0.004 | 0.103 | 5.8 |
 
 The specification limits active power at tt only (3.6 mW). The inverter's current follows process and supply, because the pair's quiescent point sets it, so active power is 0.27 mW at the slow corners and up to 10.4 mW at ff_hot. Power-down current is counted on VDDA, VCCD and IBIAS together (`make datasheet-levels`, doc/runs/datasheet_levels.md). In power-down the clamps hold VO, IN and OUT at VDDA.
 
@@ -157,15 +157,15 @@ OUT's DC level under mismatch has a spread of 3.9 mV (one sigma of 30 samples at
 
 ![Supply rejection at every corner](datasheet/psrr.png)
 
-Ripple on VDDA, referred to the input as the photocurrent that would give the same change of OUT, is 58 nA/mV at 1 MHz, 296 nA/mV at 100 MHz and 1.37 uA/mV at 500 MHz at tt, and up to 1.64 uA/mV at 500 MHz at ff_hot (`make datasheet-psrr`, doc/runs/datasheet_psrr.md). VDDA moves the inverter's trip point, so the channel has little rejection of its own: 1 mV of ripple at 100 MHz is about 3% of a 10 uA signal. You must keep VDDA quiet, with local decoupling and its own supply to the array.
+Ripple on VDDA, referred to the input as the photocurrent that would give the same change of OUT, is 58 nA/mV at 1 MHz, 300 nA/mV at 100 MHz and 1.39 uA/mV at 500 MHz at tt, and up to 1.65 uA/mV at 500 MHz at ff_hot (`make datasheet-psrr`, doc/runs/datasheet_psrr.md). VDDA moves the inverter's trip point, so the channel has little rejection of its own: 1 mV of ripple at 100 MHz is about 3% of a 10 uA signal. You must keep VDDA quiet, with local decoupling and its own supply to the array.
 
 ## Linear range and overload
 
-The DC transfer from 0 to 20 uA stays within 0.5% of its straight line at every corner, and the incremental transimpedance within 0.45 dB of its small-signal value (`make datasheet-linearity`, doc/runs/datasheet_linearity.md).
+The DC transfer from 0 to 20 uA stays within 0.5% of its straight line at every corner, and the incremental transimpedance within 0.46 dB of its small-signal value (`make datasheet-linearity`, doc/runs/datasheet_linearity.md).
 
 ![Recovery from a 200 uA overload](datasheet/overload.png)
 
-After 200 uA for 200 ns, OUT is back within a few percent of its dark level in about 10 ns and within 1% of a 10 uA swing in 134 to 188 ns, 153 ns at tt (`make datasheet-overload`, doc/runs/datasheet_overload.md). The slow part of the recovery is the sink gate line VSN, which VO's swing disturbs and which settles through the sink gate filter.
+After 200 uA for 200 ns, OUT is back within a few percent of its dark level in about 10 ns and within 1% of a 10 uA swing in 134 to 189 ns, 153 ns at tt (`make datasheet-overload`, doc/runs/datasheet_overload.md). The slow part of the recovery is the sink gate line VSN, which VO's swing disturbs and which settles through the sink gate filter.
 
 ## Wake-up and power-down
 
@@ -187,8 +187,7 @@ hemlock/model.py models the channel's transfer, noise and bit errors from its no
 
 ## Limitations
 
-- The bandwidth with fast transistors and high res and cap (172 MHz at 85 C) misses the limit of 180 MHz and is out of reach in this design.
-- The phase margin under mismatch at ss_cold_rclow with a 0.1 pF photodiode is 48.6 deg in the least of 30 samples, against 50 deg, and is still open.
-- MP1's headroom with 20 uA at ff_hot under mismatch is 48.6 mV in the least of 30 samples, against 50 mV, and is still open.
+- The bandwidth with fast transistors and high res and cap (159 MHz at 85 C, 174 MHz at -20 C) misses the limit of 180 MHz and is out of reach in this design.
+- MP3's headroom with 20 uA, fast NMOS, slow PMOS and high res at 1.98 V and 85 C is 52.4 mV nominal but 40.1 mV in the least of 30 mismatch samples, against 50 mV, and is out of reach with this VCAS generator.
 - Supply rejection is low, and active power rises to 10.4 mW at ff_hot.
-- The sensitivity at ss_cold_rclow and -20 C (0.680 uA) exceeds the bound of a channel at the specification's limits.
+- The sensitivity at ss_cold_rclow and -20 C (0.673 uA) exceeds the bound of a channel at the specification's limits.

@@ -11,8 +11,8 @@ on the schematic.
 |---|---|---|---|
 | Bandwidth at ff_hot_rchigh, MHz | at least 180 | 158.84 | 154.05 |
 | Bandwidth at ff_cold_rchigh, MHz | at least 180 | 173.86 | 179.92 |
-| Phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 53.03 | 49.063 |
-| Least of 30 mismatch samples of that margin, deg | at least 50 | 50.6126 | 46.2569 |
+| Phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 53.031 | 49.063 |
+| Least of 30 mismatch samples of that margin, deg | at least 50 | 50.6135 | 46.2569 |
 | MP1 beyond Vdsat at ff_hot, 20 uA, V | at least 0.05 | 0.060503 | -0.079933 |
 | MP3 beyond Vdsat at fs_hot, 20 uA, V | at least 0.05 | 0.073154 | 0.19052 |
 | Sensitivity at ss_cold_rclow and 85 C, model, uA | at most 0.64 | 0.60177 | 0.61311 |

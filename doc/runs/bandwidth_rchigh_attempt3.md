@@ -11,8 +11,8 @@ on the schematic.
 |---|---|---|---|
 | Bandwidth at ff_hot_rchigh, MHz | at least 180 | 158.84 | 173.78 |
 | Bandwidth at ff_cold_rchigh, MHz | at least 180 | 173.86 | 191.08 |
-| Phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 53.03 | 50.691 |
-| Least of 30 mismatch samples of that margin, deg | at least 50 | 50.6126 | 47.9701 |
+| Phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 53.031 | 50.693 |
+| Least of 30 mismatch samples of that margin, deg | at least 50 | 50.6135 | 47.9712 |
 | MP1 beyond Vdsat at ff_hot, 20 uA, V | at least 0.05 | 0.060503 | 0.060503 |
 | MP3 beyond Vdsat at fs_hot, 20 uA, V | at least 0.05 | 0.073154 | 0.073154 |
 | Sensitivity at ss_cold_rclow and 85 C, model, uA | at most 0.64 | 0.60177 | 0.60917 |

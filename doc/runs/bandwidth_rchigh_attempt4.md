@@ -10,9 +10,9 @@ on the schematic.
 | Figure | Limit | As committed | Attempt 4 |
 |---|---|---|---|
 | Bandwidth at ff_hot_rchigh, MHz | at least 180 | 158.84 | 162.54 |
-| Bandwidth at ff_cold_rchigh, MHz | at least 180 | 173.86 | 179.73 |
-| Phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 53.03 | 53.07 |
-| Least of 30 mismatch samples of that margin, deg | at least 50 | 50.6126 | 50.2698 |
+| Bandwidth at ff_cold_rchigh, MHz | at least 180 | 173.86 | 179.74 |
+| Phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 53.031 | 53.072 |
+| Least of 30 mismatch samples of that margin, deg | at least 50 | 50.6135 | 50.2715 |
 | MP1 beyond Vdsat at ff_hot, 20 uA, V | at least 0.05 | 0.060503 | 0.060503 |
 | MP3 beyond Vdsat at fs_hot, 20 uA, V | at least 0.05 | 0.073154 | 0.073154 |
 | Sensitivity at ss_cold_rclow and 85 C, model, uA | at most 0.64 | 0.60177 | 0.6367 |

@@ -25,17 +25,17 @@ crossing, because `signoff sim` moves them to the corner that it is given.
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 222.07 | MHz | ss_cold_hv | 222.07 | 222.07 | missed on the schematic (stretch) |
+| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 222.06 | MHz | ss_cold_hv | 222.06 | 222.06 | missed on the schematic (stretch) |
 | ff_cold_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic |
 | ff_cold_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic (stretch) |
 | ff_hot_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 158.84 | missed on the schematic |
 | ff_hot_rchigh | -3 dB bandwidth, stretch goal | at least 250 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 158.84 | missed on the schematic (stretch) |
 | sf_hot | -3 dB bandwidth, stretch goal | at least 250 | 229.37 | MHz | sf_hot | 229.37 | 229.37 | missed on the schematic (stretch) |
 | fs_hot | -3 dB bandwidth, stretch goal | at least 250 | 231.12 | MHz | fs_hot | 231.12 | 231.12 | missed on the schematic (stretch) |
-| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.6968 | GHz | ss_cold_rclow | 1.6968 | 1.6968 | missed on the schematic |
-| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8183 | GHz | ss_hot_rclow | 4.8183 | 4.8183 | missed on the schematic |
-| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.6482 | GHz | sf_cold | 3.6482 | 3.6482 | missed on the schematic |
-| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.7304 | GHz | fs_cold | 4.7304 | 4.7304 | missed on the schematic |
+| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.6967 | GHz | ss_cold_rclow | 1.6967 | 1.6967 | missed on the schematic |
+| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8178 | GHz | ss_hot_rclow | 4.8178 | 4.8178 | missed on the schematic |
+| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.6479 | GHz | sf_cold | 3.6479 | 3.6479 | missed on the schematic |
+| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.7299 | GHz | fs_cold | 4.7299 | 4.7299 | missed on the schematic |
 | ss_cold_rclow | Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.8435 | pA/rtHz | ss_cold_rclow temp=-20.0 | 2.8435 | 2.8435 | missed on the schematic (stretch) |
 
 ## ac
@@ -43,20 +43,20 @@ crossing, because `signoff sim` moves them to the corner that it is given.
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | ss_cold_hv | Midband transimpedance, photocurrent to OUT | at least 71 | 75.102 | dBohm | ss_cold_hv | 75.102 | 75.102 | met on the schematic |
-| ss_cold_hv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 222.07 | MHz | ss_cold_hv | 222.07 | 222.07 | met on the schematic |
-| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 222.07 | MHz | ss_cold_hv | 222.07 | 222.07 | missed on the schematic (stretch) |
+| ss_cold_hv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 222.06 | MHz | ss_cold_hv | 222.06 | 222.06 | met on the schematic |
+| ss_cold_hv | -3 dB bandwidth, stretch goal | at least 250 | 222.06 | MHz | ss_cold_hv | 222.06 | 222.06 | missed on the schematic (stretch) |
 | ss_cold_hv | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.82381 |  | ss_cold_hv | 0.82381 | 0.82381 | met on the schematic |
 | ff_hot_lv | Midband transimpedance, photocurrent to OUT | at least 71 | 72.632 | dBohm | ff_hot_lv | 72.632 | 72.632 | met on the schematic |
 | ff_hot_lv | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 259.14 | MHz | ff_hot_lv | 259.14 | 259.14 | met on the schematic |
 | ff_hot_lv | -3 dB bandwidth, stretch goal | at least 250 | 259.14 | MHz | ff_hot_lv | 259.14 | 259.14 | met on the schematic (stretch) |
 | ff_hot_lv | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.79531 |  | ff_hot_lv | 0.79531 | 0.79531 | met on the schematic |
 | ss_cold_rclow | Midband transimpedance, photocurrent to OUT | at least 71 | 71.834 | dBohm | ss_cold_rclow | 71.834 | 71.834 | met on the schematic |
-| ss_cold_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 279.37 | MHz | ss_cold_rclow | 279.37 | 279.37 | met on the schematic |
-| ss_cold_rclow | -3 dB bandwidth, stretch goal | at least 250 | 279.37 | MHz | ss_cold_rclow | 279.37 | 279.37 | met on the schematic (stretch) |
+| ss_cold_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 279.38 | MHz | ss_cold_rclow | 279.38 | 279.38 | met on the schematic |
+| ss_cold_rclow | -3 dB bandwidth, stretch goal | at least 250 | 279.38 | MHz | ss_cold_rclow | 279.38 | 279.38 | met on the schematic (stretch) |
 | ss_cold_rclow | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81563 |  | ss_cold_rclow | 0.81563 | 0.81563 | met on the schematic |
 | ss_hot_rclow | Midband transimpedance, photocurrent to OUT | at least 71 | 72.746 | dBohm | ss_hot_rclow | 72.746 | 72.746 | met on the schematic |
-| ss_hot_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 350.45 | MHz | ss_hot_rclow | 350.45 | 350.45 | met on the schematic |
-| ss_hot_rclow | -3 dB bandwidth, stretch goal | at least 250 | 350.45 | MHz | ss_hot_rclow | 350.45 | 350.45 | met on the schematic (stretch) |
+| ss_hot_rclow | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 350.44 | MHz | ss_hot_rclow | 350.44 | 350.44 | met on the schematic |
+| ss_hot_rclow | -3 dB bandwidth, stretch goal | at least 250 | 350.44 | MHz | ss_hot_rclow | 350.44 | 350.44 | met on the schematic (stretch) |
 | ss_hot_rclow | Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80857 |  | ss_hot_rclow | 0.80857 | 0.80857 | met on the schematic |
 | ff_cold_rchigh | Midband transimpedance, photocurrent to OUT | at least 71 | 75.075 | dBohm | ff_cold_rchigh | 75.075 | 75.075 | met on the schematic |
 | ff_cold_rchigh | -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 173.86 | MHz | ff_cold_rchigh | 173.86 | 173.86 | missed on the schematic |
@@ -87,36 +87,36 @@ crossing, because `signoff sim` moves them to the corner that it is given.
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 77.017 | deg | ss_cold_hv cpd=0.1p | 77.017 | 90.586 | met on the schematic |
-| ss_cold_hv | Fold-node pole with the output node at AC ground | at least 8 | 8.958 | GHz | ss_cold_hv | 8.958 | 8.958 | met on the schematic |
-| ss_cold_hv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.4914 |  | ss_cold_hv cpd=0.1p | 5.4914 | 10.272 | met on the schematic |
-| ff_hot_lv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 89.084 | deg | ff_hot_lv cpd=0.1p | 89.084 | 101.61 | met on the schematic |
-| ff_hot_lv | Fold-node pole with the output node at AC ground | at least 8 | 11.975 | GHz | ff_hot_lv | 11.975 | 11.975 | met on the schematic |
-| ff_hot_lv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.4938 |  | ff_hot_lv cpd=0.1p | 9.4938 | 21.563 | met on the schematic |
-| ss_cold_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 53.03 | deg | ss_cold_rclow cpd=0.1p | 53.03 | 61.916 | met on the schematic |
-| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.6968 | GHz | ss_cold_rclow | 1.6968 | 1.6968 | missed on the schematic |
-| ss_cold_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.0402 |  | ss_cold_rclow cpd=0.1p | 4.0402 | 6.5786 | met on the schematic |
-| ss_hot_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 67.955 | deg | ss_hot_rclow cpd=0.1p | 67.955 | 76.127 | met on the schematic |
-| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8183 | GHz | ss_hot_rclow | 4.8183 | 4.8183 | missed on the schematic |
-| ss_hot_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.1527 |  | ss_hot_rclow cpd=0.1p | 5.1527 | 9.2983 | met on the schematic |
-| ff_cold_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 92.783 | deg | ff_cold_rchigh cpd=0.1p | 92.783 | 112.99 | met on the schematic |
-| ff_cold_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 19.062 | GHz | ff_cold_rchigh | 19.062 | 19.062 | met on the schematic |
-| ff_cold_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.5669 |  | ff_cold_rchigh cpd=0.1p | 9.5669 | 21.028 | met on the schematic |
-| ff_hot_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 96.278 | deg | ff_hot_rchigh cpd=0.1p | 96.278 | 116.17 | met on the schematic |
-| ff_hot_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 18.675 | GHz | ff_hot_rchigh | 18.675 | 18.675 | met on the schematic |
-| ff_hot_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 11.042 |  | ff_hot_rchigh cpd=0.1p | 11.042 | 25.853 | met on the schematic |
-| sf_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 68.949 | deg | sf_cold cpd=0.1p | 68.949 | 76.791 | met on the schematic |
-| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.6482 | GHz | sf_cold | 3.6482 | 3.6482 | missed on the schematic |
-| sf_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.4666 |  | sf_cold cpd=0.1p | 5.4666 | 9.729 | met on the schematic |
-| fs_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 71.39 | deg | fs_cold cpd=0.1p | 71.39 | 79.396 | met on the schematic |
-| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.7304 | GHz | fs_cold | 4.7304 | 4.7304 | missed on the schematic |
-| fs_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 6.0557 |  | fs_cold cpd=0.1p | 6.0557 | 10.962 | met on the schematic |
-| sf_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 86.933 | deg | sf_hot cpd=0.1p | 86.933 | 102.63 | met on the schematic |
-| sf_hot | Fold-node pole with the output node at AC ground | at least 8 | 13.362 | GHz | sf_hot | 13.362 | 13.362 | met on the schematic |
-| sf_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 7.9917 |  | sf_hot cpd=0.1p | 7.9917 | 16.871 | met on the schematic |
-| fs_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 87.12 | deg | fs_hot cpd=0.1p | 87.12 | 102.47 | met on the schematic |
-| fs_hot | Fold-node pole with the output node at AC ground | at least 8 | 14.041 | GHz | fs_hot | 14.041 | 14.041 | met on the schematic |
-| fs_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 8.3794 |  | fs_hot cpd=0.1p | 8.3794 | 17.609 | met on the schematic |
+| ss_cold_hv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 77.014 | deg | ss_cold_hv cpd=0.1p | 77.014 | 90.587 | met on the schematic |
+| ss_cold_hv | Fold-node pole with the output node at AC ground | at least 8 | 8.957 | GHz | ss_cold_hv | 8.957 | 8.957 | met on the schematic |
+| ss_cold_hv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.4896 |  | ss_cold_hv cpd=0.1p | 5.4896 | 10.269 | met on the schematic |
+| ff_hot_lv | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 89.083 | deg | ff_hot_lv cpd=0.1p | 89.083 | 101.62 | met on the schematic |
+| ff_hot_lv | Fold-node pole with the output node at AC ground | at least 8 | 11.973 | GHz | ff_hot_lv | 11.973 | 11.973 | met on the schematic |
+| ff_hot_lv | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.4903 |  | ff_hot_lv cpd=0.1p | 9.4903 | 21.557 | met on the schematic |
+| ss_cold_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 53.031 | deg | ss_cold_rclow cpd=0.1p | 53.031 | 61.919 | met on the schematic |
+| ss_cold_rclow | Fold-node pole with the output node at AC ground | at least 8 | 1.6967 | GHz | ss_cold_rclow | 1.6967 | 1.6967 | missed on the schematic |
+| ss_cold_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.0392 |  | ss_cold_rclow cpd=0.1p | 4.0392 | 6.5771 | met on the schematic |
+| ss_hot_rclow | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 67.954 | deg | ss_hot_rclow cpd=0.1p | 67.954 | 76.13 | met on the schematic |
+| ss_hot_rclow | Fold-node pole with the output node at AC ground | at least 8 | 4.8178 | GHz | ss_hot_rclow | 4.8178 | 4.8178 | missed on the schematic |
+| ss_hot_rclow | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.1512 |  | ss_hot_rclow cpd=0.1p | 5.1512 | 9.2957 | met on the schematic |
+| ff_cold_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 92.78 | deg | ff_cold_rchigh cpd=0.1p | 92.78 | 112.99 | met on the schematic |
+| ff_cold_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 19.059 | GHz | ff_cold_rchigh | 19.059 | 19.059 | met on the schematic |
+| ff_cold_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 9.5636 |  | ff_cold_rchigh cpd=0.1p | 9.5636 | 21.02 | met on the schematic |
+| ff_hot_rchigh | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 96.276 | deg | ff_hot_rchigh cpd=0.1p | 96.276 | 116.18 | met on the schematic |
+| ff_hot_rchigh | Fold-node pole with the output node at AC ground | at least 8 | 18.673 | GHz | ff_hot_rchigh | 18.673 | 18.673 | met on the schematic |
+| ff_hot_rchigh | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 11.038 |  | ff_hot_rchigh cpd=0.1p | 11.038 | 25.844 | met on the schematic |
+| sf_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 68.949 | deg | sf_cold cpd=0.1p | 68.949 | 76.795 | met on the schematic |
+| sf_cold | Fold-node pole with the output node at AC ground | at least 8 | 3.6479 | GHz | sf_cold | 3.6479 | 3.6479 | missed on the schematic |
+| sf_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 5.465 |  | sf_cold cpd=0.1p | 5.465 | 9.7264 | met on the schematic |
+| fs_cold | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 71.389 | deg | fs_cold cpd=0.1p | 71.389 | 79.399 | met on the schematic |
+| fs_cold | Fold-node pole with the output node at AC ground | at least 8 | 4.7299 | GHz | fs_cold | 4.7299 | 4.7299 | missed on the schematic |
+| fs_cold | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 6.0538 |  | fs_cold cpd=0.1p | 6.0538 | 10.959 | met on the schematic |
+| sf_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 86.931 | deg | sf_hot cpd=0.1p | 86.931 | 102.63 | met on the schematic |
+| sf_hot | Fold-node pole with the output node at AC ground | at least 8 | 13.361 | GHz | sf_hot | 13.361 | 13.361 | met on the schematic |
+| sf_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 7.9889 |  | sf_hot cpd=0.1p | 7.9889 | 16.865 | met on the schematic |
+| fs_hot | Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 87.118 | deg | fs_hot cpd=0.1p | 87.118 | 102.47 | met on the schematic |
+| fs_hot | Fold-node pole with the output node at AC ground | at least 8 | 14.04 | GHz | fs_hot | 14.04 | 14.04 | met on the schematic |
+| fs_hot | Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 8.3765 |  | fs_hot cpd=0.1p | 8.3765 | 17.603 | met on the schematic |
 
 ## noise
 
@@ -207,24 +207,24 @@ crossing, because `signoff sim` moves them to the corner that it is given.
 
 | Crossing | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | Supply current in power-down, from a transient | at most 2 | 0.0031139 | uA | ss_cold_hv | 0.0031139 | 0.0031139 | met on the schematic |
+| ss_cold_hv | Supply current in power-down, from a transient | at most 2 | 0.0031094 | uA | ss_cold_hv | 0.0031094 | 0.0031094 | met on the schematic |
 | ss_cold_hv | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 4.4447 | uV | ss_cold_hv | 4.4447 | 4.4447 | met on the schematic |
 | ff_hot_lv | Supply current in power-down, from a transient | at most 2 | 0.16186 | uA | ff_hot_lv | 0.16186 | 0.16186 | met on the schematic |
 | ff_hot_lv | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.273 | uV | ff_hot_lv | 10.273 | 10.273 | met on the schematic |
-| ss_cold_rclow | Supply current in power-down, from a transient | at most 2 | 0.00398 | uA | ss_cold_rclow | 0.00398 | 0.00398 | met on the schematic |
+| ss_cold_rclow | Supply current in power-down, from a transient | at most 2 | 0.0039797 | uA | ss_cold_rclow | 0.0039797 | 0.0039797 | met on the schematic |
 | ss_cold_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.8299 | uV | ss_cold_rclow | 5.8299 | 5.8299 | met on the schematic |
-| ss_hot_rclow | Supply current in power-down, from a transient | at most 2 | 0.005995 | uA | ss_hot_rclow | 0.005995 | 0.005995 | met on the schematic |
-| ss_hot_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.088 | uV | ss_hot_rclow | 9.088 | 9.088 | met on the schematic |
-| ff_cold_rchigh | Supply current in power-down, from a transient | at most 2 | 0.009082 | uA | ff_cold_rchigh | 0.009082 | 0.009082 | met on the schematic |
+| ss_hot_rclow | Supply current in power-down, from a transient | at most 2 | 0.0060174 | uA | ss_hot_rclow | 0.0060174 | 0.0060174 | met on the schematic |
+| ss_hot_rclow | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.0872 | uV | ss_hot_rclow | 9.0872 | 9.0872 | met on the schematic |
+| ff_cold_rchigh | Supply current in power-down, from a transient | at most 2 | 0.0090824 | uA | ff_cold_rchigh | 0.0090824 | 0.0090824 | met on the schematic |
 | ff_cold_rchigh | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 3.6994 | uV | ff_cold_rchigh | 3.6994 | 3.6994 | met on the schematic |
 | ff_hot_rchigh | Supply current in power-down, from a transient | at most 2 | 0.31942 | uA | ff_hot_rchigh | 0.31942 | 0.31942 | met on the schematic |
 | ff_hot_rchigh | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.054 | uV | ff_hot_rchigh | 10.054 | 10.054 | met on the schematic |
-| sf_cold | Supply current in power-down, from a transient | at most 2 | 0.0049674 | uA | sf_cold | 0.0049674 | 0.0049674 | met on the schematic |
+| sf_cold | Supply current in power-down, from a transient | at most 2 | 0.0049658 | uA | sf_cold | 0.0049658 | 0.0049658 | met on the schematic |
 | sf_cold | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.9292 | uV | sf_cold | 5.9292 | 5.9292 | met on the schematic |
-| fs_cold | Supply current in power-down, from a transient | at most 2 | 0.0066612 | uA | fs_cold | 0.0066612 | 0.0066612 | met on the schematic |
+| fs_cold | Supply current in power-down, from a transient | at most 2 | 0.0066579 | uA | fs_cold | 0.0066579 | 0.0066579 | met on the schematic |
 | fs_cold | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 4.4165 | uV | fs_cold | 4.4165 | 4.4165 | met on the schematic |
 | sf_hot | Supply current in power-down, from a transient | at most 2 | 0.01978 | uA | sf_hot | 0.01978 | 0.01978 | met on the schematic |
-| sf_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.7589 | uV | sf_hot | 9.7589 | 9.7589 | met on the schematic |
+| sf_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.759 | uV | sf_hot | 9.759 | 9.759 | met on the schematic |
 | fs_hot | Supply current in power-down, from a transient | at most 2 | 0.093345 | uA | fs_hot | 0.093345 | 0.093345 | met on the schematic |
 | fs_hot | VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 5.2451 | uV | fs_hot | 5.2451 | 5.2451 | met on the schematic |
 

@@ -8,10 +8,10 @@ The loop is broken between the output node and RF. The phase margin is least at 
 
 | Run | Loop gain at 100 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Fold pole (GHz) |
 |---|---|---|---|---|
-| ss_cold_rclow, cpd 0.1p | 42.531 | 419.99 | 53.03 | 1.6968 |
-| ss_cold_rclow, cpd 0.5p | 42.521 | 257.93 | 61.916 | 1.6968 |
-| tt, cpd 0.1p | 35.89 | 1481.4 | 80.972 | 9.9237 |
-| tt, cpd 0.5p | 35.89 | 743.96 | 94.547 | 9.9237 |
+| ss_cold_rclow, cpd 0.1p | 42.531 | 420.05 | 53.031 | 1.6967 |
+| ss_cold_rclow, cpd 0.5p | 42.521 | 257.96 | 61.919 | 1.6967 |
+| tt, cpd 0.1p | 35.89 | 1481.7 | 80.969 | 9.9226 |
+| tt, cpd 0.5p | 35.89 | 744.12 | 94.55 | 9.9226 |
 
 | Plot | Pixels | Size |
 |---|---|---|

@@ -10,7 +10,7 @@ The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a d
 |---|---|---|---|---|
 | tt, 27 C | 5.3592 | 2.4623 | 2.1206 | 11.103 |
 | tt, 85 C | 5.583 | 2.5922 | 2.2954 | 12.309 |
-| ss_cold_rclow, 27 C | 7.3145 | 3.6369 | 2.7898 | 17.217 |
+| ss_cold_rclow, 27 C | 7.3145 | 3.6369 | 2.7898 | 17.216 |
 | ss_cold_rclow, 85 C | 7.0169 | 3.5182 | 2.741 | 15.386 |
 
 | Plot | Pixels | Size |

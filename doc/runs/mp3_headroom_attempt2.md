@@ -12,5 +12,5 @@ mismatch samples) on the schematic, and loop at ss_cold_rclow with 0.1 pF (30 mi
 | Least of 30 mismatch samples of that headroom, V | at least 0.05 | 0.0401072 | 0.06739131 |
 | MP1 beyond Vdsat at ff_hot, 20 uA, V | at least 0.05 | 0.060503 | 0.044813 |
 | Least of 30 mismatch samples of that headroom, V | at least 0.05 | 0.05278232 | 0.0369043 |
-| Least of 30 mismatch samples of the phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 50.6126 | 50.6128 |
+| Least of 30 mismatch samples of the phase margin at ss_cold_rclow, 0.1 pF, deg | at least 50 | 50.6135 | 50.6136 |
 | Active power at tt, mW | at most 3.6 | 3.331 | 3.322 |

@@ -7,21 +7,21 @@ no wire loads. The other blocks are schematic in both.
 | Figure | Schematic | Extracted |
 |---|---|---|
 | loop pm_deg, cpd 0.1p | 62.414 | 60.672 |
-| loop crossover_mhz, cpd 0.1p | 479.58 | 383.15 |
-| loop fold_pole_ghz, cpd 0.1p | 2.1682 | 1.6847 |
-| loop fold_ratio, cpd 0.1p | 4.5211 | 4.3971 |
-| loop pm_deg, cpd 0.2p | 64.895 | 62.505 |
-| loop crossover_mhz, cpd 0.2p | 402.12 | 327.75 |
-| loop fold_pole_ghz, cpd 0.2p | 2.1682 | 1.6847 |
-| loop fold_ratio, cpd 0.2p | 5.3919 | 5.1403 |
-| loop pm_deg, cpd 0.3p | 66.941 | 64.122 |
-| loop crossover_mhz, cpd 0.3p | 348.07 | 287.8 |
-| loop fold_pole_ghz, cpd 0.3p | 2.1682 | 1.6847 |
-| loop fold_ratio, cpd 0.3p | 6.2292 | 5.8539 |
-| loop pm_deg, cpd 0.5p | 70.218 | 66.897 |
-| loop crossover_mhz, cpd 0.5p | 276.28 | 233.4 |
-| loop fold_pole_ghz, cpd 0.5p | 2.1682 | 1.6847 |
-| loop fold_ratio, cpd 0.5p | 7.848 | 7.218 |
+| loop crossover_mhz, cpd 0.1p | 479.58 | 383.21 |
+| loop fold_pole_ghz, cpd 0.1p | 2.1682 | 1.6845 |
+| loop fold_ratio, cpd 0.1p | 4.5211 | 4.3959 |
+| loop pm_deg, cpd 0.2p | 64.895 | 62.507 |
+| loop crossover_mhz, cpd 0.2p | 402.12 | 327.79 |
+| loop fold_pole_ghz, cpd 0.2p | 2.1682 | 1.6845 |
+| loop fold_ratio, cpd 0.2p | 5.3919 | 5.139 |
+| loop pm_deg, cpd 0.3p | 66.941 | 64.124 |
+| loop crossover_mhz, cpd 0.3p | 348.07 | 287.84 |
+| loop fold_pole_ghz, cpd 0.3p | 2.1682 | 1.6845 |
+| loop fold_ratio, cpd 0.3p | 6.2292 | 5.8524 |
+| loop pm_deg, cpd 0.5p | 70.218 | 66.899 |
+| loop crossover_mhz, cpd 0.5p | 276.28 | 233.43 |
+| loop fold_pole_ghz, cpd 0.5p | 2.1682 | 1.6845 |
+| loop fold_ratio, cpd 0.5p | 7.848 | 7.2163 |
 | ac zt_dbohm | 74.581 | 74.542 |
 | ac bw_mhz | 213.44 | 203.52 |
 | ac follower_gain | 0.8153 | 0.81489 |
