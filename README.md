@@ -19,7 +19,7 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit eecfb85 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF OPEN for hemlock, hemlock_crossings and hemlock_schematic, and SIGNOFF PASS for tia_core, and the faults of hemlock and tia_core were all caught. A row of a missed limit is on the list of open items, `signoff/pending`, with its reason.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 8cfa38b with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for hemlock and tia_core, with every planted fault caught, and SIGNOFF OPEN for hemlock_crossings and hemlock_schematic. Each of those two has one row out of reach after recorded attempts, which stands on the list of open items, `signoff/pending`, with its best figure.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
@@ -31,37 +31,37 @@ The model's rows come from its bench's block runs on the extracted core. The seq
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband transimpedance, photocurrent to OUT | at least 71 | 71.843 | dBohm | ss_cold_rclow | 71.843 | 75.323 | met on the schematic |
-| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 220.9 | MHz | ss_cold | 220.9 | 295.32 | met on the schematic |
-| -3 dB bandwidth, stretch goal | at least 250 | 220.9 | MHz | ss_cold | 220.9 | 295.32 | missed on the schematic (stretch) |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 51.285 | deg | ss_cold_rclow cpd=0.1p | 51.285 | 109.47 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.0657 | 2.4958 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.0657 | 2.4958 | met on the schematic (stretch) |
-| Active power of the channel, from a transient | at most 3.6 | 3.3374 | mW | tt | 3.3374 | 3.3374 | met on the schematic |
+| Midband transimpedance, photocurrent to OUT | at least 71 | 71.834 | dBohm | ss_cold_rclow | 71.834 | 75.314 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 203.52 | MHz | ss_cold | 203.52 | 279.38 | met on the schematic |
+| -3 dB bandwidth, stretch goal | at least 250 | 203.52 | MHz | ss_cold | 203.52 | 279.38 | missed on the schematic (stretch) |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 53.031 | deg | ss_cold_rclow cpd=0.1p | 53.031 | 111.74 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.061 | 2.4958 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.061 | 2.4958 | met on the schematic (stretch) |
+| Active power of the channel, from a transient | at most 3.6 | 3.331 | mW | tt | 3.331 | 3.331 | met on the schematic |
 | Supply current in power-down, from a transient | at most 2 | 0.32233 | uA | ff_hot | 0.32233 | 0.32233 | met on the schematic |
-| Output error against its settled level when READY rises | at most 1 | 0.087142 | % | ss_cold | 0.0017107 | 0.087142 | met on the schematic |
+| Output error against its settled level when READY rises | at most 1 | 0.088138 | % | ss_cold | 0.0016062 | 0.088138 | met on the schematic |
 | Enable to READY | at most 400 | 295.15 | ns | tt | 295.15 | 295.15 | met on the schematic |
-| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.2184e-05 | % | tt | 1.4943e-06 | 2.2184e-05 | met on the schematic |
-| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 98.467 | % | tt | 98.467 | 98.467 | met on the schematic |
-| Vertical eye opening at 250 Mb/s | at least 60 | 98.051 | % | ss_cold_rclow | 98.051 | 98.546 | met on the schematic |
-| Midband transimpedance under mismatch | at least 71 | 73.933 | dBohm | tt sample 26 | 73.933 | 74.687 | met on the schematic |
-| Output DC level under mismatch, one sigma, reported as is | no limit | 0.00391 | V | tt, sigma of 30 samples | 0.00391 | 0.00391 | measured on the schematic (stretch) |
-| Model against transistors, -3 dB bandwidth | at most 10 | 3.4103 | % | ss_cold_rclow | 0.76911 | 3.4103 | met on the schematic |
+| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 3.6662e-05 | % | ss_cold | 2.2702e-06 | 3.6662e-05 | met on the schematic |
+| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 98.379 | % | tt | 98.379 | 98.379 | met on the schematic |
+| Vertical eye opening at 250 Mb/s | at least 60 | 98.097 | % | ss_cold_rclow | 98.097 | 98.379 | met on the schematic |
+| Midband transimpedance under mismatch | at least 71 | 73.896 | dBohm | tt sample 12 | 73.896 | 74.645 | met on the schematic |
+| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0034961 | V | tt, sigma of 30 samples | 0.0034961 | 0.0034961 | measured on the schematic (stretch) |
+| Model against transistors, -3 dB bandwidth | at most 10 | 3.0182 | % | ss_cold_rclow | 0.73343 | 3.0182 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 1.2314 | ns | tt | 1.2314 | 1.2314 | met |
 | Worst hold slack, slow and fast corners | at least 0 | 0.1577 | ns | tt | 0.1577 | 0.1577 | met |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Fold-node pole with the output node at AC ground | at least 8 | 19.285 | GHz | ff_cold | 19.285 | 19.285 | met on the schematic |
-| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.1466 |  | ss_cold_rclow cpd=0.1p | 4.1466 | 35.968 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 56.445 | deg | ss_cold cpd=0.1p sample 2 | 56.445 | 61.038 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 48.635 | deg | ss_cold_rclow cpd=0.1p sample 2 | 48.635 | 53.2 | missed on the schematic |
-| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.8541 | uV | ff_hot | 3.7012 | 9.8541 | met on the schematic |
-| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80926 |  | ss_hot | 0.80926 | 0.83763 | met on the schematic |
+| Fold-node pole with the output node at AC ground | at least 8 | 19.276 | GHz | ff_cold | 19.276 | 19.276 | met on the schematic |
+| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.0392 |  | ss_cold_rclow cpd=0.1p | 4.0392 | 31.714 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 58.272 | deg | ss_cold cpd=0.1p sample 2 | 58.272 | 62.606 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 50.614 | deg | ss_cold_rclow cpd=0.1p sample 2 | 50.614 | 55.063 | met on the schematic |
+| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.055 | uV | ff_hot | 3.7 | 10.055 | met on the schematic |
+| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80825 |  | ss_hot | 0.80825 | 0.83791 | met on the schematic |
 | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.39722 | % | ss_cold sample 21 | 0.00039582 | 0.39722 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.60965 | uA | ss_cold_rclow temp=85 | 0.47585 | 0.60965 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.67957 | uA | ss_cold_rclow | 0.43472 | 0.67957 | missed on the schematic (stretch) |
+| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.28999 | % | ss_cold sample 24 | 0.00096916 | 0.28999 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.60177 | uA | ss_cold_rclow temp=85 | 0.47067 | 0.60177 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.67338 | uA | ss_cold_rclow | 0.42682 | 0.67338 | missed on the schematic (stretch) |
 
 ### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
 
@@ -69,9 +69,9 @@ The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 172.29 | MHz | ff_hot_rchigh | 172.29 | 190.47 | missed on the schematic |
-| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.082 | dBohm | ff_cold_rchigh | 75.082 | 75.588 | met on the schematic |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 94.712 | deg | ff_cold_rchigh cpd=0.1p | 94.712 | 117.18 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 173.86 | missed on the schematic |
+| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.075 | dBohm | ff_cold_rchigh | 75.075 | 75.595 | met on the schematic |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 92.78 | deg | ff_cold_rchigh cpd=0.1p | 92.78 | 116.18 | met on the schematic |
 
 ### Rows on the schematic (signoff/hemlock_schematic.toml)
 
@@ -79,20 +79,21 @@ The headroom rows read devices inside tia_core by name, which extraction renumbe
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.08072 | V | ff_hot | 0.08072 | 0.27704 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.056794 | V | ff_hot | 0.056794 | 0.2397 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.21445 | V | ff_hot_rchigh | 0.21445 | 0.51494 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.09538 | V | ff_hot_rchigh | 0.09538 | 0.434 | met on the schematic |
-| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 51.038 | deg | ss_cold_rclow cpd=0.1p | 51.038 | 115.92 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.048635 | V | ff_hot sample 7 | 0.048635 | 0.068171 | missed on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.083728 | V | ff_hot | 0.083728 | 0.2564 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.060503 | V | ff_hot | 0.060503 | 0.21974 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.18044 | V | fs_hot_rchigh | 0.18044 | 0.53379 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.052386 | V | fs_hot_rchigh | 0.052386 | 0.45311 | met on the schematic |
+| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 52.722 | deg | ss_cold_rclow cpd=0.1p | 52.722 | 114.87 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.052782 | V | ff_hot sample 7 | 0.052782 | 0.071359 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.040107 | V | fs_hot_rchigh sample 8 | 0.040107 | 0.059211 | missed on the schematic |
 
 ### The drawn core (signoff/tia_core.toml)
 
-drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core is 1,346 um2 (51.9 by 25.5 um to the outer ring) against a goal of 2,500 um2, and the open-loop gain is judged on the extracted core alone.
+drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core takes 1,356 um2 (tia_core.area_um2; the layout script reports 52.3 by 25.5 um) against a goal of 2,500 um2, and the open-loop gain is judged on the extracted core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 25 | 27.585 | dB | ff_hot | 27.585 | 42.412 | met |
+| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 25 | 27.812 | dB | ff_hot | 27.812 | 42.554 | met |
 
 ![Layout of tia_core](doc/tia_core_layout.png)
 
