@@ -19,7 +19,7 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 8cfa38b with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for hemlock and tia_core, with every planted fault caught, and SIGNOFF OPEN for hemlock_crossings and hemlock_schematic. Each of those two has one row out of reach after recorded attempts, which stands on the list of open items, `signoff/pending`, with its best figure.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 8cfa38b with an empty HOME and a copy of shared/ beside it, and again of commit b67ca84, which changed only the README and the datasheet and gave the same tables. The verdicts were SIGNOFF PASS for hemlock and tia_core, with every planted fault caught, and SIGNOFF OPEN for hemlock_crossings and hemlock_schematic. Each of those two has one row out of reach after recorded attempts, which stands on the list of open items, `signoff/pending`, with its best figure.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
