@@ -293,6 +293,11 @@ module wake_sequencer_tb;
         check_wake_times(FirstEdgeDelay);
     endtask
 
+    task automatic begin_scenario(input string name);
+        scenario = name;
+        scenarios++;
+    endtask
+
     task automatic report_group(input string name, input int count);
         $display("%s: %0d scenarios, %0d checks so far, %0d mismatches so far", name, count, checks, failures);
     endtask
@@ -305,8 +310,7 @@ module wake_sequencer_tb;
 
         // Power up in reset
         // The inputs leave X after time 0, so that the clear sees its edge.
-        scenario = "power-up";
-        scenarios++;
+        begin_scenario("power-up");
         #(1.0);
         clk = 1'b0;
         en = 1'b0;
@@ -317,8 +321,7 @@ module wake_sequencer_tb;
         idle(20.0);
 
         // First wake, first edge 5 ns after EN
-        scenario = "first wake";
-        scenarios++;
+        begin_scenario("first wake");
         wake_after_en(FirstEdgeDelay);
         cycles(ReadyEdge + 20);
         first_en_a_delay = en_a_rise_time - en_rise_time;
@@ -331,8 +334,7 @@ module wake_sequencer_tb;
         power_down(2);
 
         // Second wake after a power-down
-        scenario = "second wake";
-        scenarios++;
+        begin_scenario("second wake");
         timed_wake();
         power_down(0);
         report_group("first and second wake", 3);
@@ -340,8 +342,7 @@ module wake_sequencer_tb;
         // Clock phases against EN
         count = 0;
         for (int tenths = 3; tenths <= 147; tenths += 8) begin
-            scenario = $sformatf("first edge %0.1f ns after EN", 0.1 * tenths);
-            scenarios++;
+            begin_scenario($sformatf("first edge %0.1f ns after EN", 0.1 * tenths));
             count++;
             wake_after_en(0.1 * tenths);
             cycles(ReadyEdge + 3);
@@ -349,8 +350,7 @@ module wake_sequencer_tb;
             power_down(pick(0, 3));
         end
         for (int early = 0; early <= 3; early++) begin
-            scenario = $sformatf("clock running %0d edges before EN", early);
-            scenarios++;
+            begin_scenario($sformatf("clock running %0d edges before EN", early));
             count++;
             wake_clock_first(early);
             cycles(ReadyEdge + 3);
@@ -362,8 +362,7 @@ module wake_sequencer_tb;
         // For up to 2 edges EN is still in the synchroniser, and from the
         // third edge on the counter holds each of its values in turn.
         count = 0;
-        scenario = "EN low before the first edge";
-        scenarios++;
+        begin_scenario("EN low before the first edge");
         count++;
         start_clock();
         #(0.1 * pick(3, 30));
@@ -375,8 +374,7 @@ module wake_sequencer_tb;
         timed_wake();
         power_down(pick(0, 3));
         for (int fall_edges = 1; fall_edges <= ReadyEdge + 4; fall_edges++) begin
-            scenario = $sformatf("EN low after %0d edges", fall_edges);
-            scenarios++;
+            begin_scenario($sformatf("EN low after %0d edges", fall_edges));
             count++;
             random_wake();
             cycles(fall_edges - 1);
@@ -388,8 +386,7 @@ module wake_sequencer_tb;
 
         // Reset in every state
         count = 0;
-        scenario = "reset in power-down, clock stopped";
-        scenarios++;
+        begin_scenario("reset in power-down, clock stopped");
         count++;
         set_rst_n(1'b0);
         idle(25.0);
@@ -398,8 +395,7 @@ module wake_sequencer_tb;
         timed_wake();
         power_down(0);
 
-        scenario = "reset before the first edge";
-        scenarios++;
+        begin_scenario("reset before the first edge");
         count++;
         start_clock();
         #(0.1 * pick(3, 30));
@@ -413,8 +409,7 @@ module wake_sequencer_tb;
         power_down(pick(0, 3));
 
         for (int reset_edges = 1; reset_edges <= ReadyEdge + 4; reset_edges++) begin
-            scenario = $sformatf("reset after %0d edges", reset_edges);
-            scenarios++;
+            begin_scenario($sformatf("reset after %0d edges", reset_edges));
             count++;
             random_wake();
             cycles(reset_edges - 1);
@@ -425,8 +420,7 @@ module wake_sequencer_tb;
             power_down(pick(0, 3));
         end
 
-        scenario = "reset with EN low, clock running";
-        scenarios++;
+        begin_scenario("reset with EN low, clock running");
         count++;
         random_wake();
         cycles(pick(EnableEdge, ReadyEdge + 3));
@@ -444,8 +438,7 @@ module wake_sequencer_tb;
         timed_wake();
         power_down(0);
 
-        scenario = "EN rising during reset";
-        scenarios++;
+        begin_scenario("EN rising during reset");
         count++;
         set_rst_n(1'b0);
         idle(10.0);
@@ -460,8 +453,7 @@ module wake_sequencer_tb;
         // Random sequences
         count = 0;
         for (int step = 0; step < RandomSteps; step++) begin
-            scenario = $sformatf("random step %0d", step);
-            scenarios++;
+            begin_scenario($sformatf("random step %0d", step));
             count++;
             case (pick(0, 5))
                 0: begin
@@ -487,8 +479,7 @@ module wake_sequencer_tb;
         report_group("random sequences", count);
 
         // Last timed wake
-        scenario = "last wake";
-        scenarios++;
+        begin_scenario("last wake");
         timed_wake();
         power_down(0);
 
