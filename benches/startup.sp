@@ -26,13 +26,13 @@ rpd pd in 50
 
 * the channel as in hemlock_pixel, with an ammeter in the fold mirror's output
 * The fold-sink diode's current is read at the VSND pin, because the
-* extracted core renumbers its devices. The sinks copy it 2.75 times, and VSN
+* extracted core renumbers its devices. The sinks copy it 2.5 times, and VSN
 * shows whether their gate line has followed.
 xbufen en_a_d 0 0 vccd vccd en_a sky130_fd_sc_hd__buf_2
 xbuffc fc_d 0 0 vccd vccd fc_a sky130_fd_sc_hd__buf_2
-xcore in out vo vo vcas vsn vsnd_core en_a vdda 0 tia_core
-xbias ibn vrep vcas vsn vsnd nr vdda 0 tia_bias
-xpd ibias ibn vrep vcas vsn nr en_a fc_a vdda 0 pd_switches
+xcore in out vo vo vcas vsn vsnd_core vsf en_a vdda 0 tia_core
+xbias ibn vrep vcas vsn vsnd vsf nr vdda 0 tia_bias
+xpd ibias ibn vrep vcas vsn vsf nr en_a fc_a vdda 0 pd_switches
 vmsnd vsnd vsnd_core 0
 cload out 0 100f
 

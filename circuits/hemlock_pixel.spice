@@ -6,9 +6,9 @@
 xbufen EN_A_D VSSD VSSD VCCD VCCD EN_A sky130_fd_sc_hd__buf_2
 xbuffc FC_D VSSD VSSD VCCD VCCD FC sky130_fd_sc_hd__buf_2
 
-xcore IN OUT VO VO VCAS VSN VSND EN_A VDDA VSSA tia_core
-xbias IBN VREP VCAS VSN VSND NR VDDA VSSA tia_bias
-xpd IBIAS IBN VREP VCAS VSN NR EN_A FC VDDA VSSA pd_switches
+xcore IN OUT VO VO VCAS VSN VSND VSF EN_A VDDA VSSA tia_core
+xbias IBN VREP VCAS VSN VSND VSF NR VDDA VSSA tia_bias
+xpd IBIAS IBN VREP VCAS VSN VSF NR EN_A FC VDDA VSSA pd_switches
 .ends hemlock_pixel
 
 .include tia_core.spice

@@ -1,48 +1,63 @@
 * hemlock-pixel TIA core
 
-.subckt tia_core IN OUT VO FB VCAS VSN VSND EN_A VDDA VSSA
+.subckt tia_core IN OUT VO FB VCAS VSN VSND VSF EN_A VDDA VSSA
 
 * input inverter, shared-drain fingers keep the fold node small
-* 8 fingers of 2 um, about 0.75 mA at tt; W ratio to MP1 sets VQ near 0.77 V
-xmn1 fold IN nsrc VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* 16 fingers of 5 um; PMOS is the weak side, so it is five times wider
-xmp1 fold IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* 8 fingers of 2.625 um at 0.2 um, about 0.7 mA at tt. The longer NMOS halves
+* its output conductance; the W ratio to MP1 holds VQ near 0.78 V.
+xmn1 fold IN nsrc VSSA sky130_fd_pr__nfet_01v8_lvt w=21 l=0.2 nf=8 ad=3.045 as=3.806 pd=23.32 ps=29.15
+* 16 fingers of 5.15 um; MP1 stays at 0.15 um, because a longer MP1 must be
+* much wider to hold VQ and its drain then loads the fold node
+xmp1 fold IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=82.4 l=0.15 nf=16 ad=11.95 as=13.44 pd=87.04 ps=97.92
 
 * footer, about 10 ohm at tt so it degenerates gm_n by less than 10%
 xmnf nsrc EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * cascode at minimum length, 9 fingers of 4.4 um
-* Its source-gate voltage sets the fold node, so its width moves headroom from
-* MP3 at fs_hot to MP1 at ff_hot; with the VCAS term at IBIAS/5 both keep 50 mV
-* under mismatch there.
+* Its source-gate voltage sets the fold node, so its width moves headroom
+* between MP1 at ff_hot and MP3 at fs_hot.
 xmp3 VO VCAS fold VDDA sky130_fd_pr__pfet_01v8 w=39.6 l=0.15 nf=9 ad=5.742 as=6.38 pd=43.92 ps=50.4
 
-* fold sinks and their diode, ratio 2.75 so alpha is about 0.34; long L for output resistance
+* fold sinks and their diode, ratio 2.5 so alpha is about 0.33; long L for output resistance
 xmn4d VSND VSND VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmn4 VO VSN VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=22 ad=6.38 as=6.96 pd=50.38 ps=54.96
+xmn4 VO VSN VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
-* sink gate filter with the VSN decoupling in tia_bias
-* The diode's own 1/gm leaves its noise and the mirror's unfiltered at 50 MHz,
-* and the sinks multiply it by 2.75.
-xrsn VSND VSN VSSA sky130_fd_pr__res_high_po w=0.35 l=50
+* sink gate filter with the 1 pF VSN decoupling in tia_bias, pole near 13 MHz
+* 10 kohm, not more: VO's swing kicks VSN through the sinks' gate-drain
+* capacitance, and a slower line holds the kick after an overload.
+xrsn VSND VSN VSSA sky130_fd_pr__res_high_po w=0.35 l=10
 
 * feedback from FB, which the top joins to VO (the loop bench breaks it there)
-* RF about 6.4 kohm at tt (body 325 ohm/sq, one 221 ohm head)
-xrf FB IN VSSA sky130_fd_pr__res_high_po w=1.41 l=26.6
-* CF about 70 fF, bottom plate on IN, where its few fF to the substrate only
+* RF about 6.6 kohm at tt (body 325 ohm/sq, one 221 ohm head)
+xrf FB IN VSSA sky130_fd_pr__res_high_po w=1.41 l=27.8
+* CF about 50 fF, bottom plate on IN, where its few fF to the substrate only
 * add to the input capacitor
-* 5.7 um keeps 50 deg under mismatch at the slow crossing with 0.1 pF; each
-* 0.1 um costs about 4 MHz of bandwidth with fast transistors and high passives.
-xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+* The output-node damping below holds the slow crossing's phase margin, so CF
+* is sized for bandwidth with fast transistors and high passives.
+xcf FB IN sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * input capacitance, about 135 fF
 * It lowers the crossover with a 0.1 pF photodiode, where the fold pole
-* costs most phase at ss_cold, and costs the 0.5 pF bandwidth less than CF.
+* costs most phase at ss_cold.
 xcin IN VSSA sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* source follower, gain about 0.82; sink ratio 2 to the diode
-xmn5 VDDA VO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmn6 OUT VSN VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+* output-node damping, about 12 kohm to a 0.26 pF MIM
+* Above its 50 MHz corner it loads VO with 12 kohm, which lowers the
+* amplifier's gain where the pair is slow (about 50 kohm at VO at ss_cold) and
+* so moves the output pole up towards the crossover; at the fast corners VO is
+* already near 1.5 kohm and the load costs little. No DC current flows.
+xrd VO vdamp VSSA sky130_fd_pr__res_high_po w=0.35 l=12
+xcd vdamp VSSA sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+* source follower, gain about 0.82
+* 8 fingers of 8 um, wide so that OUT sits high enough for MN6's margin
+xmn5 VDDA VO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* follower sink on its own gate line, at a quarter of the sink diode's density
+* VSF carries 2 pF in tia_bias and no series resistor, so OUT's swing cannot
+* hold MN6 after an overload; ratio 4 to its diode.
+xmn6 OUT VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=43.2 l=0.25 nf=12 ad=6.264 as=7.308 pd=46.68 ps=54.46
+xmn6d VSF VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.8 l=0.25 nf=4 ad=1.566 as=2.349 pd=11.96 ps=17.94
 
 * power-down clamps, VO and OUT to VDDA
 * High-threshold, because they see about 1 V off while enabled. With VO and IN
