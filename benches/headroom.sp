@@ -1,4 +1,4 @@
-* hemlock-pixel headroom of MP1 and MP3
+* hemlock-pixel headroom of MP1, MP3 and MN6
 .include circuits/hemlock_pixel.spice
 .param cpd=0.5p iph=1n
 
@@ -36,6 +36,11 @@ let mp1_ma = 1e3*@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]
 let vcas_v = v(xdut.vcas)
 let vrep_v = v(xdut.vrep)
 print mp1_margin_v mp3_margin_v gm_pair_ms alpha mp1_ma vcas_v vrep_v
+
+* follower sink, least with dark current, where OUT is lowest
+let mn6_margin_v = v(out) - @m.xdut.xcore.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
+let vsf_v = v(xdut.vsf)
+print mn6_margin_v vsf_v
 
 * and with 20 uA of photocurrent
 alterparam iph = 20u

@@ -53,11 +53,11 @@ xcd vdamp VSSA sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * 8 fingers of 8 um, wide so that OUT sits high enough for MN6's margin
 xmn5 VDDA VO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* follower sink on its own gate line, at a quarter of the sink diode's density
+* follower sink on its own gate line, at a fifth of the sink diode's density
 * VSF carries 2 pF in tia_bias and no series resistor, so OUT's swing cannot
 * hold MN6 after an overload; ratio 4 to its diode.
-xmn6 OUT VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=43.2 l=0.25 nf=12 ad=6.264 as=7.308 pd=46.68 ps=54.46
-xmn6d VSF VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=10.8 l=0.25 nf=4 ad=1.566 as=2.349 pd=11.96 ps=17.94
+xmn6 OUT VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=24 ad=6.96 as=7.54 pd=55.92 ps=60.58
+xmn6d VSF VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * power-down clamps, VO and OUT to VDDA
 * High-threshold, because they see about 1 V off while enabled. With VO and IN

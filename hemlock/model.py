@@ -54,6 +54,8 @@ class Amplifier:
     output_ratio: float          # VO's resistance at DC over that above the lag
     output_lag_hz: float         # where the sink gate line stops following VO
     input_capacitance: float     # at IN, with the input capacitor, F
+    damping_ratio: float = 1.0   # VO's resistance below the damping network's corner over that above it
+    damping_lag_hz: float = 1.0  # the damping network's corner
 
     def transadmittance(self, frequency):
         """Short-circuit current out of VO for 1 V on IN (inverting)."""
@@ -61,7 +63,7 @@ class Amplifier:
 
     def output_impedance(self, frequency):
         return lag_pole(frequency, self.output_resistance, self.output_pole_hz,
-                        self.output_ratio, self.output_lag_hz)
+                        self.output_ratio, self.output_lag_hz, np.inf, self.damping_ratio, self.damping_lag_hz)
 
     def gain(self, frequency):
         """Open-circuit voltage gain, IN to VO."""
@@ -210,14 +212,19 @@ def fit_amplifier(frequency, gain, output_impedance, input_admittance, band_hz=(
     """Amplifier from its open-loop runs with FB at AC ground.
 
     The transadmittance A / Zo is fitted with one pole over band_hz, the output
-    impedance with a lag and a pole up to the band's upper end, and the input
+    impedance with two lags (the sink gate line, then the output-node damping
+    network) and a pole up to the band's upper end, and the input
     capacitance from the imaginary part of the input admittance up to the
     upper end of the closed-loop band (500 MHz).
     """
     low, high = band_hz
     transadmittance = np.asarray(gain) / np.asarray(output_impedance)
     gm, fold_pole = fit_single_pole(frequency, transadmittance, min_hz=low, max_hz=high)
-    ro, output_pole, ratio, lag, _ = fit_lag_pole(frequency, output_impedance, max_hz=high)
+    ro, output_pole, ratio, lag, _, damping_ratio, damping_lag = fit_lag_pole(
+        frequency, output_impedance, max_hz=high, second_lag=True)
+    # Name the lower lag the sink line's and the upper one the damping network's
+    if damping_lag < lag:
+        ratio, lag, damping_ratio, damping_lag = damping_ratio, damping_lag, ratio, lag
     if gm >= 0 or ro <= 0:
         raise ValueError(f"amplifier fit gives gm {gm:.4g} A/V and Ro {ro:.4g} ohm, not an inverting stage")
 
@@ -226,7 +233,7 @@ def fit_amplifier(frequency, gain, output_impedance, input_admittance, band_hz=(
     capacitance = float(np.linalg.lstsq(omega[:, None], np.imag(input_admittance)[keep], rcond=None)[0][0])
     if capacitance <= 0:
         raise ValueError(f"input capacitance fit gives {capacitance:.4g} F")
-    return Amplifier(-gm, fold_pole, ro, output_pole, ratio, lag, capacitance)
+    return Amplifier(-gm, fold_pole, ro, output_pole, ratio, lag, capacitance, damping_ratio, damping_lag)
 
 
 def fit_feedback(frequency, admittance, band_hz=(1e6, 2e9)):

@@ -153,7 +153,8 @@ def main(arguments=None):
         amplifier, feedback, follower = channel.amplifier, channel.feedback, channel.follower
         print(f"model: gm {amplifier.transconductance * 1e3:.3f} mS, fold pole {amplifier.fold_pole_hz / 1e9:.3f} GHz, "
               f"Ro {amplifier.output_resistance:.0f} ohm ({amplifier.output_ratio:.3f} times that "
-              f"below {amplifier.output_lag_hz / 1e6:.2f} MHz), VO pole {amplifier.output_pole_hz / 1e6:.1f} MHz, "
+              f"below {amplifier.output_lag_hz / 1e6:.2f} MHz, and {amplifier.damping_ratio:.3f} times that again "
+              f"below {amplifier.damping_lag_hz / 1e6:.2f} MHz), VO pole {amplifier.output_pole_hz / 1e6:.1f} MHz, "
               f"Ci {amplifier.input_capacitance * 1e15:.1f} fF", flush=True)
         print(f"model: RF {feedback.resistance:.0f} ohm, CF {feedback.capacitance * 1e15:.2f} fF, "
               f"follower {follower.gain_mid:.4f} ({follower.ratio:.4f} times that below {follower.lag_hz / 1e6:.2f} MHz) "

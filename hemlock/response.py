@@ -96,14 +96,14 @@ def fit_single_pole(frequency, response, max_hz=None, min_hz=None):
 
 
 
-def lag_pole(frequency, gain, pole, ratio, lag, zero=np.inf):
-    """gain (1 + (ratio - 1) / (1 + j f / lag)) (1 + j f / zero) / (1 + j f / pole)."""
+def lag_pole(frequency, gain, pole, ratio, lag, zero=np.inf, ratio2=1.0, lag2=1.0):
+    """gain (1 + (ratio - 1) / (1 + j f / lag)) (1 + (ratio2 - 1) / (1 + j f / lag2)) (1 + j f / zero) / (1 + j f / pole)."""
     frequency = np.asarray(frequency, dtype=float)
-    return (gain * (1 + (ratio - 1) / (1 + 1j * frequency / lag)) * (1 + 1j * frequency / zero)
-            / (1 + 1j * frequency / pole))
+    return (gain * (1 + (ratio - 1) / (1 + 1j * frequency / lag)) * (1 + (ratio2 - 1) / (1 + 1j * frequency / lag2))
+            * (1 + 1j * frequency / zero) / (1 + 1j * frequency / pole))
 
 
-def fit_lag_pole(frequency, response, max_hz=None, with_zero=False):
+def fit_lag_pole(frequency, response, max_hz=None, with_zero=False, second_lag=False):
     """Gain, pole, low-frequency ratio, lag frequency and zero of lag_pole, least squares on relative error.
 
     ratio is the response at DC over gain, the level above the lag, so a
@@ -111,7 +111,9 @@ def fit_lag_pole(frequency, response, max_hz=None, with_zero=False):
     ratio 2. ratio is held between 0.1 and 10, and the lag two decades under
     the top of the band, where it can't stand in for the pole. with_zero adds
     a zero above the pole, for a stage with feedthrough; without it the zero
-    returned is inf.
+    returned is inf. second_lag adds a second lag, returned as ratio2 and
+    lag2 after the zero, held a decade under the top of the band, and fitted
+    from several starts, keeping the best.
     """
     frequency, response = _checked(frequency, response)
     if max_hz is not None:
@@ -134,7 +136,10 @@ def fit_lag_pole(frequency, response, max_hz=None, with_zero=False):
 
     def unpack(parameters):
         zero = parameters[1] + parameters[4] if with_zero else np.inf
-        return parameters[0], np.exp(parameters[1]), parameters[2], np.exp(parameters[3]), np.exp(zero)
+        values = (parameters[0], np.exp(parameters[1]), parameters[2], np.exp(parameters[3]), np.exp(zero))
+        if second_lag:
+            values += (parameters[5], np.exp(parameters[6]))
+        return values
 
     def error(parameters):
         difference = lag_pole(frequency, *unpack(parameters)) / response - 1
@@ -143,8 +148,21 @@ def fit_lag_pole(frequency, response, max_hz=None, with_zero=False):
     start = np.array([gain, np.log(pole), min(max(ratio, 0.2), 5.0), np.clip(np.log(lag), lowest, highest),
                       -np.log(floor)])
     bounds = ([-np.inf, -np.inf, 0.1, lowest, 0.0], [np.inf, np.inf, 10.0, highest, np.inf])
-    result = least_squares(error, start, bounds=bounds, x_scale=np.array([abs(gain), 1.0, 1.0, 1.0, 1.0]),
-                           xtol=1e-12, ftol=1e-12)
-    if not result.success:
+    scale = [abs(gain), 1.0, 1.0, 1.0, 1.0]
+    starts = [start]
+    if second_lag:
+        # Start the second lag at each decade of the band, the first one where it was
+        upper = np.log(frequency[-1] / 10)
+        bounds = (bounds[0] + [0.1, lowest], bounds[1] + [10.0, upper])
+        scale += [1.0, 1.0]
+        starts = [np.concatenate([start, [1.5, position]])
+                  for position in np.arange(lowest + 1.0, upper, np.log(10))]
+    best = None
+    for guess in starts:
+        result = least_squares(error, guess, bounds=bounds, x_scale=np.array(scale),
+                               xtol=1e-12, ftol=1e-12, max_nfev=4000)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
         raise ValueError(f"lag and pole fit did not converge: {result.message}")
-    return tuple(float(value) for value in unpack(result.x))
+    return tuple(float(value) for value in unpack(best.x))

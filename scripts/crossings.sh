@@ -13,7 +13,7 @@ cold="ss_cold_hv ss_cold_rclow ff_cold_rchigh sf_cold fs_cold"
 crossings="ss_cold_hv ff_hot_lv ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh sf_cold fs_cold sf_hot fs_hot"
 
 # Benches and the configuration that holds each
-benches="ac loop noise headroom startup powerdown wake"
+benches="ac loop noise headroom startup powerdown wake overload"
 config_of() {
     case $1 in
         headroom) echo scripts/crossings_schematic.toml ;;

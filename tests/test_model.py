@@ -84,14 +84,14 @@ def test_input_noise():
 
 def test_fits_give_parameters_back():
     frequency = np.logspace(5, np.log10(2e10), 213)
-    truth = model.Amplifier(8.7e-3, 6.7e9, 3.6e3, 540e6, 1.96, 1.9e6, 296e-15)
+    truth = model.Amplifier(8.7e-3, 6.7e9, 3.6e3, 540e6, 1.96, 1.9e6, 296e-15, 3.2, 60e6)
     gain = truth.gain(frequency)
     fitted = model.fit_amplifier(frequency, gain, truth.output_impedance(frequency),
                                  truth.input_admittance(frequency))
     print(f"fitted gm {fitted.transconductance * 1e3:.4f} mS, fold pole {fitted.fold_pole_hz / 1e9:.4f} GHz, "
           f"Ro {fitted.output_resistance:.1f} ohm, lag ratio {fitted.output_ratio:.4f}")
     for name in ("transconductance", "fold_pole_hz", "output_resistance", "output_pole_hz",
-                 "output_ratio", "output_lag_hz", "input_capacitance"):
+                 "output_ratio", "output_lag_hz", "input_capacitance", "damping_ratio", "damping_lag_hz"):
         assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=1e-3), name
 
     feedback = model.fit_feedback(frequency, model.Feedback(RF, CF).admittance(frequency))
