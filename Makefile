@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIM := signoff sim signoff/hemlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-.PHONY: all build test eye plots docs signoff clean cpu-times mismatch-ff-cold crossings netlists bandwidth-attempts headroom-attempts
+.PHONY: all build test eye plots docs signoff clean cpu-times mismatch-ff-cold crossings netlists
 
 all: build
 
@@ -80,12 +80,6 @@ crossings: build
 
 netlists: build
 	scripts/netlists.sh doc/runs/netlists_ss_cold.md
-
-bandwidth-attempts: build
-	scripts/bandwidth_attempts.sh
-
-headroom-attempts: build
-	scripts/headroom_attempts.sh
 
 mismatch-ff-cold: build
 	$(SIM) ac --corner ff_cold --samples 30

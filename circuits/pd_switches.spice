@@ -87,10 +87,10 @@ xmsf vsfc fce VSF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCAS copy, four units of the second replica, its divider and the IBIAS sink
-xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.2 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
-xmnrc2 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.2 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
-xmnrc3 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.2 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
-xmnrc4 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.2 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
+xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
+xmnrc2 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
+xmnrc3 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
+xmnrc4 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmprc1 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 xmprc2 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 xmprc3 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76

@@ -5,7 +5,7 @@
 * replica inverter at its trip point, one quarter of MN1 and MP1 with the same fingers
 * A quarter, not an eighth, because the fold current's spread under mismatch
 * comes mostly from the replica and the fold mirror.
-xmn1r VREP VREP NR VSSA sky130_fd_pr__nfet_01v8_lvt w=5.25 l=0.2 nf=2 ad=0.761 as=1.522 pd=5.83 ps=11.66
+xmn1r VREP VREP NR VSSA sky130_fd_pr__nfet_01v8_lvt w=5.26 l=0.2 nf=2 ad=0.763 as=1.525 pd=5.84 ps=11.68
 xmp1r VREP VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20.6 l=0.15 nf=4 ad=2.987 as=4.481 pd=21.76 ps=32.64
 
 * fold mirror, half the replica PMOS into the core diode (fold sinks are 2.5x that diode)
@@ -15,7 +15,7 @@ xmpm VSND VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=
 xmpf VSF VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 
 * second replica for the cascode level, so that VREP carries no load
-xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.2 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
+xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmp2r vr2 vr2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 
 * VCAS = vr2/2 - (IBIAS/5) x 25 kohm, about 0.40 V at tt; a ratio of matched

@@ -3,9 +3,9 @@
 .subckt tia_core IN OUT VO FB VCAS VSN VSND VSF EN_A VDDA VSSA
 
 * input inverter, shared-drain fingers keep the fold node small
-* 8 fingers of 2.625 um at 0.2 um, about 0.7 mA at tt. The longer NMOS halves
+* 8 fingers of 2.63 um at 0.2 um, about 0.7 mA at tt. The longer NMOS halves
 * its output conductance; the W ratio to MP1 holds VQ near 0.78 V.
-xmn1 fold IN nsrc VSSA sky130_fd_pr__nfet_01v8_lvt w=21 l=0.2 nf=8 ad=3.045 as=3.806 pd=23.32 ps=29.15
+xmn1 fold IN nsrc VSSA sky130_fd_pr__nfet_01v8_lvt w=21.04 l=0.2 nf=8 ad=3.051 as=3.814 pd=23.36 ps=29.2
 * 16 fingers of 5.15 um; MP1 stays at 0.15 um, because a longer MP1 must be
 * much wider to hold VQ and its drain then loads the fold node
 xmp1 fold IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=82.4 l=0.15 nf=16 ad=11.95 as=13.44 pd=87.04 ps=97.92

@@ -217,10 +217,12 @@ design as committed:
    0.637 uA at ss_cold_rclow and 85 C against its bound of 0.64
    (doc/runs/bandwidth_rchigh_attempt4.md).
 
-More gain at the fast corners would need longer input devices or a gain-boosted
-cascode, and more current at ss_cold is not in the power budget, because the
-pair's current at ss_cold is a twelfth of tt. The row stands in
-``signoff/hemlock_crossings.toml`` as out of reach, with its best figure.
+The first cut listed the row as out of reach, on the reasoning that more gain
+at the fast corners would need longer input devices or a gain-boosted cascode.
+That reasoning named the wrong mechanism: the slow crossing's margin was bought
+with CF, and CF, not the gain, held the fast crossing's bandwidth (note
+"Second cut: the slow crossing's margin without CF"). The attempts were made on
+the first cut by scripts that stood in commit cc4a964.
 
 MP3's fingers and metal2
 ------------------------
@@ -309,9 +311,11 @@ attempts are recorded by ``make headroom-attempts``:
 
 Both devices under mismatch need about 4 mV more window than the fold has at
 1.98 V and 85 C. The VCAS term is IBIAS through res_high_po, so it moves with
-the res corner where the window needs the opposite. A VCAS generator that
-tracks MP3's threshold and RF's value would be the next cut's change. The row
-stands on the open list as out of reach.
+the res corner where the window needs the opposite. The first cut listed the
+row as out of reach. The window at fs_hot_rchigh had 141 mV beyond both
+Vdsats, so that was not true of the window, only of that VCAS generator (note
+"Second cut: VCAS"). The attempts were made on the first cut by scripts that
+stood in commit cc4a964.
 
 Extracted core at ss_cold
 -------------------------
@@ -392,3 +396,127 @@ belonged to the bit before, and the worst margin was 0.21 of the amplitude
 where the record itself settles within 1% in one bit. ss_cold then needed
 1.25 uA. The instant is now searched over three bits from each bit's start,
 and ss_cold needs 0.553 uA.
+
+Second cut: the slow crossing's margin without CF
+-------------------------------------------------
+
+The fourth review read the fast crossing's bandwidth (158.8 MHz at ff_hot_rchigh)
+as a lack of open-loop gain, because at 28 dB the term Ct/A0 adds about 30 fF
+to CF. Each way of raising the gain was compared at equal phase margin at
+ss_cold_rclow with 0.1 pF, with CF bisected for 53 deg and the bandwidth
+with 0.5 pF read at ff_hot_rchigh. The runs were ``signoff sim`` on the
+schematic with the estimated wire loads, in scratch copies of the first cut
+with the sinks' gate line VSN held by an ideal 1 nF capacitor (the overload
+fix below makes that line stiff as well).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Gain at ff_hot_rchigh
+     - CF for 53 deg
+     - Bandwidth at ff_hot_rchigh
+     - at ss_cold
+   * - First cut, VSN held
+     - 28.0 dB
+     - 6.25 um
+     - 164 MHz
+     - 204 MHz
+   * - Input pair at 0.18 um, widths refitted for VQ = 0.775 V at tt
+     - 33.8 dB
+     - above 8 um (50.4 deg at 8 um)
+     - 122 MHz
+     - 147 MHz
+   * - MP3 at 0.2 um and 52.8 um
+     - 30.7 dB
+     - 7.44 um
+     - 132 MHz
+     - 165 MHz
+   * - Input capacitor removed
+     - 28.0 dB
+     - 6.19 um
+     - 154 MHz
+     - 198 MHz
+   * - 10 kohm and 0.25 pF from VO to VSSA
+     - 28.0 dB
+     - 4.19 um
+     - 248 MHz
+     - 218 MHz
+
+A longer MP1 has a higher threshold, so it must be about twice as wide to
+hold VQ, and its drain took the fold pole at ss_cold_rclow from 1.72 GHz to
+0.71 to 1.2 GHz. A longer MP3 loads the fold node with its gate. Either way the
+margin then needs more CF than the gain returns. Cascoded sinks, gated from
+VREP, added 0.7 dB: the output resistance is set on the fold side, where the
+pair has 280 ohm at ff_hot, and MN4 kept only 5 to 25 mV beyond Vdsat. A
+one-transistor PMOS booster for MP3 would put the fold node at VDDA less its
+own source-gate voltage, which must land in a 41 mV window at fs_hot_rchigh.
+
+The margin at the slow crossing is set by the output pole. At ss_cold VO sees
+about 50 kohm, so its pole sits near 18 MHz and puts nearly 90 deg of lag at
+the 400 MHz crossover, and CF had to put the feedback zero under the crossover
+to win the margin back. The first cut's sink gate filter had loaded VO above a
+few MHz through the sinks' gate-drain capacitance, which was worth 2.6 deg.
+The second cut loads VO on purpose: RD (about 12 kohm of res_high_po) in series
+with CD (a 0.26 pF MIM) from VO to VSSA. Above about 50 MHz it takes VO's
+resistance at ss_cold from 50 to about 10 kohm, while at the fast corners VO
+is at about 1.5 kohm already and loses 10%. No DC current flows. CF is now
+4.8 um (about 50 fF).
+
+A longer input NMOS does gain at iso-margin. MN1 at 0.2 um (8 fingers of
+2.625 um, MP1 at 5.15 um fingers to hold VQ) halves its output conductance and
+gives 1.6 to 2.2 dB at the fast corners, and 30 MHz at ss_cold. At 0.25 um
+and longer, VQ at ss_cold falls further and the transimpedance at
+ss_cold_rclow with it (71.69 dBohm at 0.25 um). At 0.2 um VQ at ss_cold falls
+13 mV, which MN5 at 64 um gives back to OUT (note "Follower sink").
+
+Follower sink
+-------------
+
+MN6 shared VSN with the sink diode, so its Vdsat was the diode's (0.16 V at
+tt, 0.28 V at ff_hot) while OUT sat at 0.10 to 0.30 V, which left 6 to
+23 mV beyond Vdsat. MN6 now has its own gate line VSF, from a diode MN6D in
+the core fed by MPF, a quarter of the replica PMOS, at about a fifth of the
+sink diode's current density. Both are at 0.25 um, in 2 um fingers.
+
+With MN1 at 0.2 um, OUT at ss_cold fell to 0.093 V and MN6 kept 47 mV. In weak
+inversion its Vdsat does not fall below about 45 mV, so a lower density does
+not help there. MN5 at 64 um (was 40) lowers its gate-source voltage and puts
+OUT at 0.11 V at ss_cold, and MN6 keeps 64 mV.
+
+Overload recovery
+-----------------
+
+After 200 uA for 200 ns, OUT took 121 to 170 ns to return within 1% of a
+10 uA swing. OUT's and VO's swing of about 0.75 V kicked VSN through the
+gate-drain capacitance of MN4 and MN6, and the 50 kohm filter held the kick.
+With VSN held by an ideal 1 nF capacitor in a scratch copy, OUT was back in
+8 to 20 ns.
+
+MN6 on its own line VSF took most of the kick off VSN. Behind a 10 kohm
+filter, VSF then held OUT's own kick: 37 to 59 ns. VSF now has 2 pF straight on
+its diode, no series resistor, and VSN is behind 10 kohm with 1 pF (pole near
+13 MHz). OUT is back within 21 to 35 ns at the five corners and six crossings
+(``signoff sim`` of the overload bench on the schematic). The input noise at
+85 C rises from 2.39 to 2.60 pA/rtHz at ss_cold_rclow, mostly from the follower
+sink's line, which the diode's own resistance filters only above about 8 MHz.
+
+Follower sink line at wake-up
+-----------------------------
+
+VSF first had no fast-charge copy. MPF charges its 2 pF with a few uA at
+ss_cold, so OUT was still at 1.56 V when FC fell (wake bench at ss_cold,
+schematic). VSF now has a copy of eight units of MPF and of MN6D, switched on
+while FC is high, in the manner of the VSN copy, and OUT is within 0.04% of
+its settled level when FC falls at ss_cold.
+
+Model of the output node with its damping
+-----------------------------------------
+
+With the damping network, VO's impedance falls twice before its pole: once
+where the sink gate line stops following VO, and again above the damping
+network's corner. The model's lag-and-pole fit no longer converged at ff_hot
+and ss_cold_rclow. The output impedance is now fitted with two lags and a
+pole (hemlock.response.fit_lag_pole with a second lag, from several starts),
+and the model's bandwidth agrees with the transistors within 3.6% at the
+five corners and ss_cold_rclow on the schematic.

@@ -3,20 +3,23 @@
 # Device table: generator, finger width or resistor width, length, fingers
 # (rsn: series segments). Sizes follow circuits/tia_core.spice.
 array set dev {
-    mn1   {nfet_01v8_lvt    2    0.15 8}
-    mp1   {pfet_01v8        5    0.15 16}
+    mn1   {nfet_01v8_lvt    2.63 0.2  8}
+    mp1   {pfet_01v8        5.15 0.15 16}
     mnf   {nfet_01v8        4    0.15 16}
     mp3   {pfet_01v8        4.4  0.15 9}
-    mn5   {nfet_01v8_lvt    5    0.15 8}
+    mn5   {nfet_01v8_lvt    8    0.15 8}
     mpvo  {pfet_01v8_hvt    1    0.15 1}
     mpout {pfet_01v8_hvt    1    0.15 1}
     mn4d  {nfet_01v8        2    0.5  8}
-    mn4   {nfet_01v8        2    0.5  22}
-    mn6   {nfet_01v8        2    0.5  16}
-    rsn   {res_high_po_0p35 0.35 50   2}
-    rf    {res_high_po_1p41 1.41 26.6 1}
-    cf    {cap_mim_m3_1     5.7  5.7  1}
+    mn4   {nfet_01v8        2    0.5  20}
+    mn6d  {nfet_01v8        2    0.25 6}
+    mn6   {nfet_01v8        2    0.25 24}
+    rsn   {res_high_po_0p35 0.35 10   2}
+    rf    {res_high_po_1p41 1.41 27.8 1}
+    rd    {res_high_po_0p35 0.35 12   1}
+    cf    {cap_mim_m3_1     4.8  4.8  1}
     cin   {cap_mim_m3_1     8    8    1}
+    cd    {cap_mim_m3_1     11.2 11.2 1}
 }
 
 # Column metal1 of the fold devices, odd columns first
@@ -30,8 +33,9 @@ array set colmetal {
     mp3 {clear stub}
 }
 
-# Mirror row: gate net and drain net of each device
-set mirror {mn4d {VSND VSND} mn4 {VSN VO} mn6 {VSN OUT}}
+# Common-centroid rows: gate net and drain net of each device
+set sinks {mn4d {VSND VSND} mn4 {VSN VO}}
+set tail {mn6d {VSF VSF} mn6 {VSF OUT}}
 
 # Drawing helpers, in um
 proc i {v} { expr {int(round($v * 200))} }
@@ -147,6 +151,7 @@ proc mos {name x y} {
     set x [grid $x]; set y [grid $y]
     centre $name $x $y
     set padoff [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set w [grid $w]
     set geo($name) [dict create x $x y $y w $w nf $nf p [pitch $name] pad [expr {$w / 2.0 + $padoff}]]
 }
 
@@ -207,7 +212,7 @@ proc lowbar {name} { set h [barh $name]; expr {0.07 + $h / 2.0} }
 proc highbar {name} { set h [barh $name]; expr {[g $name w] - 0.07 - $h / 2.0} }
 proc barh {name} { expr {min(0.5, ([g $name w] - 0.28) / 2.0)} }
 
-# Common-centroid order of the mirror row in pairs of fingers that share a
+# Common-centroid order of a row in pairs of fingers that share a
 # drain: each half holds half of every device's pairs, spread by their
 # ideal positions, and the right half mirrors the left one
 proc centroid {mirror} {
@@ -218,7 +223,7 @@ proc centroid {mirror} {
         set pairs [expr {[lindex $dev($name) 3] / 2}]
         if {[lindex $dev($name) 3] % 2} { error "$name needs an even finger count" }
         if {$pairs % 2} {
-            if {$middle ne ""} { error "only one mirror device may have an odd number of finger pairs" }
+            if {$middle ne ""} { error "only one device of a row may have an odd number of finger pairs" }
             set middle $name
         }
         set n [expr {$pairs / 2}]
@@ -231,6 +236,50 @@ proc centroid {mirror} {
     set order $left
     if {$middle ne ""} { lappend order $middle }
     return [concat $order [lreverse $left]]
+}
+
+# One generated device for a common-centroid row, with a dummy at each end
+proc rowdevice {key mirror} {
+    global dev
+    set order [centroid $mirror]
+    lassign $dev([lindex $mirror 0]) type w l
+    foreach name [dict keys $mirror] {
+        lassign $dev($name) t wn ln
+        if {$t ne $type || $wn != $w || $ln != $l} { error "devices of $key must share one finger" }
+    }
+    set dev($key) [list $type $w $l [expr {2 * [llength $order] + 2}]]
+    return $order
+}
+
+# Nets of a row's diffusion columns and of its fingers
+proc rownets {mirror order} {
+    set colnet {VSSA VSSA}
+    set gatenet {VSSA}
+    foreach name $order {
+        lassign [dict get $mirror $name] gnet dnet
+        lappend colnet $dnet VSSA
+        lappend gatenet $gnet $gnet
+    }
+    lappend colnet VSSA
+    lappend gatenet VSSA
+    list $colnet $gatenet
+}
+
+# Height of bar k of n above a row's diffusion bottom
+proc slot {key k n} { grid [expr {($k + 0.5) * [g $key w] / $n}] }
+
+# Strap a row's columns of each net with a metal2 bar: net {slot x0 x1}
+proc rowbars {key colnet bars} {
+    set w [g $key w]
+    set n [dict size $bars]
+    set h [expr {min(0.36, $w / $n - 0.14)}]
+    set ys {}
+    dict for {net spec} $bars {
+        lassign $spec k x0 x1
+        set cols [lsearch -all -exact $colnet $net]
+        dict set ys $net [strap $key $cols [slot $key $k $n] $h $x0 $x1]
+    }
+    return $ys
 }
 
 # Place a transistor of the device row by its west diffusion edge
@@ -262,23 +311,20 @@ drc off
 snap internal
 load tia_core
 
-# Mirror row: one device of all fingers, dummies at both ends
-set order [centroid $mirror]
-lassign $dev(mn4) mtype mw ml
-foreach name [dict keys $mirror] {
-    lassign $dev($name) type w l
-    if {$type ne $mtype || $w != $mw || $l != $ml} { error "mirror devices must share one finger" }
-}
-set dev(mirror) [list $mtype $mw $ml [expr {2 * [llength $order] + 2}]]
+# Sink row (MN4D, MN4) and follower sink row (MN6D, MN6)
+set sinks_order [rowdevice mn4row $sinks]
+set tail_order [rowdevice mn6row $tail]
 
 # Vertical plan, bottom up
+# The rows' gate contacts face each other across the gap between them.
 set ring_lo 0.0
 set rsn_y 1.6
 set track_vss [expr {$rsn_y + 1.65}]
 set track_vsnd [expr {$track_vss + 0.5}]
 set track_vsn [expr {$track_vsnd + 0.5}]
-set mirror_lo [expr {$track_vsn + 0.8}]
-set strip_y [expr {$mirror_lo + $mw + 0.39 + 0.4}]
+set sinks_lo [expr {$track_vsn + 0.8}]
+set tail_lo [expr {$sinks_lo + [lindex $dev(mn4row) 1] + 1.4}]
+set strip_y [expr {$tail_lo + [lindex $dev(mn6row) 1] + 0.39 + 0.4}]
 set track_en [expr {$strip_y + 0.5}]
 set nring_lo [expr {$strip_y + 1.0}]
 set row_lo [expr {$nring_lo + 1.1}]
@@ -326,8 +372,31 @@ lassign [mim cf $cf_x0 $cf_y0] cf_x1 cf_y1 cf_top_x cf_top_y
 lassign [mim cin [expr {$cf_x1 + 1.2}] $cf_y0] cin_x1 cin_y1 cin_top_x cin_top_y
 set ring_hi [expr {max($cf_y1, $cin_y1) + 1.2}]
 set ring_r [expr {max($ring_r, $cin_x1 + 1.0)}]
-set mx [grid [expr {4.6 + [half mirror]}]]
-set ring_r [expr {max($ring_r, $mx + [half mirror] + 1.2)}]
+
+# Both rows from the same west edge, under the device row
+set row_x 4.6
+foreach {key lo} [list mn4row $sinks_lo mn6row $tail_lo] {
+    mos $key [expr {$row_x + [half $key]}] [expr {$lo + [lindex $dev($key) 1] / 2.0}]
+}
+lassign [rownets $sinks $sinks_order] sinks_cols sinks_gates
+lassign [rownets $tail $tail_order] tail_cols tail_gates
+
+# RD east of the sink row at the height of its VO bar, CD beyond it
+# The resistor's implant reaches 2.28 um past each end of its body.
+lassign $dev(rd) dtype dw dl
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__$dtype rd w $dw l $dl guard 0
+select cell rd
+rotate 90
+set rd_half [expr {$dl / 2.0 + 2.28}]
+set rd_x [grid [expr {[g mn4row x] + [half mn4row] + 1.0 + $rd_half}]]
+set rd_y [expr {[g mn4row y] - [g mn4row w] / 2.0 + [slot mn4row 2 3]}]
+centre rd $rd_x $rd_y
+set rd_vo [expr {$rd_x - $dl / 2.0 - 1.0}]
+set rd_damp [expr {$rd_x + $dl / 2.0 + 1.0}]
+set cd_y0 [grid [expr {$rd_y - ([lindex $dev(cd) 2] + 0.4) / 2.0}]]
+lassign [mim cd [grid [expr {$rd_x + $rd_half + 0.6}]] $cd_y0] cd_x1 cd_y1 cd_top_x cd_top_y
+set ring_r [expr {max($ring_r, $cd_x1 + 1.0)}]
 
 # Clamp gates: one bar pair over both clamps, joined west of MPOUT
 set pad [g mpout pad]
@@ -378,48 +447,22 @@ foreach name {mpvo mnf} {
 ring $nring_l $nring_lo $nring_r $nring_hi nsd nsc
 rect nwell [expr {$nring_l - 0.265}] [expr {$nring_lo - 0.265}] [expr {$nring_r + 0.265}] [expr {$nring_hi + 0.265}]
 
-# Mirror row, under the device row
-mos mirror $mx [expr {$mirror_lo + $mw / 2.0}]
-set mirror_w [g mirror nf]
+# Sink row bars: sources, diode drains, VO into RD
+set ym [rowbars mn4row $sinks_cols [list \
+    VSSA [list 0 0.0 $ring_r] \
+    VSND [list 1 [expr {$vsnd_riser - 0.2}] {}] \
+    VO [list 2 $vo_jog $rd_vo]]]
+via1 0.0 [dict get $ym VSSA] v
+via1 $ring_r [dict get $ym VSSA] v
+via1 $rd_vo $rd_y h
 
-# Nets of the mirror columns and fingers
-set colnet {}
-set gatenet {VSSA}
-lappend colnet VSSA VSSA
-foreach name $order {
-    lassign [dict get $mirror $name] gnet dnet
-    lappend colnet $dnet VSSA
-    lappend gatenet $gnet $gnet
-}
-lappend colnet VSSA
-lappend gatenet VSSA
-
-# Mirror drains and sources, four bars in the finger
-set bars {VSSA 0 VSND 1 OUT 2 VO 3}
-set mbar_h [expr {min(0.36, $mw / 4.0 - 0.14)}]
-foreach {net k} $bars {
-    set cols {}
-    for {set c 0} {$c < [llength $colnet]} {incr c} {
-        if {[lindex $colnet $c] eq $net} { lappend cols $c }
-    }
-    set yc [expr {($k + 0.5) * $mw / 4.0}]
-    switch $net {
-        VSSA { set ym($net) [strap mirror $cols $yc $mbar_h 0.0 $ring_r] }
-        VSND { set ym($net) [strap mirror $cols $yc $mbar_h [expr {$vsnd_riser - 0.2}]] }
-        OUT  { set ym($net) [strap mirror $cols $yc $mbar_h [expr {$out_riser - 0.2}]] }
-        VO   { set ym($net) [strap mirror $cols $yc $mbar_h $vo_jog] }
-    }
-}
-via1 0.0 $ym(VSSA) v
-via1 $ring_r $ym(VSSA) v
-
-# Mirror gates: stubs from the bottom contacts down to their tracks
+# Sink row gates: stubs from the bottom contacts down to their tracks
 array set track [list VSN $track_vsn VSND $track_vsnd VSSA $track_vss]
-set bottom [expr {[g mirror y] - [g mirror pad]}]
+set bottom [expr {[g mn4row y] - [g mn4row pad]}]
 foreach net {VSN VSND VSSA} { set span($net) {} }
-for {set k 0} {$k < $mirror_w} {incr k} {
-    set net [lindex $gatenet $k]
-    set gx [gatex mirror $k]
+for {set k 0} {$k < [g mn4row nf]} {incr k} {
+    set net [lindex $sinks_gates $k]
+    set gx [gatex mn4row $k]
     vwire m1 $gx [expr {$track($net) - 0.18}] [expr {$bottom + 0.115}] 0.26
     via1 $gx $track($net) v
     lappend span($net) $gx
@@ -433,9 +476,46 @@ via1 0.0 $track_vss v
 via1 $ring_r $track_vss v
 
 # VSND diode: drain bar to its gate track
-via2 $vsnd_riser $ym(VSND)
+via2 $vsnd_riser [dict get $ym VSND]
 via2 $vsnd_riser $track_vsnd
-vwire m3 $vsnd_riser $track_vsnd $ym(VSND) 0.4
+vwire m3 $vsnd_riser $track_vsnd [dict get $ym VSND] 0.4
+
+# Follower sink row bars: sources and OUT
+set yt [rowbars mn6row $tail_cols [list \
+    VSSA [list 0 0.0 $ring_r] \
+    OUT [list 1 [expr {$out_riser - 0.2}] {}]]]
+via1 0.0 [dict get $yt VSSA] v
+via1 $ring_r [dict get $yt VSSA] v
+
+# Follower sink gates on VSF
+# Below 0.26 um the generator alternates the gate contacts, bottom on even
+# fingers and top on odd ones, so both contact rows get a bar. The diode's
+# drain columns join the two bars in metal1.
+set nf [g mn6row nf]
+set vsf_top [expr {[g mn6row y] + [g mn6row pad]}]
+set vsf_bottom [expr {[g mn6row y] - [g mn6row pad]}]
+hwire m1 [expr {[gatex mn6row 1] - 0.145}] [expr {[gatex mn6row [expr {$nf - 3}]] + 0.145}] $vsf_top 0.23
+hwire m1 [expr {[gatex mn6row 2] - 0.145}] [expr {[gatex mn6row [expr {$nf - 2}]] + 0.145}] $vsf_bottom 0.23
+foreach c [lsearch -all -exact $tail_cols VSF] {
+    vwire m1 [column mn6row $c] $vsf_bottom $vsf_top 0.23
+}
+
+# Tie the dummy gates to their outer columns
+set west [column mn6row 0]
+vwire m1 $west [expr {$vsf_bottom - 0.115}] [g mn6row y] 0.23
+hwire m1 [expr {$west - 0.115}] [expr {[gatex mn6row 0] + 0.145}] $vsf_bottom 0.23
+set east [column mn6row $nf]
+vwire m1 $east [g mn6row y] [expr {$vsf_top + 0.115}] 0.23
+hwire m1 [expr {[gatex mn6row [expr {$nf - 1}]] - 0.145}] [expr {$east + 0.115}] $vsf_top 0.23
+
+# vdamp: RD's east end up to CD's top plate
+via12 $rd_damp $rd_y h
+via3 $rd_damp $rd_y
+hwire m4 $rd_damp $cd_top_x $rd_y 0.6
+
+# CD's bottom plate to the ring
+hwire m3 [expr {$cd_x1 - 0.3}] $ring_r $cd_top_y 0.6
+via12 $ring_r $cd_top_y v
 
 # RSN: two segments in series, joined at the east end
 lassign $dev(rsn) rtype rw rl rn
@@ -454,15 +534,15 @@ via2 $rsn_a $track_vsn
 vwire m3 $rsn_b [expr {$rsn_y - 0.415}] $track_vsnd 0.4
 via2 $rsn_b $track_vsnd
 
-# OUT and VO down to the mirror row
+# OUT and VO down to their rows
 via2 $out_riser $y_out
-via2 $out_riser $ym(OUT)
-vwire m3 $out_riser $ym(OUT) $y_out 0.4
-via2 $vo_jog [expr {$y_cvo}]
-via2 $vo_jog $ym(VO)
-vwire m3 $vo_jog $ym(VO) $y_cvo 0.4
+via2 $out_riser [dict get $yt OUT]
+vwire m3 $out_riser [dict get $yt OUT] $y_out 0.4
+via2 $vo_jog $y_cvo
+via2 $vo_jog [dict get $ym VO]
+vwire m3 $vo_jog [dict get $ym VO] $y_cvo 0.4
 
-# Substrate strip between the mirror row and the device row
+# Substrate strip between the follower sink row and the device row
 tapline 0.0 $strip_y $ring_r $strip_y psd psc
 
 # IN: both gate bars up to one metal3 bus into CF's bottom plate
@@ -506,14 +586,18 @@ pin FB m4 [expr {$rf_fb + 1.0}] $fb_y 4
 pin VCAS m1 $mp3_joint [g mp3 y] 5
 pin VSN m2 [expr {$rsn_a + 0.5}] $track_vsn 6
 pin VSND m2 [expr {$vsnd_riser + 0.5}] $track_vsnd 7
-pin EN_A m2 [expr {[g mpvo x] + 1.0}] $y_en 8
-pin VDDA m1 $nring_l $nring_lo 9
-pin VSSA m1 0.0 $ring_lo 10
+pin VSF m1 [gatex mn6row 1] $vsf_top 8
+pin EN_A m2 [expr {[g mpvo x] + 1.0}] $y_en 9
+pin VDDA m1 $nring_l $nring_lo 10
+pin VSSA m1 0.0 $ring_lo 11
 pin fold m2 [g mp1 x] $y_fold
+pin vdamp m4 [expr {$rd_damp + 1.0}] $rd_y
 
 # Write the GDS
 select top cell
 file mkdir build/layout
 gds write build/layout/tia_core.gds
-puts [format "tia_core: %.2f x %.2f um, written to build/layout/tia_core.gds" [expr {$ring_r + 0.115}] [expr {$ring_hi + 0.115}]]
+
+# Report the size over the outer ring's tap implant, 0.21 um past its centre line
+puts [format "tia_core: %.2f x %.2f um, written to build/layout/tia_core.gds" [expr {$ring_r + 0.42}] [expr {$ring_hi + 0.42}]]
 quit -noprompt
