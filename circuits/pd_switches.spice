@@ -34,6 +34,14 @@ xmcn VSN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xmcf VSF enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb IBN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* IBIAS/5 source into VCAS
+* It sits here, beside its gate line's pull-up, because tia_bias has no enable.
+* Long pfets for matching, small enough that ibp settles within 35 ns of EN_A.
+xmnq ibp IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd ibp ibp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmps VCAS ibp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp ibp EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * VSN copy, eight half units of the fold mirror and of the core diode
 * Both copies are switched at their gates, so no switch carries their current.
 * Off, both copies are off in series and vsnc floats up to VDDA.
@@ -86,7 +94,11 @@ xmn6dc8 vsfc gdf VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2
 xmsf vsfc fce VSF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCAS copy, four units of the second replica, its divider and the IBIAS sink
+* VCAS copy, four units of the second replica, its divider and both current terms
+* The copy's IBIAS/5 mirror has its own gate line, so that ibpc carries four
+* times the current of ibp and settles as fast. The fold-tracking sinks take
+* their gate from the VSN copy's diode gate, which is held at VSSA while FC is
+* low, to avoid loading VSN.
 xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmnrc2 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmnrc3 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
@@ -95,18 +107,31 @@ xmprc1 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 a
 xmprc2 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 xmprc3 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 xmprc4 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
-xrctc1 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrctc2 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrctc3 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrctc4 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrcbc1 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrcbc2 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrcbc3 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrcbc4 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xmncc1 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncc2 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncc3 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncc4 vcasc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrctc1 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
+xrctc2 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
+xrctc3 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
+xrctc4 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
+xrcbc1 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
+xrcbc2 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
+xrcbc3 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
+xrcbc4 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
+xmngc1 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmngc2 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmngc3 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmngc4 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnqc1 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnqc2 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnqc3 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnqc4 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdc1 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdc2 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdc3 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdc4 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpsc1 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpsc2 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpsc3 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpsc4 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmppc ibpc fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc vr2c fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc vcasc fce VCAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -18,16 +18,26 @@ xmpf VSF VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1
 xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmp2r vr2 vr2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 
-* VCAS = vr2/2 - (IBIAS/5) x 25 kohm, about 0.40 V at tt; a ratio of matched
-* resistors, because the fold window at ff_hot is too narrow for IBIAS x R alone;
-* the lower one returns to the footed NR so power-down cuts it; 50 kohm each keeps
-* the divider's 8 uA small against the second replica's 125 uA at tt
-xrct vr2 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xrcb VCAS NR VSSA sky130_fd_pr__res_high_po w=0.69 l=105
+* VCAS divider, 0.46 of vr2 behind 25 kohm
+* The lower leg returns to the footed NR, so power-down cuts it. The ratio of
+* the two legs does not move with the res corner.
+xrct vr2 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
+xrcb VCAS NR VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
 
-* IBIAS diode and its 1:5 sink from VCAS, long L for matching
-xmnb IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnc VCAS IBN NR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VCAS current terms
+* IBIAS/5 is sourced into VCAS, so the offset rises with the res corner. Its pfet
+* mirror is in pd_switches, beside the power-down pull-up of its gate line.
+* The sink below follows the fold current, so VCAS falls where MP3's source-gate
+* voltage rises (ff against fs). About 0.8 uA at tt and 1.6 uA at ff_hot.
+xmng VCAS VSND NR VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IBIAS diode, five units, so that one unit carries IBIAS/5 at every corner
+* A single 5 um diode gave its 1 um copy 0.67 to 1.0 of IBIAS/5 over the corners.
+xmnb1 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb2 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb3 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb4 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb5 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decoupling of VCAS and VREP, 0.5 pF each: VCAS settles in about 13 ns at tt
 * (25 kohm), and its resistor noise is cut about fourfold at 50 MHz

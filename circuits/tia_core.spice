@@ -50,8 +50,8 @@ xrd VO vdamp VSSA sky130_fd_pr__res_high_po w=0.35 l=12
 xcd vdamp VSSA sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * source follower, gain about 0.82
-* 8 fingers of 8 um, wide so that OUT sits high enough for MN6's margin
-xmn5 VDDA VO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* 8 fingers of 9 um, wide so that OUT sits high enough for MN6's margin
+xmn5 VDDA VO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * follower sink on its own gate line, at a fifth of the sink diode's density
 * VSF carries 2 pF in tia_bias and no series resistor, so OUT's swing cannot

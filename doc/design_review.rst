@@ -432,3 +432,101 @@ during the 200 uA overload but are back above 50 mV within 4 ns of its end;
 both are saturated 30 to 40 ns after EN, long before READY; MP1 and MP3 keep
 50 mV nominal at the five corners and ten crossings from -20 to 85 C, and the
 fold sinks keep 0.53 V beyond Vdsat up to 100 uA.
+
+Eighth review: the second cut
+-----------------------------
+
+The second cut (the output-node damping network in place of a larger CF, MN1
+at 0.2 um, the follower sink on its own line VSF, the stiffer sink gate line)
+was written up as a changed plan and given to a reviewer who had no part in
+it, with the specification. The reviewer ran about 580 ``signoff sim`` runs
+in a private copy, on the schematic with the estimated wire loads, at the
+five corners and nine crossings, before the core was drawn again and before
+the VSF line had its fast-charge copy ("review run").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The model bench stops at ss_cold, ff_hot and ss_cold_rclow: its fit
+       of VO's impedance (one lag and a pole) does not converge, because
+       the damping network flattens VO at 10.8 kohm near 50 MHz after the
+       sink line's lag near 3 MHz.
+     - blocks model_bandwidth and sensitivity
+     - The output impedance is fitted with two lags and a pole, from several
+       starts (hemlock.response.fit_lag_pole, second_lag), and the fit test
+       gives back a known impedance with two lags. The model runs at all 15
+       corners and crossings with the core extracted, within 3.1% of the
+       transistors' bandwidth (``signoff sim scripts/crossings.toml model``).
+     - ``model_bandwidth`` and ``sensitivity``; tests/test_model.py
+   * - 2
+     - VSF has no fast-charge copy and slews: MPF charges its 2 pF with
+       7.3 uA at ss_cold, so OUT is still at 1.54 V when FC falls, and
+       under mismatch the worst of 30 samples settles 4.2 ns before READY
+       (0.79% at READY).
+     - risks wake_settling
+     - VSF has a copy of eight units of MPF and of MN6D, switched on while
+       FC is high (note "Follower sink line at wake-up").
+     - new row ``wake_fc_settling`` (OUT within 5% when FC falls) at every
+       corner; ``wake_settling_mismatch`` also at ss_cold_rclow
+   * - 3
+     - Both planted circuit faults no longer apply, because RF and CF have
+       new sizes.
+     - breaks two fault checks
+     - Both patches were cut again against the second cut's netlist and
+       layout script. CF's slip to 48 um is drawn at the MIM generator's
+       largest width, 30 um, as the patch now says.
+     - the ``[[fault]]`` entries of ``signoff/hemlock.toml``
+   * - 4
+     - The VSF line, straight on its diode, gives 16% of the output noise
+       power at 50 MHz at ss_hot_rclow; the input noise there rose from
+       2.50 to 2.60 pA/rtHz.
+     - degrades the noise budget
+     - None. A series resistor on VSF held OUT's kick after an overload for
+       37 to 59 ns (note "Overload recovery"), and the noise stays inside the
+       2.8 pA/rtHz stretch goal.
+     - ``input_noise`` and its stretch row; ``sensitivity``
+   * - 5
+     - Active power at tt is 3.40 mW against the 3.3 mW budget, of which the
+       MPF and MN6D branch takes 0.125 mW.
+     - degrades a budget
+     - None within the limit of 3.6 mW; the README states the budget as
+       missed.
+     - ``active_power``
+   * - 6
+     - The open-loop gain is 30 dB at ff_hot against the plan's 35 dB
+       budget, because the damping network, not the gain, carries the
+       bandwidth.
+     - plan inconsistent with its budget
+     - tia_core's gain row is raised from 25 to 29 dB, what the second cut
+       holds; the 35 dB budget is stated as missed, with the reasons in the
+       note "Second cut: the slow crossing's margin without CF".
+     - ``open_loop_gain`` in ``signoff/tia_core.toml``
+
+The reviewer also recomputed the plan's figures. The bandwidth with 0.5 pF is
+218.6 to 433.5 MHz on the schematic, not 230 to 400 MHz. The plan's
+comparison table listed a 10 kohm, 0.5 pF damping network with CF at 4.09 um,
+not the 12 kohm, 0.26 pF network with CF at 4.8 um that was built. The
+stretch bandwidth of 250 MHz is missed at ff_hot_rchigh, ss_cold,
+ff_cold_rchigh and fs_hot_rchigh. The noise figure of 2.60 pA/rtHz is at
+ss_hot_rclow, and overload recovery is 7.7 to 34.8 ns.
+
+Checked and found sound by the same reviewer, on the schematic: the phase
+margin at 14 corners and crossings and 0.1 to 0.5 pF (least 54.9 deg, one
+unity crossing each, at least 27.5 dB of gain margin), under mismatch 53.9 deg
+at ss_cold_rclow; transimpedance flatness (no peaking); the eye (98.8% or
+more); linearity to 20 uA; supply rejection at 100 MHz (298 nA/mV at tt);
+start-up; power-down (0.524 uA at ff_hot); the VSN copy on its 1 pF line; MN6
+under mismatch (least 52.4 mV); the damping resistor's own noise (0.2 nV/rtHz
+at OUT). The reviewer showed that MP1 and MP3 keep 128.7 mV beyond both
+Vdsats together at fs_hot_rchigh under mismatch, so the fold window leaves
+room for a VCAS generator that places the fold node well. Not checked by the
+reviewer: the extracted core, a full sign-off run, CPU time, the tests, and the
+MIM area against the channel's area budget (about 2,260 um2 of MIM in the
+channel, 1,024 um2 of it on VSF).

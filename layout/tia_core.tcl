@@ -7,7 +7,7 @@ array set dev {
     mp1   {pfet_01v8        5.15 0.15 16}
     mnf   {nfet_01v8        4    0.15 16}
     mp3   {pfet_01v8        4.4  0.15 9}
-    mn5   {nfet_01v8_lvt    8    0.15 8}
+    mn5   {nfet_01v8_lvt    9    0.15 8}
     mpvo  {pfet_01v8_hvt    1    0.15 1}
     mpout {pfet_01v8_hvt    1    0.15 1}
     mn4d  {nfet_01v8        2    0.5  8}
