@@ -1,6 +1,6 @@
 * hemlock-pixel headroom of MP1, MP3 and MN6
 .include circuits/hemlock_pixel.spice
-.param cpd=0.5p iph=1n
+.param cpd=0.5p iph=1n iref=10u
 
 * supplies
 vdda vdda 0 {vdd}
@@ -9,7 +9,7 @@ vccd vccd 0 {vccd}
 * reference, a kit pfet mirror from VDDA
 xrefd iref iref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefo ibias iref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-iref iref 0 10u
+iref iref 0 {iref}
 
 * enabled, fast charge off, through 50 ohm
 ven en 0 {vccd}

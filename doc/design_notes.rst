@@ -520,3 +520,95 @@ and ss_cold_rclow. The output impedance is now fitted with two lags and a
 pole (hemlock.response.fit_lag_pole with a second lag, from several starts),
 and the model's bandwidth agrees with the transistors within 3.6% at the
 five corners and ss_cold_rclow on the schematic.
+
+Second cut: VCAS
+----------------
+
+With the longer input NMOS, the fold window at 1.98 V and 85 C was held by two
+corners at once. With high res and cap and 20 uA, MP1 kept 89 mV beyond Vdsat
+at ff and MP3 kept 31 mV at fs. Both corners have the same res corner, so a
+VCAS term that rises with the resistors cannot separate them. The fold current
+does: it is about a quarter larger at ff than at fs, which raises MP3's
+source-gate voltage and the fold node for the same VCAS. The old term, IBIAS/5
+sunk through 25 kohm, followed part of this only because its 1 um sink gave
+1.0 of IBIAS/5 at ff and 0.84 at fs against the 5 um diode.
+
+VCAS now sums three terms at the divider's 25 kohm node:
+
+- 0.46 of the second replica's level.
+- IBIAS/5 sourced by a pfet mirror, which rises with the res corner. The IBIAS
+  diode is five units and one unit feeds the mirror, so the ratio holds at
+  every corner.
+- A 1 by 8.6 um nfet_01v8 sink gated from VSND, 0.8 uA at tt and 1.6 uA at
+  ff_hot. It follows the fold current and cancels the sourced term at ff,
+  where MP1 is tight, but not at fs, where MP3 is.
+
+The pfet mirror is placed in pd_switches, because its gate line needs a
+power-down pull-up and tia_bias has no enable. The fast-charge copy repeats
+each unit four times and has its own mirror gate line. VCAS is within 0.8 mV
+of its final level when FC falls at the corners (5.7 mV in the worst of 30
+mismatch samples at sf_cold, review run), and within 0.1 uV at READY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 20 uA, schematic
+     - MP1 (mV)
+     - MP3 (mV)
+   * - ff_hot
+     - 73.0
+     - 132.5
+   * - ff_hot_rchigh
+     - 63.0
+     - 103.8
+   * - fs_hot_rchigh
+     - 77.8
+     - 61.1
+   * - least of 30 samples
+     - 50.8 at ff_hot_rchigh, 61.5 at ff_hot
+     - 53.6 at fs_hot_rchigh
+
+The figures are from ``signoff sim signoff/hemlock_schematic.toml headroom
+--samples 30``. These were tried on the same core, each with the divider
+re-centred:
+
+- The divider alone: 56.2 and 55.1 mV under mismatch at the two rows, but
+  IBIAS then sets nothing, where the specification has the reference set the
+  cascode gates.
+- IBIAS/5 sourced, with the old 1 um copy: VCAS came out 3 mV lower at
+  fs_hot_rchigh than at ff_hot_rchigh, the wrong way.
+- Larger current terms: up to 14 mV more nominal margin, but VCAS spread by
+  5.4 mV.
+
+Headroom at mid supplies and with reference error
+-------------------------------------------------
+
+The rows hold MP1 and MP3 at the corners' supplies, 1.62 and 1.98 V. A fresh
+review of the VCAS generator swept the supply at ff, 85 C with high res and
+cap: the least of 30 samples of MP1 with 20 uA is 45.6 mV at 1.62 V, 43.8 mV
+at 1.71 V and 44.2 mV at 1.80 V, against 50.8 mV at 1.98 V. The fold-tracking
+sink's current falls with VDDA (1.57 to 0.86 uA from 1.98 to 1.62 V), so the
+net sourced current, and VCAS with it, rises just as MP1's room shrinks. VCAS
+also moves 5.9 mV per uA of IBIAS, so the least MP1 sample at ff_hot_rchigh is
+48.6 mV with IBIAS 5% high, and the least MP3 sample at fs_hot_rchigh 51.3 mV
+with IBIAS 5% low (``signoff sim signoff/hemlock_schematic.toml headroom
+--corner ff_hot_rchigh,fs_hot_rchigh --at iref=9.5u,10.5u --samples 30``).
+
+Three other generators were run with the supply swept, each re-centred in a
+scratch copy (``signoff sim`` of the headroom bench with 30 samples at ff,
+85 C, high res and cap at 1.62, 1.71, 1.80 and 1.98 V, and at fs at 1.71 and
+1.98 V):
+
+- the divider alone, 0.482 of vr2: least MP1 50.7 mV, least MP3 52.3 mV, and
+  no dependence on IBIAS, but IBIAS then sets nothing;
+- IBIAS/10 sourced, no sink, 0.452 of vr2: least MP1 48.4 mV, least MP3
+  52.3 mV;
+- IBIAS/5 sourced, no sink, 0.44 of vr2: least MP1 36.6 mV, least MP3
+  65.4 mV, so 2.0 mV of window beyond both budgets together.
+
+Under mismatch over the whole supply range, the fold window leaves only 0.7
+to 3.6 mV beyond the two 50 mV budgets together for these generators, and a term that
+carries IBIAS spends it on the reference's spread. The design keeps the
+generator above, whose rows hold at the corners. The budget is missed between
+1.62 and 1.98 V at ff with high res and cap, and with IBIAS off by more than
+about 2%; the datasheet states both.

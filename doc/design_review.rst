@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. Each finding below is a case
-that the reviewers worked by hand. The table gives the fix that went into the
-circuit, logic or benches and the row or run that now covers it. Rows named in
-the last column are those of ``signoff/hemlock.toml`` and its locked limits,
-run by ``signoff run signoff/hemlock.toml`` in CI unless a make target is named.
+The plan was reviewed twice before design work, and each later change to the
+architecture once more. The first reviews worked their cases by hand, the later
+ones with ``signoff sim`` in private copies. Each table gives the fix that went
+into the circuit, logic or benches and the row or run that now covers it. Rows
+named in the last column are those of ``signoff/hemlock.toml`` and its locked
+limits, run by ``signoff run signoff/hemlock.toml`` in CI, unless another
+configuration or a make target is named.
 
 First review
 ------------
@@ -433,6 +435,75 @@ both are saturated 30 to 40 ns after EN, long before READY; MP1 and MP3 keep
 50 mV nominal at the five corners and ten crossings from -20 to 85 C, and the
 fold sinks keep 0.53 V beyond Vdsat up to 100 uA.
 
+Seventh review: the specification built
+---------------------------------------
+
+Once the specification was built, one reviewer who had no part in the design
+read the channel as built and ran operating points of its own on the schematic
+in a private copy. Its four cases were fixed in the second cut of the
+amplifier. Figures in the fix column are from ``signoff sim`` on the extracted
+core, or on the schematic with wire loads for the device rows, before the CI
+run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - MP3 under mismatch at fs_hot_rchigh with 20 uA keeps 40.1 mV, listed
+       out of reach, while the window there has 141 mV beyond both Vdsats.
+       The VCAS term IBIAS/5 x 25 kohm falls as res rises.
+     - misses an own row; the out-of-reach reason is untrue
+     - VCAS sums 0.46 of the second replica, IBIAS/5 sourced by a pfet
+       mirror and a sink that follows the fold current (note "Second cut:
+       VCAS"). Least of 30 samples: MP3 53.6 mV at fs_hot_rchigh, MP1 61.5 mV
+       at ff_hot and 50.8 mV at ff_hot_rchigh. The out-of-reach entry and
+       its pending row are gone.
+     - ``mp3_headroom_20u_mismatch``; ``mp1_headroom_20u_mismatch``, now at
+       ff_hot_rchigh too; ``make crossings``
+   * - 2
+     - Bandwidth with fast transistors and high passives is 158.8 and
+       173.9 MHz, listed out of reach; the loop is overdamped there, and CF
+       was large only for the slow crossing's margin.
+     - misses a binding limit at a crossing
+     - An RC from VO to VSSA damps the output node where the pair is slow,
+       so CF falls from 5.7 to 4.8 um, and MN1 at 0.2 um raises the gain at
+       the fast corners by about 2 dB. A longer MP1 or MP3 and cascoded sinks
+       were compared at equal phase margin and rejected (note "Second cut:
+       the slow crossing's margin without CF"). Bandwidth with fast
+       transistors and high passives 220 and 249 MHz; least phase margin
+       55.0 deg at ss_cold_rclow with 0.1 pF, 52.6 deg under mismatch.
+     - ``bandwidth_rchigh``; ``open_loop_gain`` in ``signoff/tia_core.toml``,
+       raised from 25 to 29 dB (29.8 dB at ff_hot); the 35 dB budget is
+       missed
+   * - 3
+     - MN6 shares VSN with the sink diode, so it keeps 6 to 23 mV beyond
+       Vdsat, and no row watches it.
+     - degrades transimpedance margin; unwatched
+     - MN6 has its own gate line VSF from a diode MN6D at a fifth of the sink
+       diode's density, fed by a pfet mirror from VREP, with a fast-charge
+       copy and a power-down clamp; MN5 is 72 um so that OUT sits higher.
+       Least 62.8 mV (ss_cold), 53.8 mV under mismatch.
+     - new rows ``mn6_headroom`` at every corner of
+       ``signoff/hemlock_schematic.toml`` and ``mn6_headroom_mismatch`` at
+       ss_cold; ``make crossings``
+   * - 4
+     - After 200 uA for 200 ns OUT takes 134 to 189 ns to return within 1%
+       of a 10 uA swing, because VO's swing kicks VSN and the 50 kohm filter
+       holds the kick.
+     - degrades burst reception; unwatched
+     - MN6 is off VSN, VSF carries 2 pF straight on its diode, and VSN is
+       behind 10 kohm with 1 pF (note "Overload recovery"). 24 to 38 ns at
+       the six corners.
+     - new rows ``overload_recovery`` at every corner of
+       ``signoff/hemlock.toml`` and ``overload_recovery_rchigh`` in
+       ``signoff/hemlock_crossings.toml``; ``make crossings``
+
 Eighth review: the second cut
 -----------------------------
 
@@ -530,3 +601,70 @@ room for a VCAS generator that places the fold node well. Not checked by the
 reviewer: the extracted core, a full sign-off run, CPU time, the tests, and the
 MIM area against the channel's area budget (about 2,260 um2 of MIM in the
 channel, 1,024 um2 of it on VSF).
+
+Ninth review: the VCAS generator
+--------------------------------
+
+The VCAS generator of the second cut (divider, IBIAS/5 sourced by a pfet
+mirror in pd_switches, a sink gated from VSND) was given to another reviewer
+who had no part in it, with the specification and the changed plan. The
+reviewer ran about 1,150 ngspice runs through ``signoff sim`` in a private
+copy, on the schematic for headroom and on the extracted core for the signal
+path ("review run").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - MP1 with 20 uA under mismatch at ff, 85 C, high res and cap, below
+       1.98 V: least of 30 samples 45.6 mV at 1.62 V, 43.8 mV at 1.71 V and
+       44.2 mV at 1.80 V. The fold-tracking sink's current falls with VDDA,
+       so VCAS rises as MP1's room shrinks.
+     - degrades the headroom budget between the corners' supplies
+     - None in this cut. Three other generators were run with the supply
+       swept; only the divider alone holds both budgets there (50.7 and
+       52.3 mV), and it leaves IBIAS setting nothing (note "Headroom at mid
+       supplies and with reference error"). The datasheet states the case.
+     - a one-off ``signoff sim`` of the headroom bench with the supply
+       swept, recorded in that note; not a row
+   * - 2
+     - VCAS moves 5.9 mV per uA of IBIAS: with IBIAS 10% high the least MP1
+       sample at ff_hot_rchigh is 46.4 mV, with it 10% low the least MP3
+       sample at fs_hot_rchigh 48.9 mV.
+     - degrades the headroom budget with a real reference
+     - None in this cut, for the reason of case 1. The headroom bench takes
+       IBIAS as a parameter (iref), and the datasheet states that the budget
+       holds with IBIAS within about 2% (48.6 mV at +5%).
+     - ``signoff sim ... headroom --at iref=9.5u,10.5u --samples 30``,
+       recorded in the note
+   * - 3
+     - The plan said VCAS is within 0.5 mV of its final level when FC falls;
+       it is 0.80 mV off at ff_hot and up to 5.7 mV in a mismatch sample at
+       sf_cold. OUT at READY does not follow it.
+     - cannot fail
+     - The design note gives the reviewer's figures.
+     - ``wake_settling`` and ``wake_settling_mismatch``
+   * - 4
+     - ``wake_fc_settling`` holds only nominally: at sf_cold under mismatch
+       OUT is 6.62% off when FC falls in the worst of 30 samples (7.6e-5% at
+       READY); the circuits before the change gave 5.90%.
+     - cannot fail a binding row
+     - The row's comment says that it is judged without mismatch.
+     - ``wake_fc_settling``
+
+Checked and found sound by the same reviewer: the nominal fold window at 27
+corners and crossings (least MP1 56 mV and MP3 61 mV with 20 uA), the new
+devices' saturation, the VCAS line's noise (input noise moves by at most
+0.01 pA/rtHz), power-down paths and current, start-up on 10 us and 100 ns
+ramps, wake-up at 18 corners and crossings, and the signal path on the
+extracted core at 17 corners (transimpedance least 72.37 dBohm, bandwidth
+216.7 MHz, phase margin 54.28 deg, 52.63 deg under mismatch at
+ss_cold_rclow). Not checked by the reviewer: a full sign-off run, the eye,
+charge, supply rejection, linearity and model benches, and temperatures other
+than -20, 27, 50 and 85 C.

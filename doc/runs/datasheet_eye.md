@@ -8,9 +8,9 @@ The eye is drawn at tt and at ss_cold_rclow, the corner of the least vertical op
 
 | Run | Vertical opening (%) |
 |---|---|
-| tt | 98.379 |
-| ss_cold_rclow | 98.097 |
+| tt | 99.911 |
+| ss_cold_rclow | 98.693 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/eye.png | 800 by 500 | 71 kB |
+| doc/datasheet/eye.png | 800 by 500 | 52 kB |

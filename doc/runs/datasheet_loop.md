@@ -8,11 +8,11 @@ The loop is broken between the output node and RF. The phase margin is least at 
 
 | Run | Loop gain at 100 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Fold pole (GHz) |
 |---|---|---|---|---|
-| ss_cold_rclow, cpd 0.1p | 42.531 | 420.05 | 53.031 | 1.6967 |
-| ss_cold_rclow, cpd 0.5p | 42.521 | 257.96 | 61.919 | 1.6967 |
-| tt, cpd 0.1p | 35.89 | 1481.7 | 80.969 | 9.9226 |
-| tt, cpd 0.5p | 35.89 | 744.12 | 94.55 | 9.9226 |
+| ss_cold_rclow, cpd 0.1p | 43.554 | 381.24 | 54.276 | 1.7876 |
+| ss_cold_rclow, cpd 0.5p | 43.548 | 232.05 | 63.37 | 1.7876 |
+| tt, cpd 0.1p | 37.189 | 1114.5 | 76.846 | 8.8827 |
+| tt, cpd 0.5p | 37.189 | 601.18 | 84.537 | 8.8827 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/loop.png | 800 by 500 | 65 kB |
+| doc/datasheet/loop.png | 800 by 500 | 66 kB |

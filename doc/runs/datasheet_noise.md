@@ -8,11 +8,11 @@ The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a d
 
 | Run | 1 MHz (pA/rtHz) | 10 MHz (pA/rtHz) | 100 MHz (pA/rtHz) | 1 GHz (pA/rtHz) |
 |---|---|---|---|---|
-| tt, 27 C | 5.3592 | 2.4623 | 2.1206 | 11.103 |
-| tt, 85 C | 5.583 | 2.5922 | 2.2954 | 12.309 |
-| ss_cold_rclow, 27 C | 7.3145 | 3.6369 | 2.7898 | 17.216 |
-| ss_cold_rclow, 85 C | 7.0169 | 3.5182 | 2.741 | 15.386 |
+| tt, 27 C | 3.6875 | 2.2831 | 2.1208 | 10.81 |
+| tt, 85 C | 3.7669 | 2.4085 | 2.2964 | 11.948 |
+| ss_cold_rclow, 27 C | 5.3081 | 3.2425 | 2.6736 | 16.589 |
+| ss_cold_rclow, 85 C | 5.0297 | 3.1429 | 2.6992 | 14.916 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/noise.png | 800 by 500 | 72 kB |
+| doc/datasheet/noise.png | 800 by 500 | 68 kB |

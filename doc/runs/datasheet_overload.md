@@ -8,13 +8,13 @@ On 1 nA of dark current, the photocurrent steps to 10 uA from 100 to 300 ns, whi
 
 | Run | 10 uA swing (mV) | Overload peak above dark (mV) | Recovery into 1 % (ns) |
 |---|---|---|---|
-| tt | 51.563 | 793.56 | 153.19 |
-| ss_cold | 54.451 | 765.59 | 188.82 |
-| ss_hot | 59.857 | 682.54 | 173.96 |
-| ff_cold | 43.099 | 810.54 | 133.76 |
-| ff_hot | 45.476 | 730.02 | 134.14 |
-| ss_cold_rclow | 39.741 | 736.48 | 137.94 |
+| tt | 54.597 | 779.47 | 25.456 |
+| ss_cold | 57.205 | 761.29 | 38.426 |
+| ss_hot | 63.337 | 679.75 | 24.049 |
+| ff_cold | 44.862 | 801.74 | 24.21 |
+| ff_hot | 47.039 | 710.35 | 26.818 |
+| ss_cold_rclow | 41.967 | 740.04 | 32.632 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/overload.png | 800 by 500 | 62 kB |
+| doc/datasheet/overload.png | 800 by 500 | 56 kB |

@@ -8,8 +8,8 @@ EN rises at 20 ns. FC is the sequencer's fast-charge output before its buffer. T
 
 | Run | EN to READY (ns) | OUT error at READY (%) | OUT error at FC fall (%) | Final offset (mV) |
 |---|---|---|---|---|
-| tt | 295.15 | 0.0016062 | 0.0020651 | 0 |
+| tt | 295.15 | 0 | 0.00053494 | 0 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/wake.png | 800 by 500 | 23 kB |
+| doc/datasheet/wake.png | 800 by 500 | 24 kB |
