@@ -322,12 +322,14 @@ Extracted core at ss_cold
 
 ``make netlists`` runs the loop, ac and noise benches at ss_cold on the
 schematic core without wire loads and on the extracted core, and writes
-doc/runs/netlists_ss_cold.md. Extraction adds 16.3 fF of wiring on the fold
-node, 24.9 fF on IN, 25.9 fF on VO and 25.3 fF on OUT. The fold pole falls from
-2.24 to 1.74 GHz, but the crossover with 0.1 pF falls too, from 473 to 379 MHz,
-so the phase margin falls only from 61.2 to 59.1 deg. The bandwidth falls from
-233 to 221 MHz, the transimpedance by 0.04 dB, and the input noise at 85 C
-rises from 2.08 to 2.09 pA/rtHz.
+doc/runs/netlists_ss_cold.md. In the first cut, extraction added 16.3 fF of
+wiring on the fold node and cost 2.1 deg at ss_cold with 0.1 pF. On the second
+cut's drawn core it adds 17.3 fF on the fold node, 24.9 fF on IN, 24.3 fF on VO
+and 26.7 fF on OUT. The fold pole falls from 2.24 to 1.77 GHz, but the
+crossover with 0.1 pF falls too, from 414 to 344 MHz, so the phase margin
+falls only from 62.9 to 61.0 deg. The bandwidth falls from 228 to 217 MHz, the
+transimpedance by 0.02 dB, and the input noise at 85 C rises from 2.117 to
+2.127 pA/rtHz.
 
 Wire loads of the schematic sign-off
 ------------------------------------

@@ -1,13 +1,14 @@
 # hemlock-pixel
 
-hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The core of the amplifier is drawn, and the channel is signed off with that core extracted.
+hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The core of the amplifier is drawn, and the channel is signed off with that core extracted. This is the second cut of the amplifier: an RC from the output node to ground damps the loop where the pair is slow, so CF is small enough for the bandwidth with fast transistors and high passives, and the follower sink and the cascode bias have bias lines that hold their margins at every corner.
 
 ```
              VDDA                                                  VCCD
                |                                                     |
  PD  ---> IN --+-- tia_core (inverter, cascode, fold sinks, RF, CF,  |
-               |            input capacitor, follower, clamps) ------+----> OUT (next stage)
-               |        ^ VCAS, VSN, VSND                             |
+               |            input capacitor, damping, follower,      |
+               |            clamps) ---------------------------------+----> OUT (next stage)
+               |        ^ VCAS, VSN, VSND, VSF                        |
                |        |                                             |
  IBIAS ---> tia_bias (replica inverters, fold mirror, VCAS divider)  |
                ^        ^                                             |
@@ -19,7 +20,7 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 8cfa38b with an empty HOME and a copy of shared/ beside it, and again of commit b67ca84, which changed only the README and the datasheet and gave the same tables. The verdicts were SIGNOFF PASS for hemlock and tia_core, with every planted fault caught, and SIGNOFF OPEN for hemlock_crossings and hemlock_schematic. Each of those two has one row out of reach after recorded attempts, which stands on the list of open items, `signoff/pending`, with its best figure.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit d9ddb2f with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 5 minutes on 8 cores.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
@@ -31,73 +32,102 @@ The model's rows come from its bench's block runs on the extracted core. The seq
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband transimpedance, photocurrent to OUT | at least 71 | 71.834 | dBohm | ss_cold_rclow | 71.834 | 75.314 | met on the schematic |
-| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 203.52 | MHz | ss_cold | 203.52 | 279.38 | met on the schematic |
-| -3 dB bandwidth, stretch goal | at least 250 | 203.52 | MHz | ss_cold | 203.52 | 279.38 | missed on the schematic (stretch) |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 53.031 | deg | ss_cold_rclow cpd=0.1p | 53.031 | 111.74 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.061 | 2.4958 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.4958 | pA/rtHz | ss_cold_rclow temp=85 | 2.061 | 2.4958 | met on the schematic (stretch) |
-| Active power of the channel, from a transient | at most 3.6 | 3.331 | mW | tt | 3.331 | 3.331 | met on the schematic |
-| Supply current in power-down, from a transient | at most 2 | 0.32233 | uA | ff_hot | 0.32233 | 0.32233 | met on the schematic |
-| Output error against its settled level when READY rises | at most 1 | 0.088138 | % | ss_cold | 0.0016062 | 0.088138 | met on the schematic |
+| Midband transimpedance, photocurrent to OUT | at least 71 | 72.369 | dBohm | ss_cold_rclow | 72.369 | 75.961 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 216.66 | MHz | ss_cold | 216.66 | 400.36 | met on the schematic |
+| -3 dB bandwidth, stretch goal | at least 250 | 216.66 | MHz | ss_cold | 216.66 | 400.36 | missed on the schematic (stretch) |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.276 | deg | ss_cold_rclow cpd=0.1p | 54.276 | 97.885 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.596 | pA/rtHz | ss_cold_rclow temp=85 | 2.1267 | 2.596 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.596 | pA/rtHz | ss_cold_rclow temp=85 | 2.1267 | 2.596 | met on the schematic (stretch) |
+| Active power of the channel, from a transient | at most 3.6 | 3.39 | mW | tt | 3.39 | 3.39 | met on the schematic |
+| Supply current in power-down, from a transient | at most 2 | 0.52472 | uA | ff_hot | 0.52472 | 0.52472 | met on the schematic |
+| Output error against its settled level when READY rises | at most 1 | 8.9058e-05 | % | ss_cold | 0 | 8.9058e-05 | met on the schematic |
 | Enable to READY | at most 400 | 295.15 | ns | tt | 295.15 | 295.15 | met on the schematic |
-| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 3.6662e-05 | % | ss_cold | 2.2702e-06 | 3.6662e-05 | met on the schematic |
-| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 98.379 | % | tt | 98.379 | 98.379 | met on the schematic |
-| Vertical eye opening at 250 Mb/s | at least 60 | 98.097 | % | ss_cold_rclow | 98.097 | 98.379 | met on the schematic |
-| Midband transimpedance under mismatch | at least 71 | 73.896 | dBohm | tt sample 12 | 73.896 | 74.645 | met on the schematic |
-| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0034961 | V | tt, sigma of 30 samples | 0.0034961 | 0.0034961 | measured on the schematic (stretch) |
-| Model against transistors, -3 dB bandwidth | at most 10 | 3.0182 | % | ss_cold_rclow | 0.73343 | 3.0182 | met on the schematic |
+| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.8234e-05 | % | tt | 3.5778e-06 | 2.8234e-05 | met on the schematic |
+| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.911 | % | tt | 99.911 | 99.911 | met on the schematic |
+| Vertical eye opening at 250 Mb/s | at least 60 | 98.693 | % | ss_cold_rclow | 98.693 | 99.914 | met on the schematic |
+| Midband transimpedance under mismatch | at least 71 | 74.642 | dBohm | tt sample 16 | 74.642 | 75.121 | met on the schematic |
+| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0047345 | V | tt, sigma of 30 samples | 0.0047345 | 0.0047345 | measured on the schematic (stretch) |
+| Model against transistors, -3 dB bandwidth | at most 10 | 2.4758 | % | ss_cold | 1.1046 | 2.4758 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 1.2314 | ns | tt | 1.2314 | 1.2314 | met |
 | Worst hold slack, slow and fast corners | at least 0 | 0.1577 | ns | tt | 0.1577 | 0.1577 | met |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Fold-node pole with the output node at AC ground | at least 8 | 19.276 | GHz | ff_cold | 19.276 | 19.276 | met on the schematic |
-| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.0392 |  | ss_cold_rclow cpd=0.1p | 4.0392 | 31.714 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 58.272 | deg | ss_cold cpd=0.1p sample 2 | 58.272 | 62.606 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 50.614 | deg | ss_cold_rclow cpd=0.1p sample 2 | 50.614 | 55.063 | met on the schematic |
-| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 10.055 | uV | ff_hot | 3.7 | 10.055 | met on the schematic |
-| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.80825 |  | ss_hot | 0.80825 | 0.83791 | met on the schematic |
+| Fold-node pole with the output node at AC ground | at least 8 | 16.497 | GHz | ff_cold | 16.497 | 16.497 | met on the schematic |
+| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.6889 |  | ss_cold_rclow cpd=0.1p | 4.6889 | 28.553 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 59.234 | deg | ss_cold cpd=0.1p sample 8 | 59.234 | 62.691 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 52.633 | deg | ss_cold_rclow cpd=0.1p sample 19 | 52.633 | 56.094 | met on the schematic |
+| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.3867 | uV | ff_hot | 3.7302 | 9.3867 | met on the schematic |
+| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81562 |  | ss_cold | 0.81562 | 0.8387 | met on the schematic |
+| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns | at most 50 | 38.426 | ns | ss_cold | 24.049 | 38.426 | met on the schematic |
 | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.28999 | % | ss_cold sample 24 | 0.00096916 | 0.28999 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.60177 | uA | ss_cold_rclow temp=85 | 0.47067 | 0.60177 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.67338 | uA | ss_cold_rclow | 0.42682 | 0.67338 | missed on the schematic (stretch) |
+| Output error against its settled level when FC falls | at most 5 | 1.461 | % | ss_cold | 0.00053494 | 1.461 | met on the schematic |
+| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.00045595 | % | ss_cold sample 1 | 0 | 0.00045595 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.61779 | uA | ss_cold_rclow temp=85 | 0.48819 | 0.61779 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.63163 | uA | ss_cold_rclow | 0.43189 | 0.63163 | met on the schematic (stretch) |
 
 ### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
 
-The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C). The bandwidth misses its limit at both. Four recorded attempts, in doc/runs/bandwidth_rchigh_attempt1.md to 4, show it out of reach while the slow crossing keeps its phase margin under mismatch (design note "Bandwidth with fast transistors and high passives").
+The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 158.84 | MHz | ff_hot_rchigh | 158.84 | 173.86 | missed on the schematic |
-| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.075 | dBohm | ff_cold_rchigh | 75.075 | 75.595 | met on the schematic |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 92.78 | deg | ff_cold_rchigh cpd=0.1p | 92.78 | 116.18 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 218.32 | MHz | ff_hot_rchigh | 218.32 | 249.43 | met on the schematic |
+| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.554 | dBohm | ff_cold_rchigh | 75.554 | 75.978 | met on the schematic |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 89.199 | deg | ff_cold_rchigh cpd=0.1p | 89.199 | 106.63 | met on the schematic |
+| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns, fast transistors with high res and cap | at most 50 | 39.221 | ns | ff_hot_rchigh | 35.552 | 39.221 | met on the schematic |
 
 ### Rows on the schematic (signoff/hemlock_schematic.toml)
 
-The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors. The corners are the five above, ss_cold_rclow, ff_hot_rchigh, and fs_hot and fs_hot_rchigh (fast NMOS and slow PMOS at 1.98 V and 85 C, with typical and with high res and cap), where MP3 has the least headroom. MP3 under mismatch at fs_hot_rchigh misses its 50 mV, out of reach after three recorded attempts (doc/runs/mp3_headroom_attempt1.md to 3, design note "Headroom under mismatch at ff_hot").
+The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors. The corners are the five above, ss_cold_rclow, ff_hot_rchigh, and fs_hot and fs_hot_rchigh (fast NMOS and slow PMOS at 1.98 V and 85 C, with typical and with high res and cap), where MP3 has the least headroom.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.083728 | V | ff_hot | 0.083728 | 0.2564 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.060503 | V | ff_hot | 0.060503 | 0.21974 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.18044 | V | fs_hot_rchigh | 0.18044 | 0.53379 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.052386 | V | fs_hot_rchigh | 0.052386 | 0.45311 | met on the schematic |
-| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 52.722 | deg | ss_cold_rclow cpd=0.1p | 52.722 | 114.87 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.052782 | V | ff_hot sample 7 | 0.052782 | 0.071359 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.040107 | V | fs_hot_rchigh sample 8 | 0.040107 | 0.059211 | missed on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.093939 | V | ff_hot_rchigh | 0.093939 | 0.21506 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.062995 | V | ff_hot_rchigh | 0.062995 | 0.18331 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.19303 | V | fs_hot | 0.19303 | 0.58393 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.061121 | V | fs_hot_rchigh | 0.061121 | 0.48497 | met on the schematic |
+| MN6 drain-source voltage beyond its Vdsat, dark current | at least 0.05 | 0.066505 | V | ss_cold | 0.066505 | 0.26056 | met on the schematic |
+| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 54.013 | deg | ss_cold_rclow cpd=0.1p | 54.013 | 105.93 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.050832 | V | ff_hot_rchigh sample 3 | 0.050832 | 0.079436 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.053608 | V | fs_hot_rchigh sample 15 | 0.053608 | 0.0706 | met on the schematic |
+| MN6 drain-source voltage beyond its Vdsat, dark current, under mismatch | at least 0.05 | 0.053849 | V | ss_cold sample 23 | 0.053849 | 0.078037 | met on the schematic |
 
 ### The drawn core (signoff/tia_core.toml)
 
-drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core takes 1,356 um2 (tia_core.area_um2; the layout script reports 52.3 by 25.5 um) against a goal of 2,500 um2, and the open-loop gain is judged on the extracted core alone.
+drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core takes 2,031 um2 (tia_core.area_um2; the layout script reports 61.2 by 33.2 um) against a goal of 2,500 um2, and the open-loop gain is judged on the extracted core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 25 | 27.812 | dB | ff_hot | 27.812 | 42.554 | met |
+| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 29 | 29.793 | dB | ff_hot | 29.793 | 43.53 | met |
+
+### Budgets of the second cut
+
+The second cut aimed at these figures. They are the plan's budgets, not limits of the specification. Each figure is from the CI run above unless the table names another run.
+
+| Quantity | Budget | Second cut | First cut | Met |
+|---|---|---|---|---|
+| Transimpedance, every corner and kept crossing, with mismatch | 72 dBohm | 72.37 dBohm (ss_cold_rclow) | 71.83 | yes |
+| Bandwidth, 0.5 pF | 200 MHz | 216.7 MHz (ss_cold), 218.3 MHz (ff_hot_rchigh) | 158.8 | yes |
+| Phase margin under mismatch, 0.1 pF | 52 deg | 52.63 deg (ss_cold_rclow) | 50.61 | yes |
+| Input noise at 50 MHz, 85 C | 2.8 pA/rtHz | 2.60 pA/rtHz (ss_cold_rclow) | 2.50 | yes |
+| Active power at tt | 3.3 mW | 3.39 mW | 3.33 | no |
+| Supply rejection at 100 MHz, tt | 300 nA/mV | 293 nA/mV (doc/runs/datasheet_psrr.md) | 300 | yes |
+| Open-loop gain, IN to VO, extracted | 35 dB | 29.8 dB (ff_hot) | 27.8 | no |
+| MP1, MP3 and MN6 beyond Vdsat under mismatch | 50 mV | 50.8, 53.6 and 53.8 mV | 52.8, 40.1, none | yes, at the corners' supplies |
+| Overload recovery | 50 ns | 38.4 ns (ss_cold), 39.2 ns (ff_hot_rchigh) | 134 to 189 | yes |
+| Power-down current at ff_hot | 1 uA | 0.52 uA | 0.32 | yes |
+| Transimpedance times bandwidth over power at tt | | 0.57 THz ohm per mW | 0.38 | |
+
+Two budgets are missed:
+- Active power is 3.39 mW at tt, within the limit of 3.6 mW. The follower sink's own diode line takes 0.125 mW, because MN6 now runs at a fifth of the sink diode's current density.
+- The open-loop gain is 29.8 dB at ff_hot. A longer input pair or MP3 raises the gain but loads the fold node, and compared at equal phase margin at the slow crossing it gave less bandwidth than it returned; the damping network carries the bandwidth instead (design note "Second cut: the slow crossing's margin without CF"). The gain row of signoff/tia_core.toml was raised from 25 to 29 dB, what the second cut holds.
+
+The headroom rows hold at the corners' supplies. A review run that swept the supply found MP1's least sample under mismatch at ff, 85 C, high res and cap at 43.8 to 45.6 mV between 1.62 and 1.80 V, and VCAS moves 5.9 mV per uA of IBIAS (design note "Headroom at mid supplies and with reference error"). Neither is a row; the datasheet states both.
 
 ![Layout of tia_core](doc/tia_core_layout.png)
 
-The layout picture is made by `make layout-png` from build/layout/tia_core.gds. MN4D, MN4 and MN6 share one common-centroid row with a dummy at each end, below MN5, the clamps, MP3, MP1 in its n-well ring, MN1 and the footer. RF, CF and the input capacitor are above.
+The layout picture is made by `make layout-png` from build/layout/tia_core.gds. MN4D and MN4 share one common-centroid row at 0.5 um and MN6D and MN6 another at 0.25 um, each with a dummy at each end, below MN5, the clamps, MP3, MP1 in its n-well ring, MN1 and the footer. RF, CF, the input capacitor and the damping network are beside them.
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
@@ -128,8 +158,8 @@ The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 | Port | Direction | Description |
 |---|---|---|
 | IN | input | Photodiode cathode. The anode is on the substrate. |
-| OUT | output | Follower output to the next stage's input (100 fF in every bench), 0.18 V DC at tt (0.10 V at ss_cold, 0.30 V at ff_hot), held at VDDA in power-down |
-| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down |
+| OUT | output | Follower output to the next stage's input (100 fF in every bench), 0.22 V DC at tt (0.11 V at ss_cold, 0.42 V at ff_hot), held at VDDA in power-down |
+| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down; the headroom budget holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
 | RST_N | input | Asynchronous reset of the sequencer, active low |
@@ -143,10 +173,10 @@ The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN
 
 | Path | Contents |
 |---|---|
-| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, sink gate filter, RF, CF, input capacitor, follower, power-down clamps |
+| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, sink gate filter, RF, CF, input capacitor, output-node damping, follower with its sink and the sink's diode, power-down clamps |
 | circuits/tia_core_wire_loads.spice | Estimated wire loads of the core, for the schematic sign-off only |
-| circuits/tia_bias.spice | Replica inverters, fold mirror, VCAS divider, IBIAS diode, decoupling |
-| circuits/pd_switches.spice | Footers, clamps, IBIAS series switch, fast-charge copies |
+| circuits/tia_bias.spice | Replica inverters, fold and follower mirrors, VCAS divider and its fold-tracking sink, IBIAS diode, decoupling |
+| circuits/pd_switches.spice | Footers, clamps, IBIAS series switch, IBIAS/5 source into VCAS, fast-charge copies |
 | circuits/hemlock_pixel.spice | Analog top, included by the benches |
 | layout/tia_core.tcl | Magic script that draws tia_core from the kit's device generators |
 | rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 10, N2 = 17) |
@@ -166,23 +196,24 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | Configuration | Kind | Judges |
 |---|---|---|
 | signoff/hemlock.toml | models | Every locked row and the own rows of the channel, with tia_core extracted, at the five corners and ss_cold_rclow |
-| signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance and phase margin with fast transistors and high res and cap, core extracted |
-| signoff/hemlock_schematic.toml | models | Headroom of MP1 and MP3, and the phase margin, on the schematic with estimated wire loads |
+| signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance, phase margin and overload recovery with fast transistors and high res and cap, core extracted |
+| signoff/hemlock_schematic.toml | models | Headroom of MP1, MP3 and MN6, and the phase margin, on the schematic with estimated wire loads |
 | signoff/tia_core.toml | analog | DRC, LVS and extraction of the drawn core, and its open-loop gain |
 
 | Bench | Analysis | Prints |
 |---|---|---|
 | ac | AC from photocurrent to OUT, and the operating point | zt_dbohm, bw_mhz, vout_v, follower_gain |
 | loop | Tian's loop break between the output node and RF | pm_deg, fold_pole_ghz, fold_ratio |
-| headroom | Operating points with 1 nA and 20 uA | MP1 and MP3 margins beyond Vdsat |
+| headroom | Operating points with 1 nA and 20 uA (IBIAS as the parameter iref) | MP1, MP3 and MN6 margins beyond Vdsat |
 | noise | .noise at 50 MHz | in_pa |
 | power | Transient, enabled | active_mw |
 | powerdown | Transient, woken and powered down by the sequencer | idd_ua, off_level_uv |
-| wake | Transient with the sequencer | ready_ns, settle_error_pct, final_offset_mv |
+| wake | Transient with the sequencer | ready_ns, settle_error_pct, fc_error_pct, final_offset_mv |
 | startup | 10 us supply ramp, fold-sink diode current at the VSND pin | ifold_error_pct against the enabled operating point |
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
 | openloop | The core's gain from IN to VO, loop broken at FB | gain_db |
 | charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
+| overload | Transient, 10 uA pulse, then 200 uA for 200 ns | recovery_ns into 1% of the 10 uA swing |
 | model | `python3 -m hemlock.model_bench`: block runs, the model, and the closed-loop AC as reference | bw_error_pct, sensitivity_ua, and the model's transimpedance, bandwidth and noise |
 | sequencer | `scripts/sequencer.sh`: the sequencer's testbench and reset test in Icarus | failures, unknown_outputs |
 | flow | `scripts/flow.sh`: the sequencer through the OpenROAD flow, timed at its slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations, power_100mhz_uw |
@@ -194,7 +225,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/rf_half_length.patch | RF netlisted and drawn at half its length | transimpedance |
-| tests/faults/cf_decimal_slip.patch | CF netlisted and drawn 57 um wide instead of 5.7 um | sensitivity, a figure of the model |
+| tests/faults/cf_decimal_slip.patch | CF netlisted 48 um wide instead of 4.8 um, drawn at the MIM generator's largest width, 30 um | sensitivity, a figure of the model |
 | tests/faults/layout_missing_vdda_via.patch | A via from MP1's sources to the ring left out of the layout | lvs (signoff/tia_core.toml) |
 | tests/faults/sync_not_cleared.patch | The synchroniser left out of the sequencer's asynchronous clear | sequencer_bench |
 
@@ -206,9 +237,7 @@ Runs kept outside CI are make targets whose output is committed in doc/runs/:
 |---|---|
 | `make crossings` | The shortest benches at ten crossings of the ranges (scripts/crossings.toml and scripts/crossings_schematic.toml), doc/runs/crossings.md |
 | `make netlists` | Loop, ac and noise at ss_cold on the schematic and on the extracted core, doc/runs/netlists_ss_cold.md |
-| `make bandwidth-attempts` | The four attempts at the bandwidth with fast transistors and high passives, doc/runs/bandwidth_rchigh_attempt1.md to 4 |
-| `make headroom-attempts` | The three attempts at MP3's headroom under mismatch at fs_hot_rchigh, doc/runs/mp3_headroom_attempt1.md to 3 |
 | `make mismatch-ff-cold` | 30 mismatch samples of the ac bench at ff_cold, doc/runs/ac_ff_cold_mismatch.md |
 | `make cpu-times` | CPU time of one run of each bench at tt, doc/runs/cpu_times.md |
-| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: supply rejection, linear range to 20 uA, overload, noise density) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
+| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: supply rejection, linear range to 20 uA and noise density, with the sign-off's overload bench) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
 | `make model-records` | The model at every corner and at 85 C, with PRBS20 and finer PRBS15 records and the error-ratio plot, doc/runs/model_records.md |

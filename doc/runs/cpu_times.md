@@ -6,15 +6,16 @@ seconds of the whole command, signoff's own start-up included.
 
 | Bench | Runs at tt | CPU s |
 |---|---|---|
-| ac | 1 | 2.9 |
-| loop | 5 | 6.4 |
-| noise | 1 | 3.2 |
-| eye | 1 | 48.5 |
-| wake | 1 | 14.3 |
-| startup | 1 | 3.7 |
-| power | 1 | 2.7 |
-| powerdown | 1 | 6.8 |
-| charge | 1 | 5.1 |
-| model | 2 | 10.9 |
-| sequencer | 1 | 2.3 |
-| flow | 1 | 76.5 |
+| ac | 1 | 3.3 |
+| loop | 5 | 6.7 |
+| noise | 1 | 2.6 |
+| eye | 1 | 54.9 |
+| wake | 1 | 13.8 |
+| startup | 1 | 4.3 |
+| power | 1 | 3.5 |
+| powerdown | 1 | 9.6 |
+| charge | 1 | 7.1 |
+| overload | 1 | 7.3 |
+| model | 2 | 12.2 |
+| sequencer | 1 | 1.8 |
+| flow | 1 | 69.3 |

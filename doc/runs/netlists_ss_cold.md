@@ -6,35 +6,35 @@ no wire loads. The other blocks are schematic in both.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| loop pm_deg, cpd 0.1p | 62.414 | 60.672 |
-| loop crossover_mhz, cpd 0.1p | 479.58 | 383.21 |
-| loop fold_pole_ghz, cpd 0.1p | 2.1682 | 1.6845 |
-| loop fold_ratio, cpd 0.1p | 4.5211 | 4.3959 |
-| loop pm_deg, cpd 0.2p | 64.895 | 62.507 |
-| loop crossover_mhz, cpd 0.2p | 402.12 | 327.79 |
-| loop fold_pole_ghz, cpd 0.2p | 2.1682 | 1.6845 |
-| loop fold_ratio, cpd 0.2p | 5.3919 | 5.139 |
-| loop pm_deg, cpd 0.3p | 66.941 | 64.124 |
-| loop crossover_mhz, cpd 0.3p | 348.07 | 287.84 |
-| loop fold_pole_ghz, cpd 0.3p | 2.1682 | 1.6845 |
-| loop fold_ratio, cpd 0.3p | 6.2292 | 5.8524 |
-| loop pm_deg, cpd 0.5p | 70.218 | 66.899 |
-| loop crossover_mhz, cpd 0.5p | 276.28 | 233.43 |
-| loop fold_pole_ghz, cpd 0.5p | 2.1682 | 1.6845 |
-| loop fold_ratio, cpd 0.5p | 7.848 | 7.2163 |
-| ac zt_dbohm | 74.581 | 74.542 |
-| ac bw_mhz | 213.44 | 203.52 |
-| ac follower_gain | 0.8153 | 0.81489 |
-| ac vout_v | 0.10365 | 0.10359 |
-| noise in_pa at 85 C | 2.0795 | 2.0922 |
+| loop pm_deg, cpd 0.1p | 62.947 | 60.957 |
+| loop crossover_mhz, cpd 0.1p | 413.97 | 343.77 |
+| loop fold_pole_ghz, cpd 0.1p | 2.2392 | 1.768 |
+| loop fold_ratio, cpd 0.1p | 5.4092 | 5.1429 |
+| loop pm_deg, cpd 0.2p | 65.399 | 62.864 |
+| loop crossover_mhz, cpd 0.2p | 350.84 | 296.24 |
+| loop fold_pole_ghz, cpd 0.2p | 2.2392 | 1.768 |
+| loop fold_ratio, cpd 0.2p | 6.3826 | 5.9682 |
+| loop pm_deg, cpd 0.3p | 67.547 | 64.615 |
+| loop crossover_mhz, cpd 0.3p | 305.16 | 261.17 |
+| loop fold_pole_ghz, cpd 0.3p | 2.2392 | 1.768 |
+| loop fold_ratio, cpd 0.3p | 7.3379 | 6.7695 |
+| loop pm_deg, cpd 0.5p | 70.995 | 67.601 |
+| loop crossover_mhz, cpd 0.5p | 242.45 | 211.68 |
+| loop fold_pole_ghz, cpd 0.5p | 2.2392 | 1.768 |
+| loop fold_ratio, cpd 0.5p | 9.2358 | 8.3522 |
+| ac zt_dbohm | 75.057 | 75.04 |
+| ac bw_mhz | 228.04 | 216.66 |
+| ac follower_gain | 0.81559 | 0.81562 |
+| ac vout_v | 0.11218 | 0.11229 |
+| noise in_pa at 85 C | 2.1171 | 2.1267 |
 
 Wiring capacitance of the drawn core, summed per net from `signoff extract signoff/tia_core.toml tia_core` (devices' own
 junctions excluded):
 
 | Net | Wiring |
 |---|---|
-| fold | 16.7 fF |
-| IN | 25.4 fF |
-| VO | 26.3 fF |
-| OUT | 25.3 fF |
-| FB | 7.9 fF |
+| fold | 17.3 fF |
+| IN | 24.9 fF |
+| VO | 24.3 fF |
+| OUT | 26.7 fF |
+| FB | 6.9 fF |
