@@ -53,7 +53,7 @@ xcd vdamp VSSA sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * 8 fingers of 9 um, wide so that OUT sits high enough for MN6's margin
 xmn5 VDDA VO OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
-* follower sink on its own gate line, at a fifth of the sink diode's density
+* follower sink on its own gate line, at a third of the sink diode's density
 * VSF carries 2 pF in tia_bias and no series resistor, so OUT's swing cannot
 * hold MN6 after an overload; ratio 4 to its diode.
 xmn6 OUT VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=24 ad=6.96 as=7.54 pd=55.92 ps=60.58

@@ -470,7 +470,7 @@ A longer input NMOS does gain at iso-margin. MN1 at 0.2 um (8 fingers of
 gives 1.6 to 2.2 dB at the fast corners, and 30 MHz at ss_cold. At 0.25 um
 and longer, VQ at ss_cold falls further and the transimpedance at
 ss_cold_rclow with it (71.69 dBohm at 0.25 um). At 0.2 um VQ at ss_cold falls
-13 mV, which MN5 at 64 um gives back to OUT (note "Follower sink").
+13 mV, which MN5 at 72 um gives back to OUT (note "Follower sink").
 
 Follower sink
 -------------
@@ -478,13 +478,16 @@ Follower sink
 MN6 shared VSN with the sink diode, so its Vdsat was the diode's (0.16 V at
 tt, 0.28 V at ff_hot) while OUT sat at 0.10 to 0.30 V, which left 6 to
 23 mV beyond Vdsat. MN6 now has its own gate line VSF, from a diode MN6D in
-the core fed by MPF, a quarter of the replica PMOS, at about a fifth of the
+the core fed by MPF, a quarter of the replica PMOS, at about a third of the
 sink diode's current density. Both are at 0.25 um, in 2 um fingers.
 
 With MN1 at 0.2 um, OUT at ss_cold fell to 0.093 V and MN6 kept 47 mV. In weak
 inversion its Vdsat does not fall below about 45 mV, so a lower density does
-not help there. MN5 at 64 um (was 40) lowers its gate-source voltage and puts
-OUT at 0.11 V at ss_cold, and MN6 keeps 64 mV.
+not help there. MN5 at 64 um (was 40) lowers its gate-source voltage and put
+OUT at 0.11 V at ss_cold, and MN6 kept 64 mV, but the least of 30 mismatch
+samples there was 50.2 mV. MN5 is now 72 um: MN6 keeps 66.5 mV, 53.8 mV under
+mismatch, and the phase margin at ss_cold_rclow with 0.1 pF falls by about
+0.8 deg (CI run of commit d9ddb2f).
 
 Overload recovery
 -----------------

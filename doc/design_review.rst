@@ -441,9 +441,10 @@ Seventh review: the specification built
 Once the specification was built, one reviewer who had no part in the design
 read the channel as built and ran operating points of its own on the schematic
 in a private copy. Its four cases were fixed in the second cut of the
-amplifier. Figures in the fix column are from ``signoff sim`` on the extracted
-core, or on the schematic with wire loads for the device rows, before the CI
-run that the README names.
+amplifier. Figures in the fix column are from the CI run of commit d9ddb2f
+(the extracted core, and the schematic with wire loads for the device rows),
+except MP1's 61.5 mV at ff_hot, which is from ``signoff sim
+signoff/hemlock_schematic.toml headroom --corner ff_hot --samples 30``.
 
 .. list-table::
    :header-rows: 1
@@ -476,8 +477,9 @@ run that the README names.
        the fast corners by about 2 dB. A longer MP1 or MP3 and cascoded sinks
        were compared at equal phase margin and rejected (note "Second cut:
        the slow crossing's margin without CF"). Bandwidth with fast
-       transistors and high passives 220 and 249 MHz; least phase margin
-       55.0 deg at ss_cold_rclow with 0.1 pF, 52.6 deg under mismatch.
+       transistors and high passives 218 and 249 MHz; least phase margin
+       54.3 deg at ss_cold_rclow with 0.1 pF, 52.6 deg under mismatch (CI
+       run of commit d9ddb2f).
      - ``bandwidth_rchigh``; ``open_loop_gain`` in ``signoff/tia_core.toml``,
        raised from 25 to 29 dB (29.8 dB at ff_hot); the 35 dB budget is
        missed
@@ -485,10 +487,10 @@ run that the README names.
      - MN6 shares VSN with the sink diode, so it keeps 6 to 23 mV beyond
        Vdsat, and no row watches it.
      - degrades transimpedance margin; unwatched
-     - MN6 has its own gate line VSF from a diode MN6D at a fifth of the sink
+     - MN6 has its own gate line VSF from a diode MN6D at a third of the sink
        diode's density, fed by a pfet mirror from VREP, with a fast-charge
        copy and a power-down clamp; MN5 is 72 um so that OUT sits higher.
-       Least 62.8 mV (ss_cold), 53.8 mV under mismatch.
+       Least 66.5 mV (ss_cold), 53.8 mV under mismatch.
      - new rows ``mn6_headroom`` at every corner of
        ``signoff/hemlock_schematic.toml`` and ``mn6_headroom_mismatch`` at
        ss_cold; ``make crossings``
@@ -499,7 +501,8 @@ run that the README names.
      - degrades burst reception; unwatched
      - MN6 is off VSN, VSF carries 2 pF straight on its diode, and VSN is
        behind 10 kohm with 1 pF (note "Overload recovery"). 24 to 38 ns at
-       the six corners.
+       the six corners, 36 to 39 ns with fast transistors and high res and
+       cap.
      - new rows ``overload_recovery`` at every corner of
        ``signoff/hemlock.toml`` and ``overload_recovery_rchigh`` in
        ``signoff/hemlock_crossings.toml``; ``make crossings``
