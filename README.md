@@ -20,7 +20,7 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit d9ddb2f with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 5 minutes on 8 cores.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit d9ddb2f with an empty HOME and a copy of shared/ beside it, and again of commit 1fab945, which changed only documents, comments and a record script and gave the same tables. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 5 minutes on 8 cores.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
