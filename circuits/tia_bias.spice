@@ -48,8 +48,8 @@ xcr VREP VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcn VSN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * follower sink line, 2 pF straight on its diode
-* The diode's own resistance, 2 to 6 kohm, is the filter. A series resistor
-* would cut more noise but hold OUT's kick for longer than the 50 ns that an
-* overload may take to recover.
+* The diode's own resistance, 0.5 kohm at ff_hot to 5.7 kohm at ss_cold, is
+* the filter. A series resistor would cut more noise but hold OUT's kick for
+* longer than the 50 ns that an overload may take to recover.
 xcsf VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends tia_bias

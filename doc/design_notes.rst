@@ -504,7 +504,9 @@ its diode, no series resistor, and VSN is behind 10 kohm with 1 pF (pole near
 13 MHz). OUT is back within 21 to 35 ns at the five corners and six crossings
 (``signoff sim`` of the overload bench on the schematic). The input noise at
 85 C rises from 2.39 to 2.60 pA/rtHz at ss_cold_rclow, mostly from the follower
-sink's line, which the diode's own resistance filters only above about 8 MHz.
+sink's line, which its 2 pF and the diode's own resistance filter only above
+about 14 MHz at ss_cold and 80 MHz at tt (0.5 to 5.7 kohm over the corners,
+from the operating point of MN6D on the schematic).
 
 Follower sink line at wake-up
 -----------------------------

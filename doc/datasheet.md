@@ -119,7 +119,7 @@ The loop is broken between VO and RF by Tian's method. The least phase margin is
 
 ![Input noise against frequency](datasheet/noise.png)
 
-The input-referred current noise is 2.13 pA/rtHz at 50 MHz and 85 C at tt, and at most 2.60 pA/rtHz at 85 C over the corners (CI run). It is lowest between 50 and 100 MHz. Below 10 MHz flicker noise and the follower sink's gate line raise it, and above 200 MHz the amplifier's voltage noise across the input capacitance does (`make datasheet-noise`, doc/runs/datasheet_noise.md).
+The input-referred current noise is 2.13 pA/rtHz at 50 MHz and 85 C at tt, and at most 2.60 pA/rtHz at 85 C over the corners (CI run). At tt and 27 C it is 3.69 pA/rtHz at 1 MHz, 2.12 pA/rtHz at 100 MHz and 10.8 pA/rtHz at 1 GHz. Below 10 MHz flicker noise and the follower sink's gate line raise it, and above 200 MHz the amplifier's voltage noise across the input capacitance does (`make datasheet-noise`, doc/runs/datasheet_noise.md).
 
 ![Error ratio against photocurrent amplitude](datasheet/error_ratio.png)
 
