@@ -120,7 +120,7 @@ The second cut aimed at these figures. They are the plan's budgets, not limits o
 | Transimpedance times bandwidth over power at tt | | 0.57 THz ohm per mW | 0.38 | |
 
 Two budgets are missed:
-- Active power is 3.39 mW at tt, within the limit of 3.6 mW. The follower sink's own diode line takes 0.125 mW (review run of the second cut), because MN6 now runs at a third of the sink diode's current density.
+- Active power is 3.39 mW at tt, within the limit of 3.6 mW. The follower sink's own diode line takes 0.125 mW (review run of the second cut): MN6 now has a diode of its own, at a third of the sink diode's current density.
 - The open-loop gain is 29.8 dB at ff_hot. A longer input pair or MP3 raises the gain but loads the fold node, and compared at equal phase margin at the slow crossing it gave less bandwidth than it returned; the damping network carries the bandwidth instead (design note "Second cut: the slow crossing's margin without CF"). The gain row of signoff/tia_core.toml was raised from 25 to 29 dB, what the second cut holds.
 
 The headroom rows hold at the corners' supplies. A review run that swept the supply found MP1's least sample under mismatch at ff, 85 C, high res and cap at 43.8 to 45.6 mV between 1.62 and 1.80 V, and VCAS moves 5.9 mV per uA of IBIAS (design note "Headroom at mid supplies and with reference error"). Neither is a row; the datasheet states both.
