@@ -17,8 +17,8 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Build what the benches read, the drawn core included
-build: $(VENV)/ready build/eye/prbs7.inc build/wake_sequencer.vvp build/layout/tia_core.gds \
-	build/schematic/tia_core.spice
+build: $(VENV)/ready build/eye/prbs7.inc build/wake_sequencer.vvp build/wake_sequencer_cells.spice \
+	build/layout/tia_core.gds build/schematic/tia_core.spice
 
 # Give the schematic sign-off's core its estimated wire loads
 build/schematic/tia_core.spice: circuits/tia_core.spice circuits/tia_core_wire_loads.spice
@@ -32,6 +32,11 @@ build/eye/prbs7.inc: hemlock/prbs.py | $(VENV)/ready
 build/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# Synthesise the sequencer onto the kit's cells, for the power-down bench
+build/wake_sequencer_cells.spice: rtl/wake_sequencer.sv scripts/sequencer_cells.py
+	mkdir -p build
+	python3 scripts/sequencer_cells.py --rtl $< --out $@
 
 # Run the tests of the measurement code
 test: $(VENV)/ready
@@ -113,7 +118,8 @@ DATASHEET_SIM := signoff sim scripts/datasheet.toml
 DATASHEET_JOBS := 2
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_rclow
 DATASHEET_CORNER_LIST := $(subst $(space),$(comma),$(DATASHEET_CORNERS))
-DATASHEET_NEEDS := datasheet-layout $(VENV)/ready build/eye/prbs7.inc build/wake_sequencer.vvp
+DATASHEET_NEEDS := datasheet-layout $(VENV)/ready build/eye/prbs7.inc build/wake_sequencer.vvp \
+	build/wake_sequencer_cells.spice
 DATASHEET_RUN = build/signoff/datasheet.sim.$(1)/spec/$(1)
 
 # Run one bench of the datasheet

@@ -22,13 +22,19 @@ iph pd 0 dc 1n ac 1
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 op
 let vout_v = v(out)
-print vout_v
+let voutr_v = v(outr)
+print vout_v voutr_v
+
+* OUT against the reference output, dark current
+let out_outr_mv = 1e3*(v(out) - v(outr))
+print out_outr_mv
 ac dec 40 1e5 2e10
 let zmag = mag(v(out))
 let zdb = db(zmag)

@@ -1,6 +1,6 @@
 * hemlock-pixel fast charge of the bias lines
 .include circuits/hemlock_pixel.spice
-.param cpd=0.5p n1=10 n2=17
+.param cpd=0.5p n1=20 n2=7
 .param twake=100n tfc={twake + n1*10n} tready={tfc + n2*10n} tend=3u
 
 * supplies
@@ -23,8 +23,9 @@ iph pd 0 1n
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .csparam tfc={tfc}
 .csparam tready={tready}

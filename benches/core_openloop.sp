@@ -26,10 +26,11 @@ rpd pd in 50
 * the core with its own bias and switches, as in hemlock_pixel
 xbufen en_a_d 0 0 vccd vccd en_a sky130_fd_sc_hd__buf_2
 xbuffc fc_d 0 0 vccd vccd fcb sky130_fd_sc_hd__buf_2
-xcore in out vo fb vcas vsn vsnd vsf en_a vdda 0 tia_core
-xbias ibn vrep vcas vsn vsnd vsf nr vdda 0 tia_bias
-xpd ibias ibn vrep vcas vsn vsf nr en_a fcb vdda 0 pd_switches
+xcore in out vo fb vcas vsn vsnd vsf enr enc vdda 0 tia_core
+xbias ibn vrep vcas vsn vsnd vsf nr outr vdda 0 tia_bias
+xpd ibias ibn vrep vcas vsn vsf nr outr en_a enr enc fcb vdda 0 pd_switches
 cload out 0 100f
+cloadr outr 0 100f
 
 * loop broken at FB: closed at DC through the choke, FB at AC ground
 lbreak vo fb 1g

@@ -22,8 +22,9 @@ rfc fc fc_d 50
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .save v(out)
 .control

@@ -22,8 +22,9 @@ iph pd 0 dc 1n ac 1
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 * input-referred noise at 50 MHz, output noise over the transimpedance
@@ -33,5 +34,10 @@ let in_pa = inoise_spectrum*1e12
 print in_pa
 let out_nv = onoise_spectrum*1e9
 print out_nv
+
+* the same on OUT - OUTR, as the next stage reads it
+noise v(out,outr) iph lin 1 50e6 50e6
+let in_diff_pa = inoise_spectrum*1e12
+print in_diff_pa
 .endc
 .end

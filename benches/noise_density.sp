@@ -22,8 +22,9 @@ iph pd 0 dc 1n ac 1
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 * input-referred noise from 1 MHz to 1 GHz, 20 points a decade

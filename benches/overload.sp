@@ -24,8 +24,9 @@ iph pd 0 pwl(0 1n 100n 1n 101n 10u 300n 10u 301n 1n
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 save v(out)

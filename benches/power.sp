@@ -25,8 +25,9 @@ iph pd 0 1n
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda_pin 0 vccd_pin 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda_pin 0 vccd_pin 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 save v(vdda) v(vccd) i(vmdda) i(vmccd) i(vmbias)

@@ -1,8 +1,16 @@
 * hemlock-pixel power-down current after a wake
+* The sequencer runs on the kit's cells here, not as the digital model of the
+* other benches, so that its leakage from VCCD is counted. make build
+* synthesises it (scripts/sequencer_cells.py).
 .include circuits/hemlock_pixel.spice
-.include circuits/wake_sequencer.spice
+.include build/wake_sequencer_cells.spice
 .param cpd=0.5p
 .csparam vhalf={0.5*vccd}
+
+* Gear integration: the trapezoidal rule makes the supply currents ring from
+* step to step (0.35 uA on VCCD at ff_hot with the sequencer's cells), and the
+* averages of their magnitudes below would read that ringing as current
+.option method=gear
 
 * supplies, with ammeters at the channel's pins
 vdda vdda 0 {vdd}
@@ -26,15 +34,17 @@ ren en_src en 50
 vclk clk_src 0 pulse(0 {vccd} 15n 100p 100p 4.9n 10n 32)
 rclk clk_src clk 50
 
-xseq clk rst_n en en_a_d fc_d ready vccd_pin 0 wake_sequencer_cosim
+* sequencer cells on VCCD, cleared by the reset from unknown states
+xseq clk rst_n en en_a_d fc_d ready vccd_pin 0 wake_sequencer_cells
 
 * photodiode, 1 nA dark current
 iph pd 0 1n
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda_pin 0 vccd_pin 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda_pin 0 vccd_pin 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 save v(ready) v(en_a_d) v(vdda) v(xdut.vo) v(out) v(in) i(vmdda) i(vmccd) i(vmbias)

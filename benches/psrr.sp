@@ -22,8 +22,9 @@ iph pd 0 dc 1n ac 0
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 * supply to OUT
@@ -31,12 +32,14 @@ cload out 0 100f
 * interpolated rather than read at the last point.
 ac dec 40 1e6 5.2e8
 let supply_gain = mag(v(out)/v(vdda))
+let supply_gain_diff = mag((v(out) - v(outr))/v(vdda))
 
 * photocurrent to OUT
 alter vdda acmag = 0
 alter iph acmag = 1
 ac dec 40 1e6 5.2e8
 let zt_ohm = mag(v(out))
+let zt_diff_ohm = mag(v(out) - v(outr))
 
 * supply ripple as an equivalent input current, in uA per volt
 let ieq_ua_v = 1e6*ac1.supply_gain/zt_ohm
@@ -47,5 +50,11 @@ meas ac psrr_10mhz_ua_v find ieq_ua_v at=1e7
 meas ac psrr_100mhz_ua_v find ieq_ua_v at=1e8
 meas ac psrr_500mhz_ua_v find ieq_ua_v at=5e8
 meas ac supply_gain_1mhz_db find supply_gain_db at=1e6
+
+* the same on OUT - OUTR, referred to the input in nA/mV
+let ieq_diff_ua_v = 1e6*ac1.supply_gain_diff/zt_diff_ohm
+meas ac psrr_diff_1mhz_na_mv find ieq_diff_ua_v at=1e6
+meas ac psrr_diff_10mhz_na_mv find ieq_diff_ua_v at=1e7
+meas ac psrr_diff_100mhz_na_mv find ieq_diff_ua_v at=1e8
 .endc
 .end

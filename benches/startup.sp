@@ -30,11 +30,12 @@ rpd pd in 50
 * shows whether their gate line has followed.
 xbufen en_a_d 0 0 vccd vccd en_a sky130_fd_sc_hd__buf_2
 xbuffc fc_d 0 0 vccd vccd fc_a sky130_fd_sc_hd__buf_2
-xcore in out vo vo vcas vsn vsnd_core vsf en_a vdda 0 tia_core
-xbias ibn vrep vcas vsn vsnd vsf nr vdda 0 tia_bias
-xpd ibias ibn vrep vcas vsn vsf nr en_a fc_a vdda 0 pd_switches
+xcore in out vo vo vcas vsn vsnd_core vsf enr enc vdda 0 tia_core
+xbias ibn vrep vcas vsn vsnd vsf nr outr vdda 0 tia_bias
+xpd ibias ibn vrep vcas vsn vsf nr outr en_a enr enc fc_a vdda 0 pd_switches
 vmsnd vsnd vsnd_core 0
 cload out 0 100f
+cloadr outr 0 100f
 
 .control
 save i(vmsnd) v(vsn)

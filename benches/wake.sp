@@ -44,8 +44,9 @@ iph pd 0 1n
 cpd pd 0 {cpd}
 rpd pd in 50
 
-xdut in out ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
+xdut in out outr ibias en_a_d fc_d vdda 0 vccd 0 hemlock_pixel
 cload out 0 100f
+cloadr outr 0 100f
 
 * same channel held enabled, for its operating point
 xrefd2 iref2 iref2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,8 +57,9 @@ rfc2 fc_d2 0 50
 iph2 pd2 0 1n
 cpd2 pd2 0 {cpd}
 rpd2 pd2 in2 50
-xon in2 out2 ibias2 en_a_d2 fc_d2 vdda 0 vccd 0 hemlock_pixel
+xon in2 out2 outr2 ibias2 en_a_d2 fc_d2 vdda 0 vccd 0 hemlock_pixel
 cload2 out2 0 100f
+cload2r outr2 0 100f
 
 .control
 save v(out) v(out2) v(en) v(fc_d) v(ready)

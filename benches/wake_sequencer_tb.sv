@@ -3,8 +3,8 @@
 
 module wake_sequencer_tb;
 
-    localparam int N1 = 10;
-    localparam int N2 = 17;
+    localparam int N1 = 20;
+    localparam int N2 = 7;
     localparam int SyncStages = 2;
     localparam int Seed = 20240611;
     localparam int RandomSteps = 600;

@@ -1,38 +1,87 @@
 * hemlock-pixel power-down switches
 
-.subckt pd_switches IBIAS IBN VREP VCAS VSN VSF NR EN_A FC VDDA VSSA
+.subckt pd_switches IBIAS IBN VREP VCAS VSN VSF NR OUTR EN_A ENR ENC FC VDDA VSSA
 
-* enable inverter for the NMOS clamps
-xmpi enb EN_A VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmni enb EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* slowed EN_A and FC
+* The kit buffers' edges take 0.1 ns. Through these RCs the gates below are
+* charged out of the rails over about 1 ns instead.
+xrea EN_A ena VSSA sky130_fd_pr__res_high_po w=0.35 l=20
+xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
+
+* ramped enable for the footers
+* Milliamps switched within a few ns ring the shared rails' inductance, so
+* the footers take EN_A through a slow RC and their current rises and falls
+* over tens of ns. A follower first lifts ENR within a few ns to the gate
+* voltage of a diode at low density, so that the ramp starts near the
+* footers' threshold at every corner.
+xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=800
+xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp ena vped VSSA sky130_fd_pr__res_high_po w=0.35 l=300
+xmpl vped vped vpd VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpn vpd vpd VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
+xmpf ena vped ENR VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp finisher
+* Once ENR passes about 1.1 V the footers carry their full current, and a
+* weak pull-up takes ENR the rest of the way within tens of ns, so that the
+* footers' resistance has settled by READY. It never pulls down, so the ramp
+* at power-down stays slow.
+xmfa fin ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfb fin ENR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfc fin ena fins VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfd fins ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfp ENR fin VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* clamp enable, EN_A or the ramp still above threshold
+* The ramp's leg is a strong nfet under a weak pfet, so enb rises only once
+* ENR is near the nfet threshold and the footers' current has gone. At wake
+* EN_A releases the clamps as the ramp starts.
+xmpo1 enor ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpo2 enb ENR enor VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmno1 enb ena VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmno2 enb ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpk ENC enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnk ENC enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fast-charge enable, FC and EN_A
+* Long devices give edges of a few ns, for the reason above.
 * fce is low in power-down, so its pull-up is high-threshold. A 0.15 um pfet_01v8
 * with the full supply across it leaks 30 to 50 nA per um at ff_hot.
-xmpa fcb FC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb fcb EN_A VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmna fcb FC fcs VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb fcs EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpe fce fcb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne fce fcb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpa fcb fci VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpb fcb ena VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmna fcb fci fcs VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnb fcs ena VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpe fce fcb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmne fce fcb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* VCAS copy's footer gate, ENR while FC is high
+* At wake the copy footer follows the bias footer, so nrc tracks NR. When FC
+* falls an IBIAS/5 sink takes it down over tens of ns, so the copy's current
+* ramps off after its switch has opened.
+xmtfn ENR fce fcr VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtfp ENR fcb fcr VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfrs fcr fcb fcq VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfrq fcq IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfrc fcr enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * IBIAS series switch
 * At ss_cold a 2 um switch saturates and holds the reference to 8.4 uA.
-xmsi IBIAS EN_A IBN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsi IBIAS ena IBN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * bias footer, 36 um for the current density of the copy footer
 * Both replicas and the divider return through it, three replica units
 * against the four of the VCAS copy.
-xmfr NR EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+xmfr NR ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
-* PMOS gate lines to VDDA, NMOS gate lines to VSSA
+* PMOS gate lines and OUTR to VDDA, NMOS gate lines to VSSA
 * The pull-ups are high-threshold, because an ordinary one leaks about 20 nA
 * into the 25 kohm VCAS line at ff_hot while enabled.
-xmcr VREP EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcc VCAS EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcr VREP ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcc VCAS ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcn VSN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcf VSF enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb IBN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmco OUTR ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IBIAS/5 source into VCAS
 * It sits here, beside its gate line's pull-up, because tia_bias has no enable.
@@ -40,14 +89,22 @@ xmcb IBN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xmnq ibp IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpd ibp ibp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmps VCAS ibp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcp ibp EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp ibp ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VSN copy, eight half units of the fold mirror and of the core diode
-* Both copies are switched at their gates, so no switch carries their current.
-* Off, both copies are off in series and vsnc floats up to VDDA.
+* The copies are switched at the PMOS gates, so no switch carries their
+* current. When FC falls the line switch opens at once, while a weak pull-up
+* takes gsn to VDDA over tens of ns, so the copies' milliamps ramp off instead
+* of stepping into the rails. The NMOS units stay diodes until the clamps
+* engage; in power-down their gates go to VSSA and both copies are off in
+* series. The pull-up is an IBIAS/5 copy behind a small switch, because a
+* long switch would kick gsn down through its gate as it turns on.
 xmtn VREP fce gsn VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtp VREP fcb gsn VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpg gsn fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gsn's capacitance to VDDA, against the gate passes' charge as they open
+xcgs VDDA gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpgs gsp ibp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpg gsn fce gsp VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpmc1 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 xmpmc2 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 xmpmc3 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
@@ -56,8 +113,8 @@ xmpmc5 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as
 xmpmc6 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 xmpmc7 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 xmpmc8 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
-xmdg vsnc fce gdc VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp gdc fcb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdg vsnc ENC gdc VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp gdc enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmndc1 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xmndc2 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xmndc3 vsnc gdc VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -81,8 +138,8 @@ xmpfc5 vsfc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as
 xmpfc6 vsfc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 xmpfc7 vsfc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
 xmpfc8 vsfc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88
-xmdgf vsfc fce gdf VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdpf gdf fcb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdgf vsfc ENC gdf VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdpf gdf enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn6dc1 vsfc gdf VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 xmn6dc2 vsfc gdf VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 xmn6dc3 vsfc gdf VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
@@ -97,8 +154,9 @@ xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * VCAS copy, four units of the second replica, its divider and both current terms
 * The copy's IBIAS/5 mirror has its own gate line, so that ibpc carries four
 * times the current of ibp and settles as fast. The fold-tracking sinks take
-* their gate from the VSN copy's diode gate, which is held at VSSA while FC is
-* low, to avoid loading VSN.
+* their gate from the VSN copy's diode, which is off while FC is low, to avoid
+* loading VSN. The footer and the pull-ups take the ramped fcr, so the copy's
+* current ramps off after its switch opens.
 xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmnrc2 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmnrc3 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
@@ -131,13 +189,13 @@ xmpsc1 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29
 xmpsc2 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsc3 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsc4 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmppc ibpc fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc vr2c fce VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmppc ibpc fcr VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpc vr2c fcr VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc vcasc fce VCAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy footer, 48 um
 * It carries about the current density of the bias footer, so nrc is within
 * about 3 mV of NR at every corner.
-xmfc1 nrc fce VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmfc2 nrc fce VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmfc1 nrc fcr VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmfc2 nrc fcr VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 .ends pd_switches

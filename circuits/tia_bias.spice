@@ -1,6 +1,6 @@
 * hemlock-pixel bias
 
-.subckt tia_bias IBN VREP VCAS VSN VSND VSF NR VDDA VSSA
+.subckt tia_bias IBN VREP VCAS VSN VSND VSF NR OUTR VDDA VSSA
 
 * replica inverter at its trip point, one quarter of MN1 and MP1 with the same fingers
 * A quarter, not an eighth, because the fold current's spread under mismatch
@@ -50,6 +50,22 @@ xcn VSN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 * follower sink line, 2 pF straight on its diode
 * The diode's own resistance, 0.5 kohm at ff_hot to 5.7 kohm at ss_cold, is
 * the filter. A series resistor would cut more noise but hold OUT's kick for
-* longer than the 50 ns that an overload may take to recover.
-xcsf VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* longer than the 50 ns that an overload may take to recover. Two halves,
+* because the MIM generator draws no side longer than 30 um.
+xcsf1 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcsf2 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+
+* reference follower, a quarter of MN5 and MN6 with their fingers
+* Driven from the trip point, so OUT - OUTR rejects what the supply and
+* temperature do to VO. Its sink shares VSF at MN6's density, so that line's
+* noise and drift cancel in OUT - OUTR. No filter on OUTR, because one slow
+* enough for noise would stop it tracking near 10 MHz.
+xmn5r VDDA VREP OUTR VSSA sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn6r OUTR VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+
+* supply decoupling, about 1 pF behind 50 ohm
+* The resistor damps the ring of the bond wires with the few pF that a tile
+* holds, which a bare capacitor would only move down in frequency.
+xrdec VDDA vdec sky130_fd_pr__res_generic_po w=1 l=1
+xcdec VSSA vdec VSSA VSSA sky130_fd_pr__nfet_01v8 w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends tia_bias

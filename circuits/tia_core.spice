@@ -1,6 +1,6 @@
 * hemlock-pixel TIA core
 
-.subckt tia_core IN OUT VO FB VCAS VSN VSND VSF EN_A VDDA VSSA
+.subckt tia_core IN OUT VO FB VCAS VSN VSND VSF EN_A ENC VDDA VSSA
 
 * input inverter, shared-drain fingers keep the fold node small
 * 8 fingers of 2.63 um at 0.2 um, about 0.7 mA at tt. The longer NMOS halves
@@ -11,6 +11,7 @@ xmn1 fold IN nsrc VSSA sky130_fd_pr__nfet_01v8_lvt w=21.04 l=0.2 nf=8 ad=3.051 a
 xmp1 fold IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=82.4 l=0.15 nf=16 ad=11.95 as=13.44 pd=87.04 ps=97.92
 
 * footer, about 10 ohm at tt so it degenerates gm_n by less than 10%
+* Its gate EN_A ramps over tens of ns at wake and power-down.
 xmnf nsrc EN_A VSSA VSSA sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * cascode at minimum length, 9 fingers of 4.4 um
@@ -62,7 +63,9 @@ xmn6d VSF VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32
 * power-down clamps, VO and OUT to VDDA
 * High-threshold, because they see about 1 V off while enabled. With VO and IN
 * at VDDA, MP1 and MN5 carry no current and MP3 has no drain-source voltage.
-xmpvo VO EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpout OUT EN_A VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Their gate ENC is apart from the footer's ramped EN_A, so that they let go
+* before the footer conducts and engage only once its current has gone.
+xmpvo VO ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpout OUT ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends tia_core

@@ -435,8 +435,11 @@ vwire m2 $vo_jog [expr {$y_cvo - 0.18}] [expr {$y_vo + 0.25}] 0.4
 # It runs outside the n-well ring, with metal2 drops from the bottom gate
 # bars, because a track over the gate bars couples to the fold bar along
 # the whole row.
+# The clamps' part is cut off as ENC, because the footer's gate ramps.
 set y_en $track_en
-hwire m2 [expr {[g mpvo x] - 0.2}] [expr {[g mnf x] + 0.2}] $y_en 0.36
+set en_cut [grid [expr {[g mpvo x] + 1.6}]]
+hwire m2 [expr {[g mpvo x] - 0.2}] $en_cut $y_en 0.36
+hwire m2 [expr {$en_cut + 0.5}] [expr {[g mnf x] + 0.2}] $y_en 0.36
 foreach name {mpvo mnf} {
     set y_gate [expr {[g $name y] - [g $name pad]}]
     via1 [g $name x] $y_gate h
@@ -587,9 +590,10 @@ pin VCAS m1 $mp3_joint [g mp3 y] 5
 pin VSN m2 [expr {$rsn_a + 0.5}] $track_vsn 6
 pin VSND m2 [expr {$vsnd_riser + 0.5}] $track_vsnd 7
 pin VSF m1 [gatex mn6row 1] $vsf_top 8
-pin EN_A m2 [expr {[g mpvo x] + 1.0}] $y_en 9
-pin VDDA m1 $nring_l $nring_lo 10
-pin VSSA m1 0.0 $ring_lo 11
+pin EN_A m2 [expr {$en_cut + 1.0}] $y_en 9
+pin ENC m2 [expr {[g mpvo x] + 1.0}] $y_en 10
+pin VDDA m1 $nring_l $nring_lo 11
+pin VSSA m1 0.0 $ring_lo 12
 pin fold m2 [g mp1 x] $y_fold
 pin vdamp m4 [expr {$rd_damp + 1.0}] $rd_y
 

@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module wake_sequencer #(
-    parameter int N1 = 10,
-    parameter int N2 = 17
+    parameter int N1 = 20,
+    parameter int N2 = 7
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -167,7 +167,7 @@ The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 | VDDA, VSSA | supply | Analog supply and ground, 1.62 to 1.98 V |
 | VCCD, VSSD | supply | Sequencer supply and ground, equal to VDDA at each corner |
 
-The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN_A_D and FC_D and buffers them with sky130_fd_sc_hd__buf_2 cells on VCCD. The sequencer itself runs in the benches through ngspice's d_cosim with Icarus (`circuits/wake_sequencer.spice`). In power-down, VO, IN and OUT are held at VDDA by two clamps in tia_core.
+The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN_A_D and FC_D and buffers them with sky130_fd_sc_hd__buf_2 cells on VCCD. The sequencer itself runs in the benches through ngspice's d_cosim with Icarus (`circuits/wake_sequencer.spice`), except in the powerdown bench, which runs it on the kit's sky130_fd_sc_hd cells on VCCD so that their leakage is counted: `make build` synthesises it with Yosys into build/wake_sequencer_cells.spice (`scripts/sequencer_cells.py`). In power-down, VO, IN and OUT are held at VDDA by two clamps in tia_core.
 
 ## Files
 
@@ -184,7 +184,7 @@ The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN
 | benches/ | ngspice decks, one for each bench of the configurations in signoff/, and the sequencer's testbench and reset test |
 | hemlock/model.py, hemlock/model_bench.py | The channel's model of transfer, noise and bit errors, and its bench |
 | hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, plots |
-| scripts/ | The sequencer's bench and flow scripts, recorded runs outside CI, datasheet tables and the layout picture |
+| scripts/ | The sequencer's bench and flow scripts, its synthesis onto the kit's cells for the powerdown bench, recorded runs outside CI, datasheet tables and the layout picture |
 | signoff/ | Sign-off configurations, the locked limits and the open items |
 | tests/ | Tests of the measurement code, their cases, and the planted faults |
 | doc/ | Datasheet, design review, design notes, recorded runs and plots |
@@ -207,7 +207,7 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | headroom | Operating points with 1 nA and 20 uA (IBIAS as the parameter iref) | MP1, MP3 and MN6 margins beyond Vdsat |
 | noise | .noise at 50 MHz | in_pa |
 | power | Transient, enabled | active_mw |
-| powerdown | Transient, woken and powered down by the sequencer | idd_ua, off_level_uv |
+| powerdown | Transient, woken and powered down by the sequencer on the kit's cells | idd_ua, off_level_uv |
 | wake | Transient with the sequencer | ready_ns, settle_error_pct, fc_error_pct, final_offset_mv |
 | startup | 10 us supply ramp, fold-sink diode current at the VSND pin | ifold_error_pct against the enabled operating point |
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
