@@ -108,7 +108,7 @@ layout-png: build/layout/tia_core.gds
 # Datasheet benches and plots, outside CI
 # These targets read the drawn core as it stands and never draw it, because a
 # datasheet run must not rewrite build/layout/tia_core.gds.
-.PHONY: datasheet datasheet-layout datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload \
+.PHONY: datasheet datasheet-neighbour datasheet-layout datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload \
 	datasheet-noise datasheet-loop datasheet-eye datasheet-wake
 
 comma := ,
@@ -145,9 +145,10 @@ DATASHEET_NOISE := noise_density --corner tt,ss_cold_rclow --at temp=27,85 --sam
 DATASHEET_LOOP := loop --corner ss_cold_rclow,tt --at cpd=0.1p,0.5p --samples 0
 DATASHEET_EYE := eye --corner tt,ss_cold_rclow --samples 0
 DATASHEET_WAKE := wake --corner tt --samples 0
+DATASHEET_NEIGHBOUR := neighbour --corner $(DATASHEET_CORNER_LIST) --samples 0
 
 datasheet: datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload datasheet-noise \
-	datasheet-loop datasheet-eye datasheet-wake model-records
+	datasheet-loop datasheet-eye datasheet-wake datasheet-neighbour model-records
 
 # Stop when the drawn core is missing
 datasheet-layout:
@@ -174,7 +175,9 @@ datasheet-levels: $(DATASHEET_NEEDS)
 		--column "ac.bw_mhz=Bandwidth (MHz)" --column "power.active_mw=Active power (mW)" \
 		--column "power.idda_ma=VDDA current (mA)" --column "power.iccd_ua=VCCD current (uA)" \
 		--column "power.ibias_ua=IBIAS (uA)" --column "powerdown.idd_ua=Power-down current (uA)" \
+		--column "powerdown.iccd_ua=Power-down VCCD current (uA)" \
 		--column "powerdown.off_level_uv=VO and OUT below VDDA, off (uV)" \
+		--column "ac.out_outr_mv=OUT - OUTR (mV)" \
 		--plot doc/datasheet/transimpedance.png
 
 # Supply rejection at every corner
@@ -192,6 +195,9 @@ datasheet-psrr: $(DATASHEET_NEEDS)
 		--column "psrr.psrr_1mhz_ua_v=1 MHz (uA/V)" --column "psrr.psrr_10mhz_ua_v=10 MHz (uA/V)" \
 		--column "psrr.psrr_100mhz_ua_v=100 MHz (uA/V)" --column "psrr.psrr_500mhz_ua_v=500 MHz (uA/V)" \
 		--column "psrr.supply_gain_1mhz_db=VDDA to OUT at 1 MHz (dB)" \
+		--column "psrr.psrr_diff_1mhz_na_mv=OUT - OUTR, 1 MHz (nA/mV)" \
+		--column "psrr.psrr_diff_10mhz_na_mv=OUT - OUTR, 10 MHz (nA/mV)" \
+		--column "psrr.psrr_diff_100mhz_na_mv=OUT - OUTR, 100 MHz (nA/mV)" \
 		--plot doc/datasheet/psrr.png
 
 # Linear range at every corner, a record only
@@ -299,3 +305,23 @@ model-records: datasheet-layout $(VENV)/ready
 	mkdir -p doc/datasheet doc/runs
 	$(call DATASHEET_SIM_RUN,model --corner $(DATASHEET_CORNER_LIST) --at temp=-20$(comma)27$(comma)85 --samples 0)
 	$(PYTHON) scripts/model_records.py --out doc/runs/model_records.md --plot doc/datasheet/error_ratio.png
+
+# A neighbour's wake and power-down at every corner
+datasheet-neighbour: $(DATASHEET_NEEDS)
+	mkdir -p doc/datasheet doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_NEIGHBOUR))
+	$(PYTHON) -m hemlock.plot neighbour doc/datasheet/neighbour.png \
+		$(foreach corner,ff_hot tt,$(corner)=$(call DATASHEET_RUN,neighbour)/$(corner)/neighbour.raw) \
+		--title "Channel A wakes at 300 ns and powers down at 1.8 us beside channel B (signoff sim scripts/datasheet.toml neighbour, core extracted)"
+	$(DATASHEET_RECORD) doc/runs/datasheet_neighbour.md --made-by datasheet-neighbour \
+		--title "A receiving channel beside a switching neighbour" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_NEIGHBOUR)" \
+		--note "Two channels share 0.5 ohm in series with 1 nH on VDDA and on VSSA, with no decoupling but their own. Channel A is woken by its sequencer at 300 ns and powered down at 1.8 us; channel B is enabled and dark. B's figures are referred to its input by its transimpedance, from a 1 uA step at the end of the run. The band figures pass B's outputs through the reference receiver (fourth-order Bessel-Thomson at 187.5 MHz); the raw ones do not." \
+		$(DATASHEET_CORNER_ROWS) \
+		--column "neighbour.shift_ua=Shift, A on (uA)" --column "neighbour.band_excursion_ua=Excursion, band (uA)" \
+		--column "neighbour.excursion_raw_ua=Excursion, raw (uA)" \
+		--column "neighbour.shift_out_ua=Shift on OUT alone (uA)" \
+		--column "neighbour.band_excursion_out_ua=Excursion on OUT alone, band (uA)" \
+		--column "neighbour.step_ma=A's supply step (mA)" --column "neighbour.peak_ma=A's peak current (mA)" \
+		--column "neighbour.change_1ns_ma=A's largest change in 1 ns (mA)" \
+		--plot doc/datasheet/neighbour.png

@@ -2,10 +2,11 @@
 .include circuits/hemlock_pixel.spice
 .include circuits/wake_sequencer.spice
 .param cpd=0.5p
-.param ten=300n toff=1.8u tstep=2.45u tend=2.7u
+.param ten=300n toff=1.8u ten2=2.5u tcut=150n tstep=3.35u tend=3.6u
 .csparam vhalf={0.5*vccd}
 .csparam ten={ten}
 .csparam toff={toff}
+.csparam ten2={ten2}
 .csparam tstep={tstep}
 .csparam tend={tend}
 
@@ -35,14 +36,19 @@ xrefb ibias_b irefb vdda_pad vdda_pad sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.
 irefb irefb 0 10u
 
 * channel A: reset, enable at ten, power-down at toff, through 50 ohm
+* A second wake at ten2 is cut short tcut later, while FC is high.
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vccd})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vccd} {toff} {vccd} {toff+100p} 0)
+ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vccd} {toff} {vccd} {toff+100p} 0
++ {ten2} 0 {ten2+100p} {vccd} {ten2+tcut} {vccd} {ten2+tcut+100p} 0)
 ren en_src en 50
 
-* A's clock from its enable, stopped once READY is high
+* A's clock from each enable, stopped once READY is high
 vclk clk_src 0 pulse(0 {vccd} {ten+5n} 100p 100p 4.9n 10n 50)
-aclkin [clk_src ready] [dclk_raw dready] gate_in
+vclk2 clk_src2 0 pulse(0 {vccd} {ten2+5n} 100p 100p 4.9n 10n 15)
+aclkin [clk_src ready clk_src2] [dclk_a dready dclk_b] gate_in
+aclkor [dclk_a dclk_b] dclk_raw clk_or
+.model clk_or d_or rise_delay=10p fall_delay=10p
 .model gate_in adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=10p fall_delay=10p
 astop dready ~dclk_raw NULL NULL dstop NULL stop_ff
 .model stop_ff d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0
@@ -87,6 +93,8 @@ meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_fc when v(fc_d)=$&vhalf fall=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
 meas tran t_off when v(en)=$&vhalf fall=1
+meas tran t_en2 when v(en)=$&vhalf rise=2
+meas tran t_off2 when v(en)=$&vhalf fall=2
 let ready_ns = 1e9*(t_ready - t_en)
 print ready_ns
 
@@ -123,7 +131,7 @@ let shift_ua = 1e6*abs(diff_on - diff_pre)/zt_diff_ohm
 let shift_out_ua = 1e6*abs(single_on - single_pre)/zt_out_ohm
 print shift_ua shift_out_ua
 
-* largest excursions: wake to FC's fall, FC's fall, power-down
+* largest excursions: wake to FC's fall, FC's fall, power-down, the wake cut short
 let t_fc_end = t_fc + 200n
 let t_off_end = t_off + 600n
 let dev_pre = abs(diff - diff_pre)
@@ -136,12 +144,21 @@ meas tran off_max max dev_on from=$&t_off to=$&t_off_end
 meas tran wake_out_max max dev_pre_out from=$&t_en to=$&t_fc
 meas tran fc_out_max max dev_pre_out from=$&t_fc to=$&t_fc_end
 meas tran off_out_max max dev_on_out from=$&t_off to=$&t_off_end
+let t_pre2 = t_en2 - 100n
+let t_cut_end = t_off2 + 600n
+meas tran diff_pre2 avg diff from=$&t_pre2 to=$&t_en2
+meas tran single_pre2 avg single from=$&t_pre2 to=$&t_en2
+let dev_pre2 = abs(diff - diff_pre2)
+let dev_pre2_out = abs(single - single_pre2)
+meas tran cut_max max dev_pre2 from=$&t_en2 to=$&t_cut_end
+meas tran cut_out_max max dev_pre2_out from=$&t_en2 to=$&t_cut_end
 let excursion_raw_wake_ua = 1e6*wake_max/zt_diff_ohm
 let excursion_raw_fc_ua = 1e6*fc_max/zt_diff_ohm
 let excursion_raw_off_ua = 1e6*off_max/zt_diff_ohm
-let excursion_raw_ua = max(max(excursion_raw_wake_ua, excursion_raw_fc_ua), excursion_raw_off_ua)
-print excursion_raw_wake_ua excursion_raw_fc_ua excursion_raw_off_ua excursion_raw_ua
-let excursion_raw_out_ua = 1e6*max(max(wake_out_max, fc_out_max), off_out_max)/zt_out_ohm
+let excursion_raw_cut_ua = 1e6*cut_max/zt_diff_ohm
+let excursion_raw_ua = max(max(max(excursion_raw_wake_ua, excursion_raw_fc_ua), excursion_raw_off_ua), excursion_raw_cut_ua)
+print excursion_raw_wake_ua excursion_raw_fc_ua excursion_raw_off_ua excursion_raw_cut_ua excursion_raw_ua
+let excursion_raw_out_ua = 1e6*max(max(max(wake_out_max, fc_out_max), off_out_max), cut_out_max)/zt_out_ohm
 print excursion_raw_out_ua
 
 * A's supply current: settled step, peak, largest change within 1 ns
@@ -159,8 +176,10 @@ print step_ma peak_ma change_1ns_ma
 let t_en_vec = time*0 + t_en
 let t_fc_vec = time*0 + t_fc
 let t_off_vec = time*0 + t_off
+let t_en2_vec = time*0 + t_en2
+let t_off2_vec = time*0 + t_off2
 let zt_diff_vec = time*0 + zt_diff_ohm
 let zt_out_vec = time*0 + zt_out_ohm
-write neighbour.raw diff single ia t_en_vec t_fc_vec t_off_vec zt_diff_vec zt_out_vec
+write neighbour.raw diff single ia t_en_vec t_fc_vec t_off_vec t_en2_vec t_off2_vec zt_diff_vec zt_out_vec
 .endc
 .end

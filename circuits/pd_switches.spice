@@ -14,7 +14,7 @@ xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 * over tens of ns. A follower first lifts ENR within a few ns to the gate
 * voltage of a diode at low density, so that the ramp starts near the
 * footers' threshold at every corner.
-xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=800
+xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=640
 xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp ena vped VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 xmpl vped vped vpd VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,8 +65,10 @@ xmfrq fcq IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 xmfrc fcr enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * IBIAS series switch
-* At ss_cold a 2 um switch saturates and holds the reference to 8.4 uA.
-xmsi IBIAS ena IBN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* At ss_cold a 2 um switch saturates and holds the reference to 8.4 uA. It
+* opens with the clamps, not with EN_A, so that the copies' IBIAS/5 ramps
+* still run when EN falls during or just after FC.
+xmsi IBIAS ENC IBN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * bias footer, 36 um for the current density of the copy footer
 * Both replicas and the divider return through it, three replica units
@@ -99,10 +101,14 @@ xmcp ibp ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 * engage; in power-down their gates go to VSSA and both copies are off in
 * series. The pull-up is an IBIAS/5 copy behind a small switch, because a
 * long switch would kick gsn down through its gate as it turns on.
-xmtn VREP fce gsn VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtp VREP fcb gsn VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gsn's capacitance to VDDA, against the gate passes' charge as they open
-xcgs VDDA gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn VREP fce gsx VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp VREP fcb gsx VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gsn behind about 90 kohm and 0.3 pF, so that the copies follow VREP's fall at
+* wake over about 25 ns instead of lifting VSN within a few ns
+xrgs gsx gsn VSSA sky130_fd_pr__res_high_po w=0.35 l=100
+xcgs VDDA gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gsn at VDDA in power-down, also after a wake cut short
+xmpgc gsn ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpgs gsp ibp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpg gsn fce gsp VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpmc1 vsnc gsn VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 nf=1 ad=1.494 as=1.494 pd=10.88 ps=10.88

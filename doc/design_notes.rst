@@ -619,3 +619,108 @@ carries IBIAS spends it on the reference's spread. The design keeps the
 generator above, whose rows hold at the corners. The budget is missed between
 1.62 and 1.98 V at ff with high res and cap, and with IBIAS off by more than
 about 2%; the datasheet states both.
+
+Third cut: OUTR's level
+-----------------------
+
+The reference follower was first a quarter of MN5 and MN6 (MN5R 18 um, MN6R
+12 um). OUT - OUTR was -33.5 to -93.8 mV over 17 corners and crossings, and 3
+of 60 mismatch samples at ff_hot and ff_hot_rchigh passed -100 mV (least
+-103.8 mV, review run). Its 1 MHz rejection was 16.6 nA/mV at ff_cold. OUTR sat
+high because VQ lies below the trip point by the fold share and the pair's
+drain voltages.
+
+MN5R is now 9 um, one eighth of MN5 at twice its current density, so OUTR sits
+about 35 mV lower. OUT - OUTR is -5.7 (ss_hot) to -58.9 mV (ff_cold), and
+-64.2 to -42.4 mV over 30 mismatch samples at ff_hot (``signoff sim
+signoff/hemlock.toml ac --corner ff_hot --samples 30``). The 1 MHz rejection
+is at most 11.5 nA/mV (ff_cold). The smaller MN5R costs noise: OUT - OUTR has
+3.25 pA/rtHz at 50 MHz, 85 C and ss_cold_rclow, against 3.17 before.
+
+Noise bench with a second analysis
+----------------------------------
+
+The noise bench's second analysis, on OUT - OUTR, first selected its plot by
+name (``setplot noise3``). ngspice had numbered the plots otherwise, so every
+noise run ended in an error and was void, the locked noise rows included. A
+one-point noise analysis leaves its own spectrum as the current plot, so the
+line was removed.
+
+Fast-charge copies left as diodes
+---------------------------------
+
+To let the copies' current ramp off after FC falls, their NMOS units were
+first left permanently diode-connected. In power-down the 16 PMOS copy units,
+at zero gate drive, then leaked about 81 nA each into the diodes: 1.87 uA at
+ff_hot (review run). The diode switches are back, closed by the clamp enable
+ENC and opened by enb only once the footers' ramp has ended, so the copies
+stay diodes while their current ramps off. The power-down current is 0.54 uA
+at ff_hot.
+
+Third cut: the quiet wake
+-------------------------
+
+The neighbour bench (two channels on 0.5 ohm and 1 nH per rail) was run at
+ff_hot on each version below; the figures are B's excursion on OUT - OUTR,
+referred to its input, raw unless marked "band" (through the reference
+receiver). These were one-off runs outside CI, the first ones with the
+trapezoidal rule.
+
+1. An RC from EN_A on the core and bias footers only (80 um of res_high_po),
+   with a fast RC on the VCAS copy's footer. A's current rose from 0 to
+   9.3 mA in about 15 ns and the copies' current stepped when FC fell: 2.0 uA
+   at the wake and 4.7 uA at FC's fall. The VCAS copy switched 1.3 mA within
+   3 ns on its own RC, and the long pull-up on gsn kicked gsn down by 80 mV as
+   it turned on, adding 0.8 mA for a moment.
+2. The copy footer's gate now follows ENR through a gate pass, gsn's pull-up
+   is an IBIAS/5 copy behind a small switch, and a resistor four times longer
+   slowed ENR. The excursion at FC's fall dropped to 1.55 uA, the wake's
+   stayed at 2.2 uA. The wake's excursion came from a spike at EN_A's edge,
+   from gates charged within 0.1 ns, and from VO collapsing to 0.5 V and
+   recovering as the sinks came on.
+3. RCs on EN_A and FC, long devices in the fast-charge logic, and Gear
+   integration. The trapezoidal rule had rung the bond wires from step to
+   step (±5 mV on VSSA); with Gear the rails move about 0.5 mV at EN_A's
+   edge, yet B's OUT - OUTR still shows a 9 mV spike of less than 1 ns. Raw
+   excursions were 1.4 and 1.1 uA, band 0.27 and 0.27 uA.
+4. The VO and OUT clamps had shared the footer's gate in tia_core, so on a
+   ramp they would let go only once ENR passed VDDA less an hvt threshold.
+   They now have their own pin, ENC, and the core's enable track is cut in
+   two (the signal nets' wiring is unchanged: fold 17.3, IN 24.9, VO 24.3,
+   OUT 26.7 and FB 6.9 fF, so the wire loads stand). VO still collapsed, so
+   that collapse comes from the sinks' gate lines rising within a few ns as
+   the bias footer turns on, not from the clamps.
+5. A single slow RC (320 um) left the slow corners too late: at ss_cold VO
+   was still near VDDA when FC fell (OUT 1330% off) and OUT was 1.24% off at
+   READY. A smaller gate pass for gsn (0.42 um) had made it worse, because at
+   ss_cold VREP is at 0.75 V and the pass barely conducts.
+
+The ramp as built has three parts. A follower lifts ENR within a few ns to the
+gate voltage of a diode at low density, which tracks the footers' threshold. A
+slow RC (800 um of res_high_po) then raises it at a few mV per ns, and a
+finisher takes it to VDDA once it passes about 1.1 V, where the footers carry
+their full current. FC now lasts 20 CLK cycles and READY follows 7 cycles
+later, so READY is still 30 cycles after EN, because the slow corners need
+about 150 ns to wake on the ramp. At ff_hot A's current now rises over about
+60 ns, the raw excursion is 1.9 uA (the sub-ns spike at EN_A's edge), and the
+band excursion is 0.23 uA, at FC's fall.
+
+About 2 pF of MOS decoupling behind 40 ohm between VDDA and VSSA moved the raw
+excursion from 1.94 to 1.90 uA and the band one not at all, because B's spike
+is not the rails' ring. The channel keeps about 1 pF behind 50 ohm, which
+damps the bond wires' ring with what a tile holds, and saves area for the
+blocks' layout.
+
+Sequencer leakage at transistor level
+-------------------------------------
+
+The powerdown bench now runs the sequencer on the kit's standard cells
+(31 cells at first, 33 with FC at 20 cycles). Run as first written, with the
+trapezoidal rule, it read 2.22 uA at ff_hot and failed the power-down row,
+because the VCCD current flipped sign at each time step (+0.354 and
+-0.345 uA) and the bench averages the magnitude. Gear integration gives the
+real figure: the sequencer draws about 4.5 nA from VCCD at ff_hot, not the
+0.25 uA that the Liberty figures suggest. One dfrtp_1 at ff, 100 C and 1.95 V
+draws 0.64 nA in ngspice against about 18 nA in its Liberty view, and the
+kit's cell netlists carry no junction areas, so their junction leakage is
+missing.

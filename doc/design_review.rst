@@ -671,3 +671,194 @@ extracted core at 17 corners (transimpedance least 72.37 dBohm, bandwidth
 ss_cold_rclow). Not checked by the reviewer: a full sign-off run, the eye,
 charge, supply rejection, linearity and model benches, and temperatures other
 than -20, 27, 50 and 85 C.
+
+Tenth review: the second cut in an array
+----------------------------------------
+
+One reviewer who had no part in the design read the second cut as built and
+simulated two channels on shared rails in a private copy, on the schematic
+with the estimated wire loads. Its two cases are below. The fixes are those of
+the third cut, and the figures in the last column are from the CI run named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Two channels on 1 ohm of shared VDDA and VSSA. At ff_hot a neighbour's
+       wake and power-down kick OUT by up to 21 mV (4.5 uA at the input) and
+       leave it 3.9 mV (0.83 uA) low while the neighbour is on, against a
+       sensitivity of 0.51 uA. The inverter's trip point follows the supply,
+       and the fast-charge copies switch 4.3 mA within a few ns.
+     - unwatched; a channel in an array cannot receive beside a switching
+       neighbour
+     - The reference output OUTR, which follows the trip point, so that the
+       next stage reads OUT - OUTR. The supply current ramps over tens of ns
+       at wake, at FC's fall and at power-down, on every path, and the clamps
+       engage only once the current has gone. About 1 pF of damped
+       decoupling in the channel. The tile's rail model is stated in the
+       datasheet.
+     - ``neighbour_shift`` and ``neighbour_excursion`` at every corner, on
+       the rail model (0.5 ohm and 1 nH on each rail)
+   * - 2
+     - tia_bias and pd_switches cannot be drawn as netlisted, nor within
+       4,000 um2. The MIM generator clips xcsf (32 by 32 um) to 30 um a side,
+       and the bias and switch blocks hold about 3,450 um2 of MIM and
+       resistor before their transistors.
+     - blocks LVS of tia_bias once drawn; misses the area goal
+     - xcsf is split into two 22.6 um MIMs, so every MIM in the circuits is
+       30 um a side or less. The re-plan of the two blocks for area, with MOS
+       decoupling and a slimmer VCAS copy, and their drawing are not done in
+       this cut.
+     - none yet; the area re-plan and the blocks' own analog configurations
+       come with their layout
+
+Eleventh review: the plan for the third cut
+-------------------------------------------
+
+One reviewer who had no part in the plan tried its parts on the schematic in
+a private copy: trial followers for OUTR, a capacitor on VREP, fast EN_A and FC
+edges and an ideal ramp on the footers. The plan was fixed for each case
+before the third cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - OUTR from VREP sits 36 to 91 mV above OUT, because VQ lies below the
+       trip point by the fold share and by the pair's drain voltages. Its
+       1 MHz rejection is 16.1 and 16.8 nA/mV at ff_hot and ff_cold, not 15.
+     - the planned offset and rejection rows fail
+     - OUT - OUTR is held within 100 mV of zero and its rejection to
+       20 nA/mV, and the next stage removes the DC offset. MN5R was then
+       halved to 9 um (twelfth review, case 2), which gives -5.7 to
+       -58.9 mV and at most 11.5 nA/mV.
+     - ``outr_offset``, ``outr_supply_rejection`` and
+       ``outr_offset_spread`` (30 samples at tt)
+   * - 2
+     - Noise on OUT - OUTR at 50 MHz and 85 C is 3.19 pA/rtHz at
+       ss_cold_rclow with a quarter-size follower, which adds 61 uA. Holding
+       2.8 pA/rtHz would need more than half of MN5 and MN6, over the power
+       limit. A filter on OUTR slews at wake and stops its tracking.
+     - the planned 2.8 pA/rtHz row contradicts the power limit
+     - The row holds the specification's 3.5 pA/rtHz, and OUTR has no
+       filter. OUTR's sink shares VSF, so VSF's noise cancels in OUT - OUTR.
+     - ``input_noise_outr`` at every corner at 85 C, and ``active_power``
+   * - 3
+     - The fast-charge surge lasts the 100 ns that FC is high (9.4 mA
+       against 5.1 mA at ff_hot) and falls 4.2 mA within 2 ns. 2.1 mA flow in
+       the sinks and their diodes, which have no footer, so a ramp on the
+       footers alone still switches 0.7 to 1.35 mA within 1 to 2 ns.
+     - the excursion row cannot be met with a footer ramp alone
+     - The bias footer's ramp carries every mirrored path with it, the
+       copies' current ramps off after their switches open, and the clamps
+       wait for the footers' current to go (design note "Third cut: the
+       quiet wake").
+     - ``neighbour_excursion``; the neighbour bench prints A's largest
+       change of current within 1 ns
+   * - 4
+     - One neighbour spends most of the on-state budget: 5.1 mA through
+       1 ohm gives 0.082 uA on OUT - OUTR at ff_hot, so the macro's own rails
+       may add only about 0.2 ohm. A two-channel lumped bench cannot show the
+       macro's rails.
+     - misses a budget once the rails are drawn
+     - The row holds for one switching neighbour. The macro's straps, their
+       resistance and the bench with a drawn rail come with the macro, not
+       in this cut.
+     - ``neighbour_shift`` on the pad model
+   * - 5
+     - The pin plan puts the rails along the two abutting edges, so abutted
+       macros join VCCD to VDDA.
+     - the pin plan contradicts the tile
+     - The plan now runs the rails as straps across the macro. Nothing is
+       drawn for it in this cut.
+     - none yet; the macro's lef check and an abutment of two macros
+
+Twelfth review: the reference output
+------------------------------------
+
+The reference output as first built (MN5R 18 um, MN6R 12 um on VSF, clamp on
+the clamp enable) was given to one reviewer who had no part in it, with the
+specification and the changed plan. The reviewer ran about 300 ngspice runs
+with ``signoff sim`` in a private copy, on the extracted core with the other
+blocks schematic, including 150 mismatch samples ("review run").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The noise bench's second analysis selected a plot that ngspice had
+       not made (``setplot noise3``), so every noise run was void and the
+       locked noise rows had no figure.
+     - blocks a locked row
+     - The line is gone. The second one-point noise analysis leaves its own
+       spectrum as the current plot.
+     - ``input_noise``, ``input_noise_stretch`` and ``input_noise_outr``
+   * - 2
+     - OUT - OUTR is -92.8 mV at ff_hot and -93.2 mV at ff_hot_rchigh, and 3
+       of 60 mismatch samples there pass -100 mV (least -103.8 mV).
+     - misses a budget
+     - MN5R halved to 9 um, so OUTR sits about 35 mV lower: -5.7 to -58.9 mV
+       over the six corners (design note "Third cut: OUTR's level").
+     - ``outr_offset``; ``signoff sim signoff/hemlock.toml ac --corner
+       ff_hot --samples 30``, recorded in the note
+   * - 3
+     - The 1 MHz rejection of OUT - OUTR is 16.56 nA/mV at ff_cold and 15.90
+       at ff_hot, over the 15 nA/mV budget.
+     - misses a budget
+     - With MN5R at 9 um it is at most 11.5 nA/mV.
+     - ``outr_supply_rejection``
+   * - 4
+     - OUTR rejects little above a few MHz: at 10 MHz OUT - OUTR gets 32 to
+       37 nA/mV against 66 to 102 on OUT, at 100 MHz only 1.1 to 1.2 times
+       less. A 5 mV VDDA step with a 2 ns edge gives about 1 uA at the input.
+     - degrades; the neighbour rows hold only for slow rail edges
+     - The supply current now ramps over tens of ns. The psrr bench prints
+       OUT - OUTR at 10 and 100 MHz, and the datasheet gives them. The plan's
+       "fivefold near 10 MHz" is about threefold.
+     - ``neighbour_excursion`` in transient on OUT - OUTR
+   * - 5
+     - OUT - OUTR is noisier than OUT across the band (16.7% more rms after
+       the reference receiver at ss_cold_rclow), mostly the quarter follower's
+       own channel noise. Scaled by noise alone, the sensitivity on OUT -
+       OUTR would be about 0.72 uA against 0.64 uA for OUT; the model has not
+       been run on OUT - OUTR.
+     - degrades what the next stage reads
+     - None in this cut: a larger follower costs power that the budget no
+       longer has (3.50 mW at tt). The datasheet states the estimate as an
+       estimate. The locked sensitivity row reads OUT.
+     - ``input_noise_outr``; no model run on OUT - OUTR
+
+The reviewer also found two faults outside the reference output. The
+fast-charge copies' NMOS units, first left as permanent diodes, drew 1.87 uA at
+ff_hot in power-down; their gate switches are back, on the clamp enables, and
+the power-down current is 0.54 uA. The powerdown bench had no Gear
+integration, so its currents rang from step to step; it now has it.
+
+Checked and found sound by the same reviewer: OUT - OUTR's offset over 17
+corners and crossings and from -20 to 85 C (6.8 mV of drift at tt against
+92 mV on OUT), the 1 MHz rejection at every supply from 1.62 to 1.98 V and
+for ripple on VSSA, OUTR's settling at wake (within 0.0001% at READY), its
+level in power-down, its movement with photocurrent up to 20 uA and through
+the overload, the load of MN5R on VREP, OUTR's output impedance (682 ohm at
+tt, 5.0 kohm at ss_cold) and the active power. Not checked by the reviewer:
+tia_bias and pd_switches extracted, the headroom rows, a real neighbour (no
+two-channel bench existed yet), the eye and the model on OUT - OUTR.

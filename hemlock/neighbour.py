@@ -53,23 +53,29 @@ def excursion(time, values, start, stop, reference):
     return float(np.abs(values[inside] - reference).max())
 
 
-def figures(time, signal, t_enable, t_fc, t_off, transimpedance):
+def figures(time, signal, t_enable, t_fc, t_off, transimpedance, t_enable2=None, t_off2=None):
     """Shift while the neighbour is on and excursions at its wake, FC fall and
-    power-down, each referred to the input in uA, on the receiver's output."""
+    power-down, and through a second wake cut short at t_off2, each referred to
+    the input in uA, on the receiver's output."""
     if not transimpedance > 0:
         raise ValueError("the transimpedance must be positive")
-    if not t_enable < t_fc < t_off:
-        raise ValueError("the events must come in the order enable, FC fall, power-down")
+    events = [t_enable, t_fc, t_off] + ([t_enable2, t_off2] if t_enable2 is not None else [])
+    if any(later <= earlier for earlier, later in zip(events, events[1:])):
+        raise ValueError("the events must come in the order enable, FC fall, power-down, enable, cut")
     seen = reference_filter(time, signal)
     before = level(time, seen, t_enable - 100e-9, t_enable)
     on = level(time, seen, t_off - 200e-9, t_off)
     scale = 1e6 / transimpedance
-    return {
+    result = {
         "shift": abs(on - before) * scale,
         "wake": excursion(time, seen, t_enable, t_fc, before) * scale,
         "fc": excursion(time, seen, t_fc, t_fc + FC_WINDOW, before) * scale,
         "off": excursion(time, seen, t_off, t_off + OFF_WINDOW, on) * scale,
     }
+    if t_enable2 is not None:
+        again = level(time, seen, t_enable2 - 100e-9, t_enable2)
+        result["cut"] = excursion(time, seen, t_enable2, t_off2 + OFF_WINDOW, again) * scale
+    return result
 
 
 def constant(plot, name):
@@ -88,10 +94,12 @@ def main(arguments=None):
     try:
         plot = read_raw(options.rawfile, "transient")
         time = np.real(np.asarray(plot["time"]))
-        events = [constant(plot, f"{name}_vec") for name in ("t_en", "t_fc", "t_off")]
+        events = [constant(plot, f"{name}_vec") for name in ("t_en", "t_fc", "t_off", "t_en2", "t_off2")]
         results = {}
         for signal, gain, suffix in (("diff", "zt_diff_ohm", ""), ("single", "zt_out_ohm", "_out")):
-            results[suffix] = figures(time, plot[signal], *events, constant(plot, gain.replace("_ohm", "_vec")))
+            t_enable, t_fc, t_off, t_enable2, t_off2 = events
+            results[suffix] = figures(time, plot[signal], t_enable, t_fc, t_off,
+                                      constant(plot, gain.replace("_ohm", "_vec")), t_enable2, t_off2)
     except ValueError as error:
         print(f"hemlock.neighbour: {error}", file=sys.stderr)
         return 1
@@ -99,12 +107,11 @@ def main(arguments=None):
     # Print the receiver-band figures
     band = results[""]
     print(f"band_shift_ua = {band['shift']:.5g}")
-    print(f"band_excursion_wake_ua = {band['wake']:.5g}")
-    print(f"band_excursion_fc_ua = {band['fc']:.5g}")
-    print(f"band_excursion_off_ua = {band['off']:.5g}")
-    print(f"band_excursion_ua = {max(band['wake'], band['fc'], band['off']):.5g}")
+    for event in ("wake", "fc", "off", "cut"):
+        print(f"band_excursion_{event}_ua = {band[event]:.5g}")
+    print(f"band_excursion_ua = {max(band[event] for event in ('wake', 'fc', 'off', 'cut')):.5g}")
     single = results["_out"]
-    print(f"band_excursion_out_ua = {max(single['wake'], single['fc'], single['off']):.5g}")
+    print(f"band_excursion_out_ua = {max(single[event] for event in ('wake', 'fc', 'off', 'cut')):.5g}")
     return 0
 
 

@@ -209,6 +209,34 @@ def wake(raw, png, stop_ns=600, title=""):
     _save(figure, png, title)
 
 
+def neighbour(raws, png, title=""):
+    """The neighbour's supply current and the receiving channel's outputs through its wake and power-down."""
+    from hemlock.neighbour import reference_filter
+
+    figure, axes = _datasheet_figure(3, 1, sharex=True)
+    for label, raw in raws:
+        plot = read_raw(raw, "transient")
+        time = _real(plot, "time")
+        start = _real(plot, "t_en_vec")[0] - 100e-9
+        stop = _real(plot, "t_off2_vec")[0] + 600e-9
+        shown = (time >= start) & (time <= stop)
+        axes[0].plot(time[shown] * 1e9, _real(plot, "i(ia)")[shown] * 1e3, linewidth=1, label=label)
+        for panel, name in ((axes[1], "diff"), (axes[2], "single")):
+            values = _real(plot, name)
+            seen = reference_filter(time, values)
+            rest = values[np.argmax(shown)]
+            panel.plot(time[shown] * 1e9, (values[shown] - rest) * 1e3, linewidth=0.5, alpha=0.5)
+            panel.plot(time[shown] * 1e9, (seen[shown] - rest) * 1e3, linewidth=1, label=f"{label}, reference receiver")
+    axes[0].set_ylabel("A's VDDA current (mA)", fontsize=8)
+    axes[1].set_ylabel("B's OUT - OUTR (mV)", fontsize=8)
+    axes[2].set_ylabel("B's OUT (mV)", fontsize=8)
+    axes[-1].set_xlabel("time (ns)")
+    for panel in axes:
+        panel.grid(alpha=0.3)
+        panel.legend(fontsize=6)
+    _save(figure, png, title)
+
+
 def run_figures(path):
     """Every "name = number" line of a run log, by name; a log with an error line is refused."""
     try:
@@ -309,6 +337,7 @@ def main(arguments=None):
         ("psrr", "LABEL=PATH raw files of the psrr bench"),
         ("overload", "LABEL=PATH raw files of the overload bench"),
         ("wake", "raw file of the wake bench"),
+        ("neighbour", "LABEL=PATH raw files of the neighbour bench"),
     ]:
         sub = kinds.add_parser(kind)
         sub.add_argument("png")
@@ -354,6 +383,8 @@ def main(arguments=None):
                 noise_density(raws, options.png, title=options.title)
             elif options.kind == "psrr":
                 supply_rejection(raws, options.png, title=options.title)
+            elif options.kind == "neighbour":
+                neighbour(raws, options.png, title=options.title)
             else:
                 overload(raws, options.png, title=options.title)
     except (RawFileError, KeyError, ValueError, OSError) as error:

@@ -61,6 +61,16 @@ def test_figures_refer_a_slow_step_to_the_input():
     assert result["fc"] < 1.01
 
 
+def test_figures_take_the_cut_wake_against_its_own_start():
+    # A 2.35 mV kick 100 ns into the second wake is 0.5 uA; the first wake is quiet
+    time = grid(4e-6)
+    kick = np.where((time >= 2.6e-6) & (time < 2.7e-6), 2.35e-3, 0.0)
+    signal = 1e-3 * (time > 3.9e-6) + kick
+    result = figures(time, signal, 300e-9, 500e-9, 1.5e-6, 4.7e3, 2.5e-6, 2.65e-6)
+    assert result["cut"] == pytest.approx(0.5, rel=2e-2)
+    assert result["wake"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_figures_refuse_events_out_of_order():
     time = grid()
     with pytest.raises(ValueError, match="order"):

@@ -1,6 +1,8 @@
 # hemlock-pixel
 
-hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The core of the amplifier is drawn, and the channel is signed off with that core extracted. This is the second cut of the amplifier: an RC from the output node to ground damps the loop where the pair is slow, so CF is small enough for the bandwidth with fast transistors and high passives, and the follower sink and the cascode bias have bias lines that hold their margins at every corner.
+hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The core of the amplifier is drawn, and the channel is signed off with that core extracted.
+
+This is the third cut, which makes the channel fit an array of channels on shared rails. A reference output, OUTR, follows the inverter's trip point, so that the next stage reads OUT - OUTR and what the supply, temperature and neighbours do to OUT is rejected five to eight times at 1 MHz. The channel's supply current ramps over tens of ns at wake, when the fast charge ends and at power-down, and the clamps engage only once the current has gone, so a neighbour on the same rails sees no step of milliamps. A neighbour bench holds two channels on the tile's rail model (0.5 ohm and 1 nH on each of VDDA and VSSA).
 
 ```
              VDDA                                                  VCCD
@@ -10,11 +12,12 @@ hemlock-pixel is one channel of a photodiode-array receiver for visible-light li
                |            clamps) ---------------------------------+----> OUT (next stage)
                |        ^ VCAS, VSN, VSND, VSF                        |
                |        |                                             |
- IBIAS ---> tia_bias (replica inverters, fold mirror, VCAS divider)  |
+ IBIAS ---> tia_bias (replica inverters, mirrors, VCAS generator,    |
+               |         reference follower) ------------------------+----> OUTR
                ^        ^                                             |
-               | EN_A   | FC          pd_switches (footers, clamps,   |
-               +--------+------------  fast-charge copies)            |
-                        ^                                             |
+               | ENR, ENC         pd_switches (ramped footer enable,  |
+               +-----------------  clamps, fast-charge copies)        |
+                        ^ EN_A, FC                                    |
  EN, CLK, RST_N ---> wake_sequencer (SystemVerilog) -----------------+----> READY
 ```
 
@@ -159,6 +162,7 @@ The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 |---|---|---|
 | IN | input | Photodiode cathode. The anode is on the substrate. |
 | OUT | output | Follower output to the next stage's input (100 fF in every bench), 0.22 V DC at tt (0.11 V at ss_cold, 0.42 V at ff_hot), held at VDDA in power-down |
+| OUTR | output | Reference for the next stage, a follower from the replica's trip point (100 fF in every bench), 6 to 59 mV above OUT with dark current, held at VDDA in power-down |
 | IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down; the headroom budget holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
@@ -173,17 +177,17 @@ The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN
 
 | Path | Contents |
 |---|---|
-| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, sink gate filter, RF, CF, input capacitor, output-node damping, follower with its sink and the sink's diode, power-down clamps |
+| circuits/tia_core.spice | Input inverter, footer, cascode, fold sinks and their diode, sink gate filter, RF, CF, input capacitor, output-node damping, follower with its sink and the sink's diode, power-down clamps on their own enable |
 | circuits/tia_core_wire_loads.spice | Estimated wire loads of the core, for the schematic sign-off only |
-| circuits/tia_bias.spice | Replica inverters, fold and follower mirrors, VCAS divider and its fold-tracking sink, IBIAS diode, decoupling |
-| circuits/pd_switches.spice | Footers, clamps, IBIAS series switch, IBIAS/5 source into VCAS, fast-charge copies |
+| circuits/tia_bias.spice | Replica inverters, fold and follower mirrors, VCAS divider and its fold-tracking sink, IBIAS diode, reference follower, bias-line and supply decoupling |
+| circuits/pd_switches.spice | Ramped footer enable, clamp enable, footers, clamps, IBIAS series switch, IBIAS/5 source into VCAS, fast-charge copies with their ramp-down |
 | circuits/hemlock_pixel.spice | Analog top, included by the benches |
 | layout/tia_core.tcl | Magic script that draws tia_core from the kit's device generators |
-| rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 10, N2 = 17) |
+| rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 20, N2 = 7) |
 | flow/ | OpenROAD flow settings, constraints and timing script of the sequencer |
 | benches/ | ngspice decks, one for each bench of the configurations in signoff/, and the sequencer's testbench and reset test |
 | hemlock/model.py, hemlock/model_bench.py | The channel's model of transfer, noise and bit errors, and its bench |
-| hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, plots |
+| hemlock/ | Measurement code: raw files, eye opening, responses, PRBS source, neighbour figures, plots |
 | scripts/ | The sequencer's bench and flow scripts, its synthesis onto the kit's cells for the powerdown bench, recorded runs outside CI, datasheet tables and the layout picture |
 | signoff/ | Sign-off configurations, the locked limits and the open items |
 | tests/ | Tests of the measurement code, their cases, and the planted faults |
@@ -195,17 +199,18 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/hemlock.toml | models | Every locked row and the own rows of the channel, with tia_core extracted, at the five corners and ss_cold_rclow |
+| signoff/hemlock.toml | models | Every locked row and the own rows of the channel, OUTR's and the neighbour's among them, with tia_core extracted, at the five corners and ss_cold_rclow |
 | signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance, phase margin and overload recovery with fast transistors and high res and cap, core extracted |
 | signoff/hemlock_schematic.toml | models | Headroom of MP1, MP3 and MN6, and the phase margin, on the schematic with estimated wire loads |
 | signoff/tia_core.toml | analog | DRC, LVS and extraction of the drawn core, and its open-loop gain |
 
 | Bench | Analysis | Prints |
 |---|---|---|
-| ac | AC from photocurrent to OUT, and the operating point | zt_dbohm, bw_mhz, vout_v, follower_gain |
+| ac | AC from photocurrent to OUT, and the operating point | zt_dbohm, bw_mhz, vout_v, follower_gain, out_outr_mv |
 | loop | Tian's loop break between the output node and RF | pm_deg, fold_pole_ghz, fold_ratio |
 | headroom | Operating points with 1 nA and 20 uA (IBIAS as the parameter iref) | MP1, MP3 and MN6 margins beyond Vdsat |
-| noise | .noise at 50 MHz | in_pa |
+| noise | .noise at 50 MHz on OUT and on OUT - OUTR | in_pa, in_diff_pa |
+| psrr | AC from VDDA to OUT and to OUT - OUTR, referred to the input | psrr_1mhz_ua_v, psrr_diff_1mhz_na_mv and the same at 10, 100 and 500 MHz |
 | power | Transient, enabled | active_mw |
 | powerdown | Transient, woken and powered down by the sequencer on the kit's cells | idd_ua, off_level_uv |
 | wake | Transient with the sequencer | ready_ns, settle_error_pct, fc_error_pct, final_offset_mv |
@@ -213,6 +218,7 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
 | openloop | The core's gain from IN to VO, loop broken at FB | gain_db |
 | charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
+| neighbour | Transient of two channels on the rail model, A woken and powered down by its sequencer, B enabled and dark; then `python3 -m hemlock.neighbour` | shift_ua, excursion_raw_ua, and through the reference receiver band_excursion_ua; A's step_ma, peak_ma and change_1ns_ma |
 | overload | Transient, 10 uA pulse, then 200 uA for 200 ns | recovery_ns into 1% of the 10 uA swing |
 | model | `python3 -m hemlock.model_bench`: block runs, the model, and the closed-loop AC as reference | bw_error_pct, sensitivity_ua, and the model's transimpedance, bandwidth and noise |
 | sequencer | `scripts/sequencer.sh`: the sequencer's testbench and reset test in Icarus | failures, unknown_outputs |
