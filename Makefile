@@ -312,7 +312,7 @@ datasheet-neighbour: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_NEIGHBOUR))
 	$(PYTHON) -m hemlock.plot neighbour doc/datasheet/neighbour.png \
 		$(foreach corner,ff_hot tt,$(corner)=$(call DATASHEET_RUN,neighbour)/$(corner)/neighbour.raw) \
-		--title "Channel A wakes at 300 ns and powers down at 1.8 us beside channel B (signoff sim scripts/datasheet.toml neighbour, core extracted)"
+		--title "A wakes, powers down, wakes and is cut off beside B (datasheet neighbour, core extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_neighbour.md --made-by datasheet-neighbour \
 		--title "A receiving channel beside a switching neighbour" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_NEIGHBOUR)" \

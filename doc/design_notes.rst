@@ -697,13 +697,26 @@ trapezoidal rule.
 
 The ramp as built has three parts. A follower lifts ENR within a few ns to the
 gate voltage of a diode at low density, which tracks the footers' threshold. A
-slow RC (800 um of res_high_po) then raises it at a few mV per ns, and a
-finisher takes it to VDDA once it passes about 1.1 V, where the footers carry
-their full current. FC now lasts 20 CLK cycles and READY follows 7 cycles
-later, so READY is still 30 cycles after EN, because the slow corners need
-about 150 ns to wake on the ramp. At ff_hot A's current now rises over about
-60 ns, the raw excursion is 1.9 uA (the sub-ns spike at EN_A's edge), and the
-band excursion is 0.23 uA, at FC's fall.
+slow RC (first 800, then 640 um of res_high_po) then raises it at a few mV per
+ns, and a finisher takes it to VDDA once it passes about 1.1 V, where the
+footers carry their full current. FC now lasts 20 CLK cycles and READY follows
+7 cycles later, so READY is still 30 cycles after EN, because the slow corners
+need about 150 ns to wake on the ramp. With the 800 um resistor the band
+excursion at ff_hot was 0.23 uA, at FC's fall.
+
+A fresh review of this ramp (thirteenth table of the design review) found
+three more faults. With 800 um the ramp had not reached the finisher when FC
+fell at fs, 85 C and high res and cap, and OUT was 6.6% off there. A power-down
+during FC opened IBIAS at once, so the copies' IBIAS/5 ramps stopped halfway
+and the clamps later cut 2 mA within a few ns (0.44 uA band at ff_cold). And
+gsn, the copies' gate line, floated before FC joined it to VREP, which stepped
+VREP by 54 mV at EN_A's edge. IBIAS now opens with the clamps, gsn is held at
+VDDA in power-down and sits behind about 90 kohm, so that the copies follow
+VREP's fall over about 25 ns, and the RC is 640 um. In one-off runs of the
+neighbour bench at ff_cold a 40 kohm resistor gave 0.26 uA and 90 kohm gave
+0.22 uA through the receiver, and OUT at FC's fall at fs_hot_rchigh was 1.8%
+off (``signoff sim signoff/hemlock_schematic.toml wake --corner
+fs_hot_rchigh``).
 
 About 2 pF of MOS decoupling behind 40 ohm between VDDA and VSSA moved the raw
 excursion from 1.94 to 1.90 uA and the band one not at all, because B's spike

@@ -862,3 +862,91 @@ the overload, the load of MN5R on VREP, OUTR's output impedance (682 ohm at
 tt, 5.0 kohm at ss_cold) and the active power. Not checked by the reviewer:
 tia_bias and pd_switches extracted, the headroom rows, a real neighbour (no
 two-channel bench existed yet), the eye and the model on OUT - OUTR.
+
+Thirteenth review: the quiet wake
+---------------------------------
+
+The ramped wake and power-down (the ramped footer enable with its pedestal and
+finisher, the clamp enable, the copies' ramp-down, FC at 20 cycles with READY
+7 cycles later, and the supply decoupling) were given to one reviewer who had
+no part in them, with the specification and the changed plan. The reviewer ran
+about 145 ngspice runs with ``signoff sim`` in a private copy, on the extracted
+core with the other blocks schematic, at 12 corners and crossings, with decks
+of its own for EN cut short and for a second wake ("review run"). Figures in the
+fix column are from ``make datasheet-neighbour`` (doc/runs/datasheet_neighbour.md)
+unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - EN falls while FC is high, or just after FC falls. The IBIAS switch
+       opened with EN_A, so the copies' IBIAS/5 ramps lost their current
+       halfway (gsn stalled at 1.13 V at ff_cold) and 2.09 mA kept flowing
+       until the clamps cut it within about 10 ns. The receiving channel saw
+       0.443 uA through the reference receiver at ff_cold and 0.327 uA at
+       ff_hot.
+     - misses the 0.3 uA budget in a sequence that no row ran
+     - IBIAS now opens with the clamps. The neighbour bench wakes channel A a
+       second time and powers it down 150 ns later, while FC is high: 0.217
+       and 0.209 uA at ff_cold and ff_hot.
+     - ``neighbour_excursion`` (its window of the wake cut short)
+   * - 2
+     - Steps of more than 0.1 mA within 1 ns remain: 0.39 mA at ff_hot and
+       0.45 mA at ff_cold. They come from gsn joining VREP at EN_A's edge
+       while floating, from VREP falling within about 14 ns once the bias
+       footer conducts while the copies follow it at once, from the line
+       switches at FC's fall, and from the clamps engaging while 63 to 82 uA
+       still flow at tt and ss_cold.
+     - misses the plan's rule on steps; the raw excursion is 1 to 3 uA
+     - gsn is held at VDDA until the clamps release, and sits behind about
+       90 kohm, so the copies follow VREP over about 25 ns. The largest change
+       in 1 ns is now 0.32 mA at ff_hot and 0.44 mA at ff_cold. The rule is
+       not met, and is printed as a stretch row, with the raw excursion. The
+       band rows hold (at most 0.217 uA).
+     - ``neighbour_current_step`` and ``neighbour_excursion_raw`` (stretch)
+   * - 3
+     - At fs, 85 C and high res and cap (1.98 V, and 1.62 V), OUT is 6.59%
+       and 5.06% off when FC falls, because ENR had not reached the
+       finisher. READY held (0.47%). No configuration ran the wake bench at
+       these crossings.
+     - misses an own row at a project crossing
+     - The ramp's resistor is 640 um instead of 800 um. OUT is 1.78% off when
+       FC falls at fs_hot_rchigh (``signoff sim
+       signoff/hemlock_schematic.toml wake --corner fs_hot_rchigh``). The
+       wake rows now run at ff_hot_rchigh, fs_hot and fs_hot_rchigh too.
+     - ``wake_settling_crossings`` and ``wake_fc_settling_crossings`` in
+       signoff/hemlock_schematic.toml
+   * - 4
+     - The copy under review ran the neighbour bench but held no row on it.
+     - cannot fail
+     - The rows were added to signoff/hemlock.toml as the review began, and
+       the copy predates them.
+     - ``neighbour_shift``, ``neighbour_excursion``
+   * - 5
+     - gsn floats in power-down after a wake cut short (1.15 to 1.31 V), and
+       steps VREP by 124 mV at the next wake.
+     - degrades
+     - An hvt pull-up on the clamp enable holds gsn at VDDA in power-down.
+     - the powerdown bench (0.53 uA at ff_hot)
+
+Checked and found sound by the same reviewer: the neighbour rows on an
+ordinary wake and power-down at 12 corners and crossings (shift at most
+0.054 uA, band excursion at most 0.226 uA), the bench's figures (a 20 ps step
+limit changed the band excursion from 0.2256 to 0.225 uA, the windows hold
+every event, the transimpedance from the 1 uA step agrees between OUT and
+OUT - OUTR), the wake rows at 18 corners and crossings, the wake under
+mismatch at ss_cold and ss_hot (at most 0.612%), waking again after a full and
+after a cut-short wake at five corners, the power-down current and levels,
+start-up at 9 corners, the sequencer's testbench with N1 = 20 and N2 = 7, and
+the active power (3.5007 mW at tt, 0.7 uW over the 3.5 mW budget). Not checked
+by the reviewer: the neighbour bench under mismatch or at fs_hot_rchigh, VCCD
+and VSSD through bond wires of their own, extracted bias and switch blocks, a
+tile of four with drawn rails, EN glitches shorter than a clock cycle, and the
+noise, supply-rejection, eye and loop rows after the change.

@@ -1,6 +1,6 @@
 # hemlock-pixel datasheet
 
-hemlock-pixel is one receiver channel of a photodiode array for visible-light links, a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add, and a replica of that inverter biases the fold. Power-down switches with fast charging of the bias nodes let the wake-up sequencer turn the channel off between bursts and on again within 400 ns. The amplifier core is drawn, and every figure on this page that comes from transistors was simulated with that core extracted from its layout, unless the table says otherwise.
+hemlock-pixel is one receiver channel of a photodiode array for visible-light links, a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add, and a replica of that inverter biases the fold. Power-down switches with fast charging of the bias nodes let the wake-up sequencer turn the channel off between bursts and on again within 400 ns. A reference output, OUTR, follows the inverter's trip point, so that the next stage can read OUT - OUTR and reject what the supply, temperature and neighbouring channels do to OUT. The channel's supply current ramps over tens of ns at wake and at power-down, so that a neighbour on the same rails is not kicked. The amplifier core is drawn, and every figure on this page that comes from transistors was simulated with that core extracted from its layout, unless the table says otherwise.
 
 ```
              VDDA                                                  VCCD
@@ -8,11 +8,12 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
  PD  ---> IN --+-- tia_core (inverter, cascode, fold sinks, RF, CF,  |
                |            input capacitor, damping, follower, clamps) +--> OUT (next stage)
                |        ^ VCAS, VSN, VSND, VSF                        |
- IBIAS ---> tia_bias (replica inverters, fold mirror, VCAS divider)  |
+ IBIAS ---> tia_bias (replica inverters, mirrors, VCAS generator,    |
+               |         reference follower) ------------------------+--> OUTR
                ^        ^                                             |
-               | EN_A   | FC          pd_switches (footers, clamps,   |
-               +--------+------------  fast-charge copies)            |
-                        ^                                             |
+               | ENR, ENC         pd_switches (ramped footer enable,  |
+               +-----------------  clamps, fast-charge copies)        |
+                        ^ EN_A, FC                                    |
  EN, CLK, RST_N ---> wake_sequencer (SystemVerilog) -----------------+----> READY
 ```
 
@@ -22,6 +23,7 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
 |---|---|---|
 | IN | input | Photodiode cathode. The anode is on the substrate. |
 | OUT | output | Follower output to the next stage, 0.22 V DC at tt, held at VDDA in power-down |
+| OUTR | output | Reference follower from the replica's trip point, 6 to 59 mV above OUT with dark current, held at VDDA in power-down |
 | IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. It moves VCAS by 5.9 mV per uA, so the fold window's 50 mV budget under mismatch holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
@@ -29,6 +31,20 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
 | READY | output | High once OUT has settled, 30 CLK cycles after EN |
 | VDDA, VSSA | supply | Analog supply and ground |
 | VCCD, VSSD | supply | Sequencer supply and ground |
+
+## Using OUTR
+
+OUTR is a follower like OUT's, an eighth of MN5 at twice its current density with a quarter of MN6 on the same gate line VSF, driven from the replica inverter's trip point VREP. The trip point follows VDDA and temperature almost as VQ does, so the next stage should take OUT - OUTR as its input, differentially, and remove the DC offset with its own offset cancellation. OUTR carries no photocurrent signal. Give OUTR the same load as OUT, because its output impedance is several times OUT's (682 ohm at tt and 5.0 kohm at ss_cold, against 174 ohm and 1.4 kohm, review run). No filter sits on OUTR, so it follows the supply up to a few MHz.
+
+| Property of OUT - OUTR | Value | Run |
+|---|---|---|
+| Offset with dark current | -5.7 (ss_hot) to -58.9 mV (ff_cold), -30.5 mV at tt | doc/runs/datasheet_levels.md |
+| Spread under mismatch, one sigma of 30 samples | 4.9 mV at ff_hot, against 4.0 mV on OUT alone | `signoff sim signoff/hemlock.toml ac --corner ff_hot --samples 30` |
+| VDDA rejection at 1 MHz, referred to the input | 5.6 to 11.5 nA/mV, against 25 to 87 nA/mV on OUT | doc/runs/datasheet_psrr.md |
+| The same at 10 and 100 MHz | 30 to 36 and 248 to 274 nA/mV | doc/runs/datasheet_psrr.md |
+| Input noise at 50 MHz and 85 C | at most 3.25 pA/rtHz (ss_cold_rclow), against 2.59 on OUT | CI run |
+
+OUT - OUTR rejects the supply five to eight times better than OUT at 1 MHz, about three times at 10 MHz and hardly at all at 100 MHz, where VO follows VDDA through MP1 while VREP, a diode node, does not. OUTR's own follower adds noise, so OUT - OUTR is noisier than OUT across the band. Scaled by its noise alone, its sensitivity would be about 0.72 uA at ss_cold_rclow against 0.62 uA on OUT. That is an estimate from a review run; the model has not been run on OUT - OUTR.
 
 ## Operating conditions
 
@@ -39,7 +55,7 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
 | Photodiode capacitance, for stability | 0.1 | 0.5 | 0.5 | pF |
 | Photodiode series resistance | | 50 | | ohm |
 | Dark current | | 1 | | nA |
-| Load on OUT (the next stage's input) | | 100 | | fF |
+| Load on OUT and on OUTR (the next stage's inputs) | | 100 | | fF |
 | IBIAS | | 10 | | uA |
 | CLK | | 100 | | MHz |
 
@@ -144,18 +160,18 @@ With a 10 uA PRBS7 photocurrent at 250 Mb/s the vertical eye opening is 99.9% at
 
 ## Power and levels
 
-| Corner | Active power (mW) | Power-down current (uA) | OUT DC level (V) | VO and OUT below VDDA in power-down (uV) |
-|---|---|---|---|---|
-| tt | 3.39 | 0.003 | 0.224 | 4.5 |
-| ss_cold | 0.33 | 0.001 | 0.112 | 5.8 |
-| ss_hot | 1.50 | 0.007 | 0.184 | 8.5 |
-| ff_cold | 7.50 | 0.004 | 0.324 | 3.7 |
-| ff_hot | 10.17 | 0.525 | 0.424 | 9.4 |
-| ss_cold_rclow | 0.33 | 0.001 | 0.113 | 5.8 |
+| Corner | Active power (mW) | Power-down current (uA) | OUT DC level (V) | OUT - OUTR (mV) | VO and OUT below VDDA in power-down (uV) |
+|---|---|---|---|---|---|
+| tt | 3.50 | 0.008 | 0.224 | -30.5 | 4.8 |
+| ss_cold | 0.34 | 0.002 | 0.112 | -11.8 | 5.9 |
+| ss_hot | 1.55 | 0.016 | 0.184 | -5.7 | 9.2 |
+| ff_cold | 7.76 | 0.011 | 0.324 | -58.9 | 4.0 |
+| ff_hot | 10.51 | 0.530 | 0.424 | -50.8 | 9.5 |
+| ss_cold_rclow | 0.34 | 0.002 | 0.113 | -11.2 | 6.0 |
 
-The specification limits active power at tt only (3.6 mW). The inverter's current follows process and supply, because the pair's quiescent point sets it, so active power is 0.33 mW at the slow corners and up to 10.2 mW at ff_hot. The second cut's budget of 3.3 mW at tt is missed by 0.09 mW, most of it the follower sink's own diode line. Power-down current is counted on VDDA, VCCD and IBIAS together (`make datasheet-levels`, doc/runs/datasheet_levels.md). In power-down the clamps hold VO, IN and OUT at VDDA.
+The specification limits active power at tt only (3.6 mW). The inverter's current follows process and supply, because the pair's quiescent point sets it, so active power is 0.33 mW at the slow corners and up to 10.2 mW at ff_hot. OUTR's follower adds 61 uA, so active power at tt is 3.50 mW, 0.7 uW over the third cut's budget of 3.5 mW. Power-down current is counted on VDDA, VCCD and IBIAS together (`make datasheet-levels`, doc/runs/datasheet_levels.md). In power-down the clamps hold VO, IN, OUT and OUTR at VDDA.
 
-These transistor runs carry the sequencer as a digital model, so its own clocked power is not in them. The routed sequencer draws 202 uW at 100 MHz at the fast Liberty corner (139 uW at the slow one), from the flow's power report with the timer's default switching activity. CLK must be stopped while EN is low, so in power-down only the flip-flops' leakage is left.
+The powerdown bench runs the sequencer at transistor level, on the kit's sky130_fd_sc_hd cells (33 cells synthesised by Yosys), so the power-down current includes its leakage: 4.5 nA from VCCD at ff_hot. The kit's cell netlists leak far less than their Liberty views (one dfrtp_1 at ff, 100 C and 1.95 V draws 0.64 nA against about 18 nA) and carry no junction areas, so the sequencer's real leakage may be higher. The Liberty figures put it at about 0.25 uA, which would still leave the row at about 0.8 uA. The other transistor runs carry the sequencer as a digital model, so its own clocked power is not in them. The routed sequencer draws 202 uW at 100 MHz at the fast Liberty corner (139 uW at the slow one), from the flow's power report with the timer's default switching activity. CLK must be stopped while EN is low, so in power-down only the flip-flops' leakage is left.
 
 OUT's DC level under mismatch has a spread of 4.7 mV (one sigma of 30 samples at tt, sign-off row output_level_spread). There is no trim.
 
@@ -163,7 +179,7 @@ OUT's DC level under mismatch has a spread of 4.7 mV (one sigma of 30 samples at
 
 ![Supply rejection at every corner](datasheet/psrr.png)
 
-Ripple on VDDA, referred to the input as the photocurrent that would give the same change of OUT, is 57 nA/mV at 1 MHz, 293 nA/mV at 100 MHz and 1.36 uA/mV at 500 MHz at tt, and up to 1.54 uA/mV at 500 MHz at ff_hot (`make datasheet-psrr`, doc/runs/datasheet_psrr.md). VDDA moves the inverter's trip point, so the channel has little rejection of its own: 1 mV of ripple at 100 MHz is about 3% of a 10 uA signal. You must keep VDDA quiet, with local decoupling and its own supply to the array.
+Ripple on VDDA, referred to the input as the photocurrent that would give the same change of OUT, is 57 nA/mV at 1 MHz, 293 nA/mV at 100 MHz and 1.36 uA/mV at 500 MHz at tt, and up to 1.54 uA/mV at 500 MHz at ff_hot (`make datasheet-psrr`, doc/runs/datasheet_psrr.md). VDDA moves the inverter's trip point, so the channel has little rejection of its own: 1 mV of ripple at 100 MHz is about 3% of a 10 uA signal. You must keep VDDA quiet, with local decoupling and its own supply to the array, or read OUT - OUTR (section Using OUTR).
 
 ## Linear range and overload
 
@@ -177,9 +193,28 @@ After 200 uA for 200 ns, OUT is back within 1% of a 10 uA swing in 24 to 38 ns, 
 
 ![Wake-up at tt](datasheet/wake.png)
 
-EN is synchronised to CLK by two flip-flops. EN_A and FC rise together on the third CLK edge after EN, FC falls 10 cycles later, and READY rises 17 cycles after that, 295 ns after EN at tt (`make datasheet-wake`, doc/runs/datasheet_wake.md). At READY, OUT is within 0.0001% of its settled level at every corner and under mismatch, and within 1.5% already when FC falls (CI run). VSN, VCAS and VSF each have a fast-charge copy. EN low clears the sequencer and powers the channel down at once, without a CLK edge. RST_N clears the sequencer as well. In an RTL simulation of your own, RST_N must start unknown or high and then fall, because the clear acts on an edge of clear_n, and a reset held low from time zero leaves the flip-flops unknown until EN falls.
+EN is synchronised to CLK by two flip-flops. EN_A and FC rise together on the third CLK edge after EN, FC falls 20 cycles later, and READY rises 7 cycles after that, 295 ns after EN at tt (`make datasheet-wake`, doc/runs/datasheet_wake.md). At READY, OUT is within 0.28% of its settled level at every corner and within 0.19% under mismatch, and within 2% already when FC falls (CI run). VSN, VCAS and VSF each have a fast-charge copy. EN low clears the sequencer at once, without a CLK edge, and the channel then ramps down. RST_N clears the sequencer as well. In an RTL simulation of your own, RST_N must start unknown or high and then fall, because the clear acts on an edge of clear_n, and a reset held low from time zero leaves the flip-flops unknown until EN falls.
+
+The channel's supply current ramps at wake and at power-down. Inside pd_switches, EN_A and FC pass through RCs, and the footers' gate ENR follows a slow RC after a quick pedestal near their threshold, then a finisher takes it to VDDA. The current rises over about 60 ns at ff_hot and settles within FC, which is why FC lasts 20 cycles. At FC's fall the copies' switches open at once and their current ramps off over tens of ns. At power-down the footers' current falls over about 250 ns at ff_hot, and the clamps engage only once ENR has fallen near the footers' threshold. The top panel of the plot in section Beside a neighbour shows the supply current against time.
 
 The sequencer's own testbench (benches/wake_sequencer_tb.sv) checks EN_A, FC and READY against a reference model at every CLK edge and input change in 700 scenarios, among them EN falling at every count, reset in every state and a second wake after a power-down. Its reset test (benches/wake_sequencer_reset.sv) checks each output for an unknown value after reset. Both pass in Icarus. The sequencer goes through the stock OpenROAD flow on sky130hd (scripts/flow.sh) and routes with no violation, with a worst setup slack of 1.23 ns and a worst hold slack of 0.16 ns at the slow and fast corners with a 5% derate.
+
+## Beside a neighbour
+
+![A neighbour's supply current and the receiving channel's outputs](datasheet/neighbour.png)
+
+In an array the channels share their rails. The neighbour bench (benches/neighbour.sp) holds two channels on the tile's rail model: VDDA and VSSA each reach both channels through one shared 0.5 ohm in series with 1 nH (a pad and its bond wire), with no decoupling but what the channels hold (about 1 pF behind 50 ohm each). VCCD, VSSD and IBIAS are ideal. Channel A is woken by its own sequencer at 300 ns and powered down at 1.8 us, then woken again at 2.5 us and powered down 150 ns later, while FC is high. Channel B is enabled and dark throughout. B's figures are referred to its input by its own transimpedance, taken from a 1 uA step at the end of the run. The excursions are the largest departures from the level before each event, through the reference receiver (a fourth-order Bessel-Thomson low pass at 187.5 MHz, the one with which the sensitivity is defined) and raw.
+
+| Corner | Shift while A is on (uA) | Excursion, receiver band (uA) | Excursion, raw (uA) | OUT alone: shift, band excursion (uA) | A's supply step (mA) | A's peak current (mA) | A's largest change in 1 ns (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.018 | 0.101 | 1.04 | 0.106, 0.210 | 1.91 | 3.52 | 0.22 |
+| ss_cold | 0.001 | 0.049 | 0.06 | 0.005, 0.057 | 0.20 | 0.41 | 0.09 |
+| ss_hot | 0.006 | 0.063 | 0.30 | 0.032, 0.086 | 0.94 | 1.70 | 0.13 |
+| ff_cold | 0.042 | 0.217 | 2.07 | 0.328, 0.613 | 3.82 | 7.08 | 0.44 |
+| ff_hot | 0.054 | 0.209 | 2.21 | 0.447, 0.812 | 5.19 | 9.37 | 0.32 |
+| ss_cold_rclow | 0.001 | 0.057 | 0.08 | 0.006, 0.074 | 0.20 | 0.43 | 0.10 |
+
+These figures are from `make datasheet-neighbour` (doc/runs/datasheet_neighbour.md). The sign-off holds the shift to 0.1 uA and the band excursion to 0.3 uA at every corner, for one switching neighbour. On OUT alone the shift is 0.45 uA at ff_hot, which is why a receiving channel must be read through OUT - OUTR. The raw excursion is set by spikes shorter than 1 ns at A's EN_A edge and at FC's fall, far above a receiver's band, and A's current still changes by up to 0.44 mA within 1 ns. Both are printed as stretch rows and missed. The rail resistance of a drawn macro is not in this model.
 
 ## Layout
 
@@ -193,7 +228,10 @@ hemlock/model.py models the channel's transfer, noise and bit errors from its no
 
 ## Limitations
 
-- Supply rejection is low, and active power rises to 10.2 mW at ff_hot.
+- Supply rejection on OUT alone is low, and active power rises to 10.5 mW at ff_hot. OUT - OUTR rejects the supply well at 1 MHz but hardly at 100 MHz.
+- A neighbour's wake kicks OUT - OUTR by up to 2.2 uA raw at ff_hot, in spikes under 1 ns; through the reference receiver it is at most 0.22 uA. The neighbour's current still changes by up to 0.44 mA within 1 ns (ff_cold), over the plan's 0.1 mA.
+- OUT - OUTR is noisier than OUT; its sensitivity is estimated, not modelled.
+- Active power at tt is 3.50 mW, 0.7 uW over the 3.5 mW budget.
 - MP1's margin beyond Vdsat with 20 uA under mismatch, at ff with high res and cap and 85 C, is 50.8 mV at 1.98 V but 43.8 to 45.6 mV between 1.62 and 1.80 V, under the 50 mV budget. The sign-off holds it at the corners' supplies only.
 - IBIAS must be within about 2% of 10 uA for MP1 and MP3 to keep 50 mV under mismatch at 1.98 V and 85 C with high res and cap.
 - The stretch bandwidth of 250 MHz is missed at ss_cold (217 MHz) and with fast transistors and high res and cap (218 and 249 MHz).

@@ -8,10 +8,10 @@ The loop is broken between the output node and RF. The phase margin is least at 
 
 | Run | Loop gain at 100 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Fold pole (GHz) |
 |---|---|---|---|---|
-| ss_cold_rclow, cpd 0.1p | 43.554 | 381.24 | 54.276 | 1.7876 |
-| ss_cold_rclow, cpd 0.5p | 43.548 | 232.05 | 63.37 | 1.7876 |
-| tt, cpd 0.1p | 37.189 | 1114.5 | 76.846 | 8.8827 |
-| tt, cpd 0.5p | 37.189 | 601.18 | 84.537 | 8.8827 |
+| ss_cold_rclow, cpd 0.1p | 43.554 | 381.24 | 54.276 | 1.7875 |
+| ss_cold_rclow, cpd 0.5p | 43.548 | 232.05 | 63.372 | 1.7875 |
+| tt, cpd 0.1p | 37.189 | 1114.4 | 76.842 | 8.881 |
+| tt, cpd 0.5p | 37.189 | 601.17 | 84.533 | 8.881 |
 
 | Plot | Pixels | Size |
 |---|---|---|

@@ -8,11 +8,11 @@ The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a d
 
 | Run | 1 MHz (pA/rtHz) | 10 MHz (pA/rtHz) | 100 MHz (pA/rtHz) | 1 GHz (pA/rtHz) |
 |---|---|---|---|---|
-| tt, 27 C | 3.6875 | 2.2831 | 2.1208 | 10.81 |
-| tt, 85 C | 3.7669 | 2.4085 | 2.2964 | 11.948 |
-| ss_cold_rclow, 27 C | 5.3081 | 3.2425 | 2.6736 | 16.589 |
-| ss_cold_rclow, 85 C | 5.0297 | 3.1429 | 2.6992 | 14.916 |
+| tt, 27 C | 3.6876 | 2.2826 | 2.1188 | 10.811 |
+| tt, 85 C | 3.7672 | 2.4079 | 2.2942 | 11.95 |
+| ss_cold_rclow, 27 C | 5.3082 | 3.2409 | 2.6723 | 16.591 |
+| ss_cold_rclow, 85 C | 5.0301 | 3.1422 | 2.6974 | 14.919 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/noise.png | 800 by 500 | 68 kB |
+| doc/datasheet/noise.png | 800 by 500 | 67 kB |

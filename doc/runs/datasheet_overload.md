@@ -8,12 +8,12 @@ On 1 nA of dark current, the photocurrent steps to 10 uA from 100 to 300 ns, whi
 
 | Run | 10 uA swing (mV) | Overload peak above dark (mV) | Recovery into 1 % (ns) |
 |---|---|---|---|
-| tt | 54.597 | 779.47 | 25.456 |
-| ss_cold | 57.205 | 761.29 | 38.426 |
-| ss_hot | 63.337 | 679.75 | 24.049 |
-| ff_cold | 44.862 | 801.74 | 24.21 |
-| ff_hot | 47.039 | 710.35 | 26.818 |
-| ss_cold_rclow | 41.967 | 740.04 | 32.632 |
+| tt | 54.597 | 779.46 | 25.454 |
+| ss_cold | 57.205 | 761.32 | 38.512 |
+| ss_hot | 63.337 | 679.73 | 24.11 |
+| ff_cold | 44.862 | 801.73 | 24.216 |
+| ff_hot | 47.039 | 710.32 | 26.77 |
+| ss_cold_rclow | 41.967 | 740.04 | 32.759 |
 
 | Plot | Pixels | Size |
 |---|---|---|

@@ -10,15 +10,15 @@ is judged.
 
 | Corner | Temperature (C) | PRBS15, 16 a bit (uA) | PRBS15, 64 a bit (uA) | PRBS20, 16 a bit (uA) | Noise at the decision (uV rms) | PRBS15 at 85 C (uA) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 0.4564 | 0.4561 | 0.4591 | 175.6 | 0.4882 |
-| ss_cold | -20 | 0.5208 | 0.5212 | 0.5239 | 207.8 | 0.5168 |
-| ss_hot | 85 | 0.5168 | 0.5165 | 0.5193 | 229.2 | 0.5168 |
-| ff_cold | -20 | 0.4319 | 0.4320 | 0.4351 | 137.1 | 0.5100 |
-| ff_hot | 85 | 0.5100 | 0.5092 | 0.5133 | 168.7 | 0.5100 |
-| ss_cold_rclow | -20 | 0.6316 | 0.6312 | 0.6361 | 188.1 | 0.6178 |
+| tt | 27 | 0.4562 | 0.4559 | 0.4589 | 175.6 | 0.4879 |
+| ss_cold | -20 | 0.5206 | 0.5211 | 0.5237 | 207.8 | 0.5167 |
+| ss_hot | 85 | 0.5167 | 0.5163 | 0.5191 | 229.1 | 0.5167 |
+| ff_cold | -20 | 0.4315 | 0.4316 | 0.4347 | 137.0 | 0.5094 |
+| ff_hot | 85 | 0.5094 | 0.5087 | 0.5127 | 168.5 | 0.5094 |
+| ss_cold_rclow | -20 | 0.6314 | 0.6310 | 0.6359 | 188.1 | 0.6176 |
 
-The worst corner of the PRBS20 record is ss_cold_rclow, at 0.6361 uA, and the worst
-at 85 C is ss_cold_rclow, at 0.6178 uA.
+The worst corner of the PRBS20 record is ss_cold_rclow, at 0.6359 uA, and the worst
+at 85 C is ss_cold_rclow, at 0.6176 uA.
 
 The bound of the sensitivity row is the same figure for a channel at the specification's limits:
 71 dBohm with one pole at 180 MHz and 3.5 pA/rtHz of white input noise, which gives 0.6353 uA
