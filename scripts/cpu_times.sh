@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-doc/runs/cpu_times.md}
-benches=${BENCHES:-ac loop noise eye wake startup power powerdown charge overload model sequencer flow}
+benches=${BENCHES:-ac loop noise psrr eye wake startup power powerdown charge neighbour overload model sequencer flow}
 
 {
     echo "# CPU time of one run of each bench"

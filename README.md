@@ -23,51 +23,59 @@ This is the third cut, which makes the channel fit an array of channels on share
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit d9ddb2f with an empty HOME and a copy of shared/ beside it, and again of commit 1fab945, which changed only documents, comments and a record script and gave the same tables. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 5 minutes on 8 cores.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 34390e9 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took 10.6 minutes on 8 cores (67 CPU minutes), most of it the wake bench under mismatch and the neighbour bench.
 
-In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit buffers stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
+In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit cells stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
 
 ### The channel, core extracted (signoff/hemlock.toml)
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C), ff_hot (1.98 V, 85 C) and the crossing ss_cold_rclow (slow transistors with low res and cap, 1.62 V, -20 C). Mismatch rows run 30 fixed-seed samples.
 
-The model's rows come from its bench's block runs on the extracted core. The sequencer's rows come from Icarus and from the routed sequencer, so signoff labels them met without naming a netlist.
+The model's rows come from its bench's block runs on the extracted core. The sequencer's rows come from Icarus and from the routed sequencer, so signoff labels them met without naming a netlist. The neighbour rows hold two channels on the rail model of section "Beside a neighbour" of the datasheet. Their excursion row reads the receiving channel's OUT - OUTR through the reference receiver, and the raw excursion and the neighbour's largest current step within 1 ns are stretch rows, both missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Midband transimpedance, photocurrent to OUT | at least 71 | 72.369 | dBohm | ss_cold_rclow | 72.369 | 75.961 | met on the schematic |
-| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 216.66 | MHz | ss_cold | 216.66 | 400.36 | met on the schematic |
-| -3 dB bandwidth, stretch goal | at least 250 | 216.66 | MHz | ss_cold | 216.66 | 400.36 | missed on the schematic (stretch) |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.276 | deg | ss_cold_rclow cpd=0.1p | 54.276 | 97.885 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.596 | pA/rtHz | ss_cold_rclow temp=85 | 2.1267 | 2.596 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.596 | pA/rtHz | ss_cold_rclow temp=85 | 2.1267 | 2.596 | met on the schematic (stretch) |
-| Active power of the channel, from a transient | at most 3.6 | 3.39 | mW | tt | 3.39 | 3.39 | met on the schematic |
-| Supply current in power-down, from a transient | at most 2 | 0.52472 | uA | ff_hot | 0.52472 | 0.52472 | met on the schematic |
-| Output error against its settled level when READY rises | at most 1 | 8.9058e-05 | % | ss_cold | 0 | 8.9058e-05 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 216.67 | MHz | ss_cold | 216.67 | 400.38 | met on the schematic |
+| -3 dB bandwidth, stretch goal | at least 250 | 216.67 | MHz | ss_cold | 216.67 | 400.38 | missed on the schematic (stretch) |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.276 | deg | ss_cold_rclow cpd=0.1p | 54.276 | 97.884 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.5925 | pA/rtHz | ss_cold_rclow temp=85 | 2.124 | 2.5925 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.5925 | pA/rtHz | ss_cold_rclow temp=85 | 2.124 | 2.5925 | met on the schematic (stretch) |
+| Active power of the channel, from a transient | at most 3.6 | 3.5006 | mW | tt | 3.5006 | 3.5006 | met on the schematic |
+| Supply current in power-down, from a transient | at most 2 | 0.52984 | uA | ff_hot | 0.52984 | 0.52984 | met on the schematic |
+| Output error against its settled level when READY rises | at most 1 | 0.27997 | % | ss_hot | 0.0034248 | 0.27997 | met on the schematic |
 | Enable to READY | at most 400 | 295.15 | ns | tt | 295.15 | 295.15 | met on the schematic |
-| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.8234e-05 | % | tt | 3.5778e-06 | 2.8234e-05 | met on the schematic |
-| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.911 | % | tt | 99.911 | 99.911 | met on the schematic |
-| Vertical eye opening at 250 Mb/s | at least 60 | 98.693 | % | ss_cold_rclow | 98.693 | 99.914 | met on the schematic |
-| Midband transimpedance under mismatch | at least 71 | 74.642 | dBohm | tt sample 16 | 74.642 | 75.121 | met on the schematic |
-| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0047345 | V | tt, sigma of 30 samples | 0.0047345 | 0.0047345 | measured on the schematic (stretch) |
-| Model against transistors, -3 dB bandwidth | at most 10 | 2.4758 | % | ss_cold | 1.1046 | 2.4758 | met on the schematic |
+| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.6039e-05 | % | ss_cold_rclow | 2.9261e-06 | 2.6039e-05 | met on the schematic |
+| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.912 | % | tt | 99.912 | 99.912 | met on the schematic |
+| Vertical eye opening at 250 Mb/s | at least 60 | 98.691 | % | ss_cold_rclow | 98.691 | 99.913 | met on the schematic |
+| Midband transimpedance under mismatch | at least 71 | 74.643 | dBohm | tt sample 16 | 74.643 | 75.118 | met on the schematic |
+| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0047222 | V | tt, sigma of 30 samples | 0.0047222 | 0.0047222 | measured on the schematic (stretch) |
+| Model against transistors, -3 dB bandwidth | at most 10 | 2.4794 | % | ss_cold | 1.101 | 2.4794 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners | at least 0 | 1.2314 | ns | tt | 1.2314 | 1.2314 | met |
-| Worst hold slack, slow and fast corners | at least 0 | 0.1577 | ns | tt | 0.1577 | 0.1577 | met |
+| Worst setup slack, slow and fast corners | at least 0 | 1.2584 | ns | tt | 1.2584 | 1.2584 | met |
+| Worst hold slack, slow and fast corners | at least 0 | 0.1559 | ns | tt | 0.1559 | 0.1559 | met |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Fold-node pole with the output node at AC ground | at least 8 | 16.497 | GHz | ff_cold | 16.497 | 16.497 | met on the schematic |
-| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.6889 |  | ss_cold_rclow cpd=0.1p | 4.6889 | 28.553 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 59.234 | deg | ss_cold cpd=0.1p sample 8 | 59.234 | 62.691 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 52.633 | deg | ss_cold_rclow cpd=0.1p sample 19 | 52.633 | 56.094 | met on the schematic |
-| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.3867 | uV | ff_hot | 3.7302 | 9.3867 | met on the schematic |
-| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81562 |  | ss_cold | 0.81562 | 0.8387 | met on the schematic |
-| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns | at most 50 | 38.426 | ns | ss_cold | 24.049 | 38.426 | met on the schematic |
+| Fold-node pole with the output node at AC ground | at least 8 | 16.494 | GHz | ff_cold | 16.494 | 16.494 | met on the schematic |
+| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.6887 |  | ss_cold_rclow cpd=0.1p | 4.6887 | 28.543 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 59.235 | deg | ss_cold cpd=0.1p sample 8 | 59.235 | 62.68 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 52.648 | deg | ss_cold_rclow cpd=0.1p sample 19 | 52.648 | 56.081 | met on the schematic |
+| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.4696 | uV | ff_hot | 3.9592 | 9.4696 | met on the schematic |
+| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81563 |  | ss_cold | 0.81563 | 0.8387 | met on the schematic |
+| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns | at most 50 | 38.512 | ns | ss_cold | 24.11 | 38.512 | met on the schematic |
 | OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Output error against its settled level when FC falls | at most 5 | 1.461 | % | ss_cold | 0.00053494 | 1.461 | met on the schematic |
-| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.00045595 | % | ss_cold sample 1 | 0 | 0.00045595 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.61779 | uA | ss_cold_rclow temp=85 | 0.48819 | 0.61779 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.63163 | uA | ss_cold_rclow | 0.43189 | 0.63163 | met on the schematic (stretch) |
+| Output error against its settled level when FC falls | at most 5 | 2.3192 | % | ss_hot | 0.055367 | 2.3192 | met on the schematic |
+| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.14575 | % | ss_cold sample 30 | 0.023201 | 0.14575 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.61755 | uA | ss_cold_rclow temp=85 | 0.48793 | 0.61755 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.63141 | uA | ss_cold_rclow | 0.4315 | 0.63141 | met on the schematic (stretch) |
+| OUT - OUTR with dark current | at least -100, at most 100 | -58.887 | mV | ff_cold | -58.887 | -5.6741 | met on the schematic |
+| OUT - OUTR under mismatch, one sigma, reported as is | no limit | 5.1551 | mV | tt, sigma of 30 samples | 5.1551 | 5.1551 | measured on the schematic (stretch) |
+| VDDA to OUT - OUTR at 1 MHz, referred to the input | at most 20 | 11.52 | nA/mV | ff_cold | 5.6194 | 11.52 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, on OUT - OUTR | at most 3.5 | 3.2538 | pA/rtHz | ss_cold_rclow temp=85 | 2.4146 | 3.2538 | met on the schematic |
+| Receiving channel's OUT - OUTR while one neighbour is on, referred to the input | at most 0.1 | 0.053587 | uA | ff_hot | 0.00078285 | 0.053587 | met on the schematic |
+| Receiving channel's OUT - OUTR during a neighbour's wake, FC fall and power-down, through the reference receiver, referred to the input | at most 0.3 | 0.21684 | uA | ff_cold | 0.049042 | 0.21684 | met on the schematic |
+| The same excursion without the receiver's low pass | at most 0.3 | 2.2134 | uA | ff_hot | 0.060889 | 2.2134 | missed on the schematic (stretch) |
+| Largest change of the switching neighbour's supply current within 1 ns | at most 0.1 | 0.43532 | mA | ff_cold | 0.087288 | 0.43532 | missed on the schematic (stretch) |
 
 ### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
 
@@ -75,58 +83,58 @@ The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 218.32 | MHz | ff_hot_rchigh | 218.32 | 249.43 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 218.31 | MHz | ff_hot_rchigh | 218.31 | 249.43 | met on the schematic |
 | Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.554 | dBohm | ff_cold_rchigh | 75.554 | 75.978 | met on the schematic |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 89.199 | deg | ff_cold_rchigh cpd=0.1p | 89.199 | 106.63 | met on the schematic |
-| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns, fast transistors with high res and cap | at most 50 | 39.221 | ns | ff_hot_rchigh | 35.552 | 39.221 | met on the schematic |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 89.197 | deg | ff_cold_rchigh cpd=0.1p | 89.197 | 106.63 | met on the schematic |
+| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns, fast transistors with high res and cap | at most 50 | 39.189 | ns | ff_hot_rchigh | 35.553 | 39.189 | met on the schematic |
 
 ### Rows on the schematic (signoff/hemlock_schematic.toml)
 
-The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors. The corners are the five above, ss_cold_rclow, ff_hot_rchigh, and fs_hot and fs_hot_rchigh (fast NMOS and slow PMOS at 1.98 V and 85 C, with typical and with high res and cap), where MP3 has the least headroom.
+The headroom rows read devices inside tia_core by name, which extraction renumbers, so they stay on the schematic. The loop's phase margin is also held here, because the specification asks for it on the schematic and on extracted transistors, and so are the wake rows at the crossings where the footers' ramp is slowest against the channel's current. The corners are the five above, ss_cold_rclow, ff_hot_rchigh, and fs_hot and fs_hot_rchigh (fast NMOS and slow PMOS at 1.98 V and 85 C, with typical and with high res and cap), where MP3 has the least headroom.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.093939 | V | ff_hot_rchigh | 0.093939 | 0.21506 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.062995 | V | ff_hot_rchigh | 0.062995 | 0.18331 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.19303 | V | fs_hot | 0.19303 | 0.58393 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.061121 | V | fs_hot_rchigh | 0.061121 | 0.48497 | met on the schematic |
-| MN6 drain-source voltage beyond its Vdsat, dark current | at least 0.05 | 0.066505 | V | ss_cold | 0.066505 | 0.26056 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.093926 | V | ff_hot_rchigh | 0.093926 | 0.21506 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.062982 | V | ff_hot_rchigh | 0.062982 | 0.18331 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.19304 | V | fs_hot | 0.19304 | 0.58393 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.061132 | V | fs_hot_rchigh | 0.061132 | 0.48497 | met on the schematic |
+| MN6 drain-source voltage beyond its Vdsat, dark current | at least 0.05 | 0.066508 | V | ss_cold | 0.066508 | 0.26061 | met on the schematic |
 | Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 54.013 | deg | ss_cold_rclow cpd=0.1p | 54.013 | 105.93 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.050832 | V | ff_hot_rchigh sample 3 | 0.050832 | 0.079436 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.053608 | V | fs_hot_rchigh sample 15 | 0.053608 | 0.0706 | met on the schematic |
-| MN6 drain-source voltage beyond its Vdsat, dark current, under mismatch | at least 0.05 | 0.053849 | V | ss_cold sample 23 | 0.053849 | 0.078037 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.053652 | V | ff_hot_rchigh sample 3 | 0.053652 | 0.078757 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.054406 | V | fs_hot_rchigh sample 18 | 0.054406 | 0.069018 | met on the schematic |
+| MN6 drain-source voltage beyond its Vdsat, dark current, under mismatch | at least 0.05 | 0.054048 | V | ss_cold sample 23 | 0.054048 | 0.077995 | met on the schematic |
+| Output error against its settled level when READY rises, crossings | at most 1 | 0.13129 | % | fs_hot_rchigh | 0.07436 | 0.13129 | met on the schematic |
+| Output error against its settled level when FC falls, crossings | at most 5 | 1.7807 | % | fs_hot_rchigh | 0.68344 | 1.7807 | met on the schematic |
 
 ### The drawn core (signoff/tia_core.toml)
 
-drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core takes 2,031 um2 (tia_core.area_um2; the layout script reports 61.2 by 33.2 um) against a goal of 2,500 um2, and the open-loop gain is judged on the extracted core alone.
+drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. The core takes 2,031 um2 (tia_core.area_um2; the layout script reports 61.2 by 33.2 um). The third cut gives the VO and OUT clamps their own enable pin, ENC, and cuts the core's enable track in two; the signal nets' wiring is unchanged, so the wire loads stand (design note "Third cut: the quiet wake").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 29 | 29.793 | dB | ff_hot | 29.793 | 43.53 | met |
+| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 29 | 29.792 | dB | ff_hot | 29.792 | 43.53 | met |
 
-### Budgets of the second cut
+### Budgets of the third cut
 
-The second cut aimed at these figures. They are the plan's budgets, not limits of the specification. Each figure is from the CI run above unless the table names another run.
+The third cut aimed at these figures. They are the plan's budgets, not limits of the specification. Each figure is from the CI run above unless the table names another run.
 
-| Quantity | Budget | Second cut | First cut | Met |
-|---|---|---|---|---|
-| Transimpedance, every corner and kept crossing, with mismatch | 72 dBohm | 72.37 dBohm (ss_cold_rclow) | 71.83 | yes |
-| Bandwidth, 0.5 pF | 200 MHz | 216.7 MHz (ss_cold), 218.3 MHz (ff_hot_rchigh) | 158.8 | yes |
-| Phase margin under mismatch, 0.1 pF | 52 deg | 52.63 deg (ss_cold_rclow) | 50.61 | yes |
-| Input noise at 50 MHz, 85 C | 2.8 pA/rtHz | 2.60 pA/rtHz (ss_cold_rclow) | 2.50 | yes |
-| Active power at tt | 3.3 mW | 3.39 mW | 3.33 | no |
-| Supply rejection at 100 MHz, tt | 300 nA/mV | 293 nA/mV (doc/runs/datasheet_psrr.md) | 300 | yes |
-| Open-loop gain, IN to VO, extracted | 35 dB | 29.8 dB (ff_hot) | 27.8 | no |
-| MP1, MP3 and MN6 beyond Vdsat under mismatch | 50 mV | 50.8, 53.6 and 53.8 mV | 52.8, 40.1, none | yes, at the corners' supplies |
-| Overload recovery | 50 ns | 38.4 ns (ss_cold), 39.2 ns (ff_hot_rchigh) | 134 to 189 | yes |
-| Power-down current at ff_hot | 1 uA | 0.52 uA | 0.32 | yes |
-| Transimpedance times bandwidth over power at tt | | 0.57 THz ohm per mW | 0.38 | |
+| Quantity | Budget | Third cut | Met |
+|---|---|---|---|
+| Transimpedance, every corner and crossing, with mismatch | 72 dBohm | 72.37 dBohm (ss_cold_rclow) | yes |
+| Bandwidth, 0.5 pF | 210 MHz | 216.7 MHz (ss_cold), 218.3 MHz (ff_hot_rchigh) | yes |
+| Phase margin under mismatch, 0.1 pF | 52 deg | 52.65 deg (ss_cold_rclow) | yes |
+| Input noise at 50 MHz, 85 C, on OUT and on OUT - OUTR | 2.8 and 3.3 pA/rtHz | 2.59 and 3.25 pA/rtHz (ss_cold_rclow) | yes |
+| Active power at tt, OUTR included | 3.5 mW | 3.5006 mW | no, by 0.6 uW |
+| Power-down current at ff_hot, sequencer at transistor level | 1 uA | 0.53 uA | yes |
+| Supply to OUT - OUTR at 1 MHz, referred to the input | 15 nA/mV | 11.5 nA/mV (ff_cold) | yes |
+| Receiving channel while one neighbour is on | 0.1 uA | 0.054 uA (ff_hot) | yes |
+| Receiving channel during a neighbour's wake or power-down | 0.3 uA | 0.217 uA through the reference receiver (ff_cold), 2.2 uA raw (ff_hot) | in the receiver's band only |
+| OUT - OUTR with dark current | within 100 mV of zero | -5.7 to -58.9 mV | yes |
+| Enable to READY | 300 ns | 295 ns | yes |
+| Area of the channel macro | 4,000 um2 | core 2,031 um2, the rest undrawn | not drawn |
+| Rail strap resistance across the macro | 0.1 ohm per rail | none drawn | not drawn |
 
-Two budgets are missed:
-- Active power is 3.39 mW at tt, within the limit of 3.6 mW. The follower sink's own diode line takes 0.125 mW (review run of the second cut): MN6 now has a diode of its own, at a third of the sink diode's current density.
-- The open-loop gain is 29.8 dB at ff_hot. A longer input pair or MP3 raises the gain but loads the fold node, and compared at equal phase margin at the slow crossing it gave less bandwidth than it returned; the damping network carries the bandwidth instead (design note "Second cut: the slow crossing's margin without CF"). The gain row of signoff/tia_core.toml was raised from 25 to 29 dB, what the second cut holds.
-
-The headroom rows hold at the corners' supplies. A review run that swept the supply found MP1's least sample under mismatch at ff, 85 C, high res and cap at 43.8 to 45.6 mV between 1.62 and 1.80 V, and VCAS moves 5.9 mV per uA of IBIAS (design note "Headroom at mid supplies and with reference error"). Neither is a row; the datasheet states both.
+The plan also asked that no step of more than about 0.1 mA within a few ns be left in the channel's supply current at ff_hot. The largest change within 1 ns is 0.32 mA at ff_hot and 0.44 mA at ff_cold, from VREP's fall as the bias footer conducts and from the line switches at FC's fall (thirteenth table of the design review). The raw excursion on the receiving channel comes from spikes shorter than 1 ns at A's EN_A edge, far above a receiver's band.
 
 ![Layout of tia_core](doc/tia_core_layout.png)
 
@@ -245,5 +253,5 @@ Runs kept outside CI are make targets whose output is committed in doc/runs/:
 | `make netlists` | Loop, ac and noise at ss_cold on the schematic and on the extracted core, doc/runs/netlists_ss_cold.md |
 | `make mismatch-ff-cold` | 30 mismatch samples of the ac bench at ff_cold, doc/runs/ac_ff_cold_mismatch.md |
 | `make cpu-times` | CPU time of one run of each bench at tt, doc/runs/cpu_times.md |
-| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: supply rejection, linear range to 20 uA and noise density, with the sign-off's overload bench) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
+| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: linear range to 20 uA and noise density, with the sign-off's supply rejection, overload and neighbour benches) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
 | `make model-records` | The model at every corner and at 85 C, with PRBS20 and finer PRBS15 records and the error-ratio plot, doc/runs/model_records.md |

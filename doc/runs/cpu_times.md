@@ -6,16 +6,18 @@ seconds of the whole command, signoff's own start-up included.
 
 | Bench | Runs at tt | CPU s |
 |---|---|---|
-| ac | 1 | 3.3 |
-| loop | 5 | 6.7 |
+| ac | 1 | 3.1 |
+| loop | 5 | 7.9 |
 | noise | 1 | 2.6 |
-| eye | 1 | 54.9 |
-| wake | 1 | 13.8 |
-| startup | 1 | 4.3 |
-| power | 1 | 3.5 |
-| powerdown | 1 | 9.6 |
-| charge | 1 | 7.1 |
-| overload | 1 | 7.3 |
-| model | 2 | 12.2 |
-| sequencer | 1 | 1.8 |
-| flow | 1 | 69.3 |
+| psrr | 1 | 2.7 |
+| eye | 1 | 71.6 |
+| wake | 1 | 30.5 |
+| startup | 1 | 7.0 |
+| power | 1 | 4.4 |
+| powerdown | 1 | 48.4 |
+| charge | 1 | 7.6 |
+| neighbour | 1 | 167.8 |
+| overload | 1 | 8.0 |
+| model | 2 | 12.3 |
+| sequencer | 1 | 2.4 |
+| flow | 1 | 86.1 |
