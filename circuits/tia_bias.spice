@@ -55,11 +55,13 @@ xcn VSN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcsf1 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcsf2 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
-* reference follower, a quarter of MN5 and MN6 with their fingers
+* reference follower, one finger of MN5 over a quarter of MN6
 * Driven from the trip point, so OUT - OUTR rejects what the supply and
 * temperature do to VO. Its sink shares VSF at MN6's density, so that line's
-* noise and drift cancel in OUT - OUTR. No filter on OUTR, because one slow
-* enough for noise would stop it tracking near 10 MHz.
+* noise and drift cancel in OUT - OUTR. MN5R runs at twice MN5's density, which
+* puts OUTR about 35 mV lower and centres OUT - OUTR's spread over the corners.
+* No filter on OUTR, because one slow enough for noise would stop it tracking
+* near 10 MHz.
 xmn5r VDDA VREP OUTR VSSA sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmn6r OUTR VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
