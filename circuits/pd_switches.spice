@@ -14,8 +14,13 @@ xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 * over tens of ns. A follower first lifts ENR within a few ns to the gate
 * voltage of a diode at low density, so that the ramp starts near the
 * footers' threshold at every corner.
+* About 0.6 Mohm into the footers' gates and xccr rise a few mV per ns above
+* the threshold, so the current takes about 70 ns at ff_hot. 800 um left the
+* ramp short of the finisher when FC fell at fs, 85 C and high res.
 xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=640
 xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pedestal, about 3 uA into 16 um, a fraction of a uA per um, so the footers
+* start at about 1% of their current at ff_hot
 xrp ena vped VSSA sky130_fd_pr__res_high_po w=0.35 l=300
 xmpl vped vped vpd VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn vpd vpd VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
