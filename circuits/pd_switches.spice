@@ -77,7 +77,7 @@ xmsi IBIAS ENC IBN VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 
 * bias footer, 36 um for the current density of the copy footer
 * Both replicas and the divider return through it, three replica units
-* against the four of the VCAS copy.
+* against the two of the VCAS copy on its 24 um.
 xmfr NR ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * PMOS gate lines and OUTR to VDDA, NMOS gate lines to VSSA
@@ -162,51 +162,51 @@ xmn6dc8 vsfc gdf VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2
 xmsf vsfc fce VSF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCAS copy, four units of the second replica, its divider and both current terms
-* The copy's IBIAS/5 mirror has its own gate line, so that ibpc carries four
-* times the current of ibp and settles as fast. The fold-tracking sinks take
-* their gate from the VSN copy's diode, which is off while FC is low, to avoid
-* loading VSN. The footer and the pull-ups take the ramped fcr, so the copy's
-* current ramps off after its switch opens.
+* VCAS copy, two units of the second replica, a half-length divider and
+* both current terms
+* Its job is VCAS within about 1 mV when FC falls. The bias divider alone
+* settles VCAS in 13 ns once vr2 is there, but the ramp leaves it only tens of
+* ns at the slow corners; the copy's 12 kohm beside the divider's 25 kohm
+* takes that to 4 ns, and what it leaves decays through the divider after
+* FC. Its segments are half those of the divider, in the same order and
+* between dummies. The copy's IBIAS/5 mirror has its own gate line, so that
+* ibpc carries twice the current of ibp and settles as fast. The
+* fold-tracking sinks take their gate from the VSN copy's diode, which is off
+* while FC is low, to avoid loading VSN. The footer and the pull-ups take the
+* ramped fcr, so the copy's current ramps off after its switch opens.
 xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmnrc2 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
-xmnrc3 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
-xmnrc4 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmprc1 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 xmprc2 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
-xmprc3 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
-xmprc4 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
-xrctc1 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
-xrctc2 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
-xrctc3 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
-xrctc4 vr2c vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
-xrcbc1 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
-xrcbc2 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
-xrcbc3 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
-xrcbc4 vcasc nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
+xrctc1 vr2c ctc1 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc2 ctc1 ctc2 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc3 ctc2 ctc3 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc4 ctc3 ctc4 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc5 ctc4 ctc5 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc6 ctc5 ctc6 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc7 ctc6 vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcbc1 vcasc cbc1 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcbc2 cbc1 cbc2 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcbc3 cbc2 cbc3 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcbc4 cbc3 cbc4 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcbc5 cbc4 cbc5 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcbc6 cbc5 nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcdc1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrcdc2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
 xmngc1 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmngc2 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmngc3 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmngc4 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnqc1 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnqc2 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnqc3 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnqc4 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdc1 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdc2 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdc3 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdc4 ibpc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsc1 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsc2 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpsc3 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpsc4 vcasc ibpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmppc ibpc fcr VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc vr2c fcr VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc vcasc fce VCAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* copy footer, 48 um
+* copy footer, 24 um
 * It carries about the current density of the bias footer, so nrc is within
 * about 3 mV of NR at every corner.
-xmfc1 nrc fcr VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmfc2 nrc fcr VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmfcc nrc fcr VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 .ends pd_switches

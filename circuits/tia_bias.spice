@@ -19,10 +19,26 @@ xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=
 xmp2r vr2 vr2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 
 * VCAS divider, 0.46 of vr2 behind 25 kohm
+* Thirteen equal segments, seven above VCAS and six below, drawn interdigitated
+* between two dummies. 6/13 sits 0.4% under the first cut's ratio, about 1.5 mV.
 * The lower leg returns to the footed NR, so power-down cuts it. The ratio of
 * the two legs does not move with the res corner.
-xrct vr2 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=112.7
-xrcb VCAS NR VSSA sky130_fd_pr__res_high_po w=0.69 l=97.3
+xrct1 vr2 rt1 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct2 rt1 rt2 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct3 rt2 rt3 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct4 rt3 rt4 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct5 rt4 rt5 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct6 rt5 rt6 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct7 rt6 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcb1 VCAS rb1 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcb2 rb1 rb2 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcb3 rb2 rb3 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcb4 rb3 rb4 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcb5 rb4 rb5 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcb6 rb5 NR VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+* dummies at the ends of the row
+xrcd1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcd2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
 
 * VCAS current terms
 * IBIAS/5 is sourced into VCAS, so the offset rises with the res corner. Its pfet
@@ -39,21 +55,33 @@ xmnb3 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 xmnb4 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb5 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* decoupling of VCAS and VREP, 0.5 pF each: VCAS settles in about 13 ns at tt
-* (25 kohm), and its resistor noise is cut about fourfold at 50 MHz
-xcc VCAS VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcr VREP VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Bias-line capacitors are MOS, about 7 fF/um2 against MIM's 2, each to the
+* rail of its devices' sources. The lines stay in inversion at every corner:
+* VDDA - VCAS is 1.2 V or more, VDDA - VREP 0.83 V, VSN and VSF 0.70 V at
+* ss_cold, where an lvt gate still holds 94% of its full capacitance.
 
-* sink gate line, 1 pF behind the core's 10 kohm filter
-xcn VSN VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+* VCAS, 0.5 pF to VDDA: noise filter, the divider's 25 kohm cut about
+* fourfold at 50 MHz; VCAS settles in about 13 ns at tt. To VDDA, because
+* the fold node, MP3's source, follows VDDA.
+xcc VDDA VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* follower sink line, 2 pF straight on its diode
+* VREP, 0.5 pF to VDDA: the kick from the copies' gate line at FC, and the
+* mirrors' supply rejection, since their sources are on VDDA
+xcr VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* VSN, 1 pF behind the core's 10 kohm: noise filter of the diode MN4D at
+* 16 MHz, and the hold against VO's kick through the sinks' 40 um of gate
+xcn VSSA VSN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* VSF, 2 pF straight on its diode: noise filter, OUT's kick through MN6 and
+* MN6R on overload, and the neighbour's rail steps. Half of it is MIM drawn
+* over the MOS capacitors above.
 * The diode's own resistance, 0.5 kohm at ff_hot to 5.7 kohm at ss_cold, is
 * the filter. A series resistor would cut more noise but hold OUT's kick for
-* longer than the 50 ns that an overload may take to recover. Two halves,
-* because the MIM generator draws no side longer than 30 um.
-xcsf1 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-xcsf2 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+* longer than the 50 ns that an overload may take to recover. 1 pF in all
+* costs 0.12 pA/rtHz on OUT at ss_cold_rclow and 85 C.
+xcsf VSSA VSF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcsfm VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * reference follower, one finger of MN5 over a quarter of MN6
 * Driven from the trip point, so OUT - OUTR rejects what the supply and
@@ -65,9 +93,10 @@ xcsf2 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xmn5r VDDA VREP OUTR VSSA sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmn6r OUTR VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
-* supply decoupling, about 1 pF behind 50 ohm
+* supply decoupling, about 1 pF behind 50 ohm, MIM drawn over the block's
+* devices
 * The resistor damps the ring of the bond wires with the few pF that a tile
 * holds, which a bare capacitor would only move down in frequency.
 xrdec VDDA vdec sky130_fd_pr__res_generic_po w=1 l=1
-xcdec VSSA vdec VSSA VSSA sky130_fd_pr__nfet_01v8 w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcdec vdec VSSA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ends tia_bias
