@@ -55,19 +55,20 @@ xmnb3 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 xmnb4 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb5 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Bias-line capacitors are MOS, about 7 fF/um2 against MIM's 2, each to the
-* rail of its devices' sources. The lines stay in inversion at every corner:
-* VDDA - VCAS is 1.2 V or more, VDDA - VREP 0.83 V, VSN and VSF 0.70 V at
-* ss_cold, where an lvt gate still holds 94% of its full capacitance.
+* Bias-line capacitors are lvt MOS, about 7 fF/um2 against MIM's 2, each to
+* the rail of its devices' sources. The lines keep them in inversion at every
+* corner: VDDA - VCAS is 1.2 V or more, VDDA - VREP 0.83 V or more, VSN and
+* VSF 0.70 V or more, where the gates hold 88 to 94% of their capacitance at
+* 1.6 V (benches/mos_cap.sp). The ordinary pfet holds 34% at 0.83 V.
 
-* VCAS, 0.5 pF to VDDA: noise filter, the divider's 25 kohm cut about
+* VCAS, 0.45 pF to VDDA: noise filter, the divider's 25 kohm cut about
 * fourfold at 50 MHz; VCAS settles in about 13 ns at tt. To VDDA, because
 * the fold node, MP3's source, follows VDDA.
-xcc VDDA VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xcc VDDA VCAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* VREP, 0.5 pF to VDDA: the kick from the copies' gate line at FC, and the
+* VREP, 0.4 to 0.45 pF to VDDA: the kick from the copies' gate line at FC, and the
 * mirrors' supply rejection, since their sources are on VDDA
-xcr VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xcr VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * VSN, 1 pF behind the core's 10 kohm: noise filter of the diode MN4D at
 * 16 MHz, and the hold against VO's kick through the sinks' 40 um of gate
