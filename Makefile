@@ -84,7 +84,7 @@ crossings: build
 	scripts/crossings.sh doc/runs/crossings.md
 
 netlists: build
-	scripts/netlists.sh doc/runs/netlists_ss_cold.md
+	scripts/netlists.sh doc/runs/netlists_extracted.md
 
 mismatch-ff-cold: build
 	$(SIM) ac --corner ff_cold --samples 30
@@ -121,7 +121,7 @@ layout-png: build/layout/tia_core.gds
 # These targets read the drawn core as it stands and never draw it, because a
 # datasheet run must not rewrite build/layout/tia_core.gds.
 .PHONY: datasheet datasheet-neighbour datasheet-layout datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload \
-	datasheet-noise datasheet-loop datasheet-eye datasheet-wake
+	datasheet-noise datasheet-loop datasheet-eye datasheet-wake datasheet-mos-cap
 
 comma := ,
 empty :=
@@ -158,9 +158,10 @@ DATASHEET_LOOP := loop --corner ss_cold_rclow,tt --at cpd=0.1p,0.5p --samples 0
 DATASHEET_EYE := eye --corner tt,ss_cold_rclow --samples 0
 DATASHEET_WAKE := wake --corner tt --samples 0
 DATASHEET_NEIGHBOUR := neighbour --corner $(DATASHEET_CORNER_LIST) --samples 0
+DATASHEET_MOS_CAP := mos_cap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 
 datasheet: datasheet-levels datasheet-psrr datasheet-linearity datasheet-overload datasheet-noise \
-	datasheet-loop datasheet-eye datasheet-wake datasheet-neighbour model-records
+	datasheet-loop datasheet-eye datasheet-wake datasheet-neighbour datasheet-mos-cap model-records
 
 # Stop when the drawn core is missing
 datasheet-layout:
@@ -308,6 +309,18 @@ datasheet-wake: $(DATASHEET_NEEDS)
 		--column "wake.ready_ns=EN to READY (ns)" --column "wake.settle_error_pct=OUT error at READY (%)" \
 		--column "wake.fc_error_pct=OUT error at FC fall (%)" --column "wake.final_offset_mv=Final offset (mV)" \
 		--plot doc/datasheet/wake.png
+
+# Density of the bias lines' MOS capacitors
+datasheet-mos-cap: $(DATASHEET_NEEDS)
+	mkdir -p doc/runs
+	$(call DATASHEET_SIM_RUN,$(DATASHEET_MOS_CAP))
+	$(DATASHEET_RECORD) doc/runs/datasheet_mos_cap.md --made-by datasheet-mos-cap \
+		--title "Density of the bias lines' MOS capacitors" \
+		--command "signoff sim scripts/datasheet.toml $(DATASHEET_MOS_CAP)" \
+		--note "Gate capacitance at 1 MHz of a 10 x 10 um lvt nfet at 0.70 V (the least level of VSN and VSF) and of a 10 x 10 um lvt pfet at 0.83 V below VDDA (the least of VREP), each also as a share of its value at 1.6 V." \
+		--row tt=tt --row ss_cold=ss_cold --row ss_hot=ss_hot --row ff_cold=ff_cold --row ff_hot=ff_hot \
+		--column "mos_cap.nfet_ff_um2=lvt nfet at 0.70 V (fF/um2)" --column "mos_cap.nfet_ratio_pct=Share of 1.6 V (%)" \
+		--column "mos_cap.pfet_ff_um2=lvt pfet at 0.83 V (fF/um2)" --column "mos_cap.pfet_ratio_pct=Share of 1.6 V (%)"
 
 # Run the model at every corner and its long records
 # PRBS20 and a finer record check the PRBS15 figure that CI holds, and the

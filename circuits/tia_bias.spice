@@ -57,9 +57,10 @@ xmnb5 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 
 * Bias-line capacitors are lvt MOS, about 7 fF/um2 against MIM's 2, each to
 * the rail of its devices' sources. The lines keep them in inversion at every
-* corner: VDDA - VCAS is 1.2 V or more, VDDA - VREP 0.83 V or more, VSN and
-* VSF 0.70 V or more, where the gates hold 88 to 94% of their capacitance at
-* 1.6 V (benches/mos_cap.sp). The ordinary pfet holds 34% at 0.83 V.
+* corner. VSN and VSF sit at 0.70 V or more, where an lvt nfet holds 92% of
+* its capacitance at 1.6 V. VDDA - VREP is 0.83 V or more, where an lvt pfet
+* holds 70% (ss_cold) to 94%, and VDDA - VCAS is 1.2 V or more. An ordinary
+* pfet holds a third at 0.83 V.
 
 * VCAS, 0.45 pF to VDDA: noise filter, the divider's 25 kohm cut about
 * fourfold at 50 MHz; VCAS settles in about 13 ns at tt. To VDDA, because
