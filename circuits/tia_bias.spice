@@ -63,7 +63,7 @@ xmnb5 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 * pfet holds a third at 0.83 V.
 
 * VCAS, 0.45 pF to VDDA: noise filter, the divider's 25 kohm cut about
-* fourfold at 50 MHz; VCAS settles in about 13 ns at tt. To VDDA, because
+* fourfold at 50 MHz; VCAS settles in about 11 ns at tt. To VDDA, because
 * the fold node, MP3's source, follows VDDA.
 xcc VDDA VCAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 

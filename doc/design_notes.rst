@@ -737,3 +737,60 @@ real figure: the sequencer draws about 4.5 nA from VCCD at ff_hot, not the
 draws 0.64 nA in ngspice against about 18 nA in its Liberty view, and the
 kit's cell netlists carry no junction areas, so their junction leakage is
 missing.
+
+Third cut: area plan
+--------------------
+
+As netlisted for the third cut, tia_bias held 2,047 um2 of MIM and
+pd_switches four full copies of the VCAS divider. The plan below gives each
+bias line the capacitance that its job needs, as lvt MOS capacitors to the
+rail of its devices' sources, with the MIM that remains drawn over devices.
+
+========  =============  ==========================================================
+Line      Capacitance    Set by
+========  =============  ==========================================================
+VCAS      0.45 pF, MOS   Divider noise at 50 MHz, settling in 11 ns at tt
+VREP      0.4 pF, MOS    The copies' gate line switched onto it at FC, mirror PSRR
+VSN       1.1 pF, MOS    MN4D's noise behind the core's 10 kohm, VO's kick
+VSF       2 pF, MOS      OUT's kick on overload, noise on OUT (1 pF in all costs
+          and MIM        0.12 pA/rtHz at ss_cold_rclow and 85 C), the neighbour
+VDDA      1 pF MIM       Damping of the bond wires' ring, behind 50 ohm
+========  =============  ==========================================================
+
+Ordinary pfets were tried first on VREP and VCAS. At 0.83 V below VDDA, the
+least that VREP sits at, a pfet_01v8 holds a third of its capacitance at
+ss_cold (2.1 fF/um2), because its threshold is near 0.8 V there. The lvt pfet
+holds 70% at the same voltage and 83% at 0.91 V, where VREP sits at ss_cold.
+The lvt nfet on VSN and VSF holds 92% at 0.70 V at every corner
+(doc/runs/datasheet_mos_cap.md).
+
+The VCAS copy is two units of the second replica and one divider of half the
+length, 12 kohm beside the divider's 25 kohm, instead of four full dividers.
+The VSN and VSF copies are four units each instead of eight. At ss_cold the
+fold and follower mirrors give 15 and 7 uA, so VSF would take about 190 ns to
+charge alone and takes about 40 ns with four units. With four units OUT was
+1.78% off when FC fell at ss_cold and 0.075% off at READY, against 1.69 and
+0.21% at ss_hot with eight (``signoff sim signoff/hemlock.toml wake --corner
+ss_cold,ss_hot --samples 0``). The copies' current at FC halves, and the
+neighbour bench at ff_hot read 0.131 uA through the reference receiver and
+1.12 uA raw, against 0.166 and 1.65 uA with eight units.
+
+The estimate below sums the bounding boxes of each block's devices, each
+generated alone by the kit's generators (doc/runs/area_estimate.md, made by
+``make area-estimate``). Wiring and spacing are taken as a third on top of the
+devices, and a MIM drawn over devices adds nothing.
+
+===========  ==========  =========  ========  =================
+Block        Devices     Resistors  MIM       Estimate
+===========  ==========  =========  ========  =================
+tia_core     291         56         269       2,031 (drawn)
+tia_bias     667         216        1,042     1,180
+pd_switches  466         512        0         1,300
+Channel                                       4,510
+===========  ==========  =========  ========  =================
+
+The channel misses the 4,000 um2 goal by about 500 um2 on this estimate. The
+drawn core holds 616 um2 of devices in 2,031 um2, because its MIMs sit beside
+the devices and its rows were spaced for the fold node's wiring. A core redrawn
+with its MIMs over its devices at the same third for wiring would take about
+800 um2 and bring the channel to about 3,300 um2.
