@@ -83,7 +83,9 @@ xcn VSSA VSN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 p
 * longer than the 50 ns that an overload may take to recover. 1 pF in all
 * costs 0.12 pA/rtHz on OUT at ss_cold_rclow and 85 C.
 xcsf VSSA VSF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcsfm VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* Drawn as two halves of 11.6 x 19 um, to fit the block's height
+xcsfm1 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=11.6 l=19
+xcsfm2 VSF VSSA sky130_fd_pr__cap_mim_m3_1 w=11.6 l=19
 
 * reference follower, one finger of MN5 over a quarter of MN6
 * Driven from the trip point, so OUT - OUTR rejects what the supply and
@@ -100,5 +102,7 @@ xmn6r OUTR VSF VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2.3
 * The resistor damps the ring of the bond wires with the few pF that a tile
 * holds, which a bare capacitor would only move down in frequency.
 xrdec VDDA vdec sky130_fd_pr__res_generic_po w=1 l=1
-xcdec vdec VSSA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Two halves of 13.2 x 19 um
+xcdec1 vdec VSSA sky130_fd_pr__cap_mim_m3_1 w=13.2 l=19
+xcdec2 vdec VSSA sky130_fd_pr__cap_mim_m3_1 w=13.2 l=19
 .ends tia_bias
