@@ -794,3 +794,38 @@ drawn core holds 616 um2 of devices in 2,031 um2, because its MIMs sit beside
 the devices and its rows were spaced for the fold node's wiring. A core redrawn
 with its MIMs over its devices at the same third for wiring would take about
 800 um2 and bring the channel to about 3,300 um2.
+
+Drawing tia_bias
+----------------
+
+Each failure below was met while drawing layout/tia_bias.tcl and cleared
+before the block's sign-off (``signoff run signoff/tia_bias.toml``) passed.
+
+* The MIMs were first placed 0.6 um apart. The kit keeps a MIM's top plate
+  1.34 um from any metal3 it does not sit on (capm.11), so the neighbouring
+  bottom plate failed. The MIMs now abut, their VSSA bottom plates merge, and
+  each top plate's via landing keeps 1.4 um below the plate, which cost the
+  block 0.8 um of height.
+* Whole MIMs of 21 and 22.4 um (21.4 and 22.8 um with their plates) did not
+  fit the block's height with that margin. Each is drawn as two halves of
+  equal area, 11.6 by 19 um for VSF and 13.2 by 19 um for the decoupling, and
+  the netlist lists the halves.
+* The gate-contact poly of the IBIAS diode row came 0.115 um from that of the
+  replica row below it, against 0.21 um (poly.2). The rows moved 0.15 um
+  apart.
+* A via on the second replica's drain sat 0.12 um from the VSND strap
+  (met2.2), and its pad left a 0.13 um notch in metal1 (met1.2). The via now
+  lands on the device's gate bar, the same net in a diode.
+* The res_generic_po generator refuses a length of 1 um and silently draws
+  1.65 um, about 80 instead of 48 ohm, which LVS does not catch. The script
+  passes ``lmin 1`` to the generator, and Magic extracts w=1 l=1.
+* Port labels placed on vias or tap contacts were moved by Magic onto the via
+  layers, which are not metal. They now sit on plain metal1.
+* The follower mirror has one finger, so in the common-centroid PMOS row it
+  cannot share a drain with itself. It takes the east end of the row, one
+  finger and a half east of the centre, and the east dummy has gate, source
+  and drain on VSF. A centred single finger would need a diffusion break or
+  a second finger.
+* The MOS capacitors on VREP and VCAS were first drawn as pfet_01v8, before
+  the lvt choice (design note "Third cut: area plan"). The lvt devices share
+  the PMOS row's n-well and pass both DRC decks.
