@@ -751,7 +751,8 @@ Line      Capacitance    Set by
 ========  =============  ==========================================================
 VCAS      0.45 pF, MOS   Divider noise at 50 MHz, settling in 11 ns at tt
 VREP      0.4 pF, MOS    The copies' gate line switched onto it at FC, mirror PSRR
-VSN       1.1 pF, MOS    MN4D's noise behind the core's 10 kohm, VO's kick
+VSN       0.9 pF, MOS    MN4D's noise behind the core's 10 kohm, VO's kick,
+                         loop phase at the slow crossing
 VSF       2 pF, MOS      OUT's kick on overload, noise on OUT (1 pF in all costs
           and MIM        0.12 pA/rtHz at ss_cold_rclow and 85 C), the neighbour
 VDDA      1 pF MIM       Damping of the bond wires' ring, behind 50 ohm
@@ -768,7 +769,15 @@ The VCAS copy is two units of the second replica and one divider of half the
 length, 12 kohm beside the divider's 25 kohm, instead of four full dividers.
 The VSN and VSF copies are four units each instead of eight. At ss_cold the
 fold and follower mirrors give 15 and 7 uA, so VSF would take about 190 ns to
-charge alone and takes about 40 ns with four units. With four units OUT was
+charge alone and takes about 40 ns with four units. VSN's capacitance moves the loop's phase margin at ss_cold_rclow with
+0.1 pF: 54.52 deg with 0.8 pF of MIM, 54.27 with 1.04 pF and 54.03 with
+1.35 pF, because VO's swing reaches the sinks' gates through their Cgd less
+on a larger capacitor, and the loop loses that local feedback. The lvt
+capacitor of 160 um2 (1.15 pF) had cost 0.2 deg, so VSN now has 128 um2, about
+0.92 pF, for 54.26 deg and 2.58 pA/rtHz at 85 C (one-off runs with the other
+blocks schematic).
+
+With four units OUT was
 1.78% off when FC fell at ss_cold and 0.075% off at READY, against 1.69 and
 0.21% at ss_hot with eight (``signoff sim signoff/hemlock.toml wake --corner
 ss_cold,ss_hot --samples 0``). The copies' current at FC halves, and the

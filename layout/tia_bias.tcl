@@ -13,7 +13,7 @@ array set dev {
     mnb   {nfet_01v8        2     2    5}
     xcc   {pfet_01v8_lvt    8     4    2}
     xcr   {pfet_01v8_lvt    8     4    2}
-    xcn   {nfet_01v8_lvt    10    4    4}
+    xcn   {nfet_01v8_lvt    8     4    4}
     xcsf  {nfet_01v8_lvt    10    4    4}
     rdiv  {res_high_po_0p69 0.69  16.15 15}
     xrdec {res_generic_po   1     1    1}
