@@ -72,7 +72,7 @@ xcc VDDA VCAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.6
 xcr VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * VSN, 0.9 pF behind the core's 10 kohm: noise filter of the diode MN4D at
-* 19 MHz, and the hold against VO's kick through the sinks' 40 um of gate
+* 17 MHz, and the hold against VO's kick through the sinks' 40 um of gate
 * More costs loop phase at the slow crossing, because VO's swing reaches the
 * sinks' gates through their Cgd less: 1.35 pF cost 0.2 deg against 1 pF.
 xcn VSSA VSN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
