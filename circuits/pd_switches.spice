@@ -14,11 +14,13 @@ xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 * over tens of ns. A follower first lifts ENR within a few ns to the gate
 * voltage of a diode at low density, so that the ramp starts near the
 * footers' threshold at every corner.
-* About 0.6 Mohm into the footers' gates and xccr rise a few mV per ns above
-* the threshold, so the current takes about 70 ns at ff_hot. 800 um left the
-* ramp short of the finisher when FC fell at fs, 85 C and high res.
-xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=640
-xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 0.3 Mohm into the footers' gates and xccr rise a few mV per ns above
+* the threshold, so the current takes about 70 ns at ff_hot. 800 um with a
+* 4 um capacitor left the ramp short of the finisher when FC fell at fs,
+* 85 C and high res. The capacitor is large for its resistor, because
+* 0.35 um res_high_po takes 0.83 um of pitch and MOS gate is cheaper.
+xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=320
+xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * pedestal, about 3 uA into 16 um, a fraction of a uA per um, so the footers
 * start at about 1% of their current at ff_hot
 xrp ena vped VSSA sky130_fd_pr__res_high_po w=0.35 l=300
