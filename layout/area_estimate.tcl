@@ -2,7 +2,7 @@
 
 # Places every device of a block's netlist from the kit's generators, one at a
 # time, and sums their bounding boxes. Run by make area-estimate for tia_core,
-# tia_bias and pd_switches; the drawn core gives the factor for wiring.
+# tia_bias and pd_switches.
 
 proc footprint {model w l nf} {
     box values 0 0 0 0
@@ -19,7 +19,14 @@ proc footprint {model w l nf} {
     select cell r
     lassign [box values] x0 y0 x1 y1
     delete
-    expr {($x1 - $x0) * ($y1 - $y0) / 40000.0}
+    set area [expr {($x1 - $x0) * ($y1 - $y0) / 40000.0}]
+
+    # A poly resistor's box is its poly alone, but its implant keeps the next
+    # one 0.48 um away, so count it at its pitch
+    if {[string match *res_* $model]} {
+        set area [expr {$area * ($w + 0.48) / $w}]
+    }
+    return $area
 }
 
 drc off
