@@ -158,7 +158,8 @@ xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * settles VCAS in 13 ns once vr2 is there, but the ramp leaves it only tens of
 * ns at the slow corners; the copy's 12 kohm beside the divider's 25 kohm
 * takes that to 4 ns, and what it leaves decays through the divider after
-* FC. Its segments are half those of the divider, in the same order and
+* FC. Its segments have half the resistance of the divider's, 7.01 and
+* 7.085 um for the segments' fixed end resistance, in the same order and
 * between dummies. The copy's IBIAS/5 mirror has its own gate line, so that
 * ibpc carries twice the current of ibp and settles as fast. The
 * fold-tracking sinks take their gate from the VSN copy's diode, which is off
@@ -168,21 +169,21 @@ xmnrc1 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763
 xmnrc2 vr2c vr2c nrc VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=0.763 pd=5.84 ps=5.84
 xmprc1 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 xmprc2 vr2c vr2c VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
-xrctc1 vr2c ctc1 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrctc2 ctc1 ctc2 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrctc3 ctc2 ctc3 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrctc4 ctc3 ctc4 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrctc5 ctc4 ctc5 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrctc6 ctc5 ctc6 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrctc7 ctc6 vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcbc1 vcasc cbc1 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcbc2 cbc1 cbc2 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcbc3 cbc2 cbc3 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcbc4 cbc3 cbc4 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcbc5 cbc4 cbc5 VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcbc6 cbc5 nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcdc1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
-xrcdc2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=8.075
+xrctc1 vr2c ctc1 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrctc2 ctc1 ctc2 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrctc3 ctc2 ctc3 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrctc4 ctc3 ctc4 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrctc5 ctc4 ctc5 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrctc6 ctc5 ctc6 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrctc7 ctc6 vcasc VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrcbc1 vcasc cbc1 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.085
+xrcbc2 cbc1 cbc2 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.085
+xrcbc3 cbc2 cbc3 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.085
+xrcbc4 cbc3 cbc4 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.085
+xrcbc5 cbc4 cbc5 VSSA sky130_fd_pr__res_high_po w=0.69 l=7.085
+xrcbc6 cbc5 nrc VSSA sky130_fd_pr__res_high_po w=0.69 l=7.085
+xrcdc1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
+xrcdc2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=7.01
 xmngc1 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmngc2 vcasc gdc nrc VSSA sky130_fd_pr__nfet_01v8 w=1 l=8.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnqc1 ibpc IBN nrc VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

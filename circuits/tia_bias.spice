@@ -19,26 +19,30 @@ xmn2r vr2 vr2 NR VSSA sky130_fd_pr__nfet_01v8_lvt w=2.63 l=0.2 nf=1 ad=0.763 as=
 xmp2r vr2 vr2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=10.3 l=0.15 nf=2 ad=1.494 as=2.987 pd=10.88 ps=21.76
 
 * VCAS divider, 0.46 of vr2 behind 25 kohm
-* Thirteen equal segments, seven above VCAS and six below, drawn interdigitated
-* between two dummies. 6/13 sits 0.4% under the first cut's ratio, about 1.5 mV.
+* Thirteen segments, seven above VCAS and six below, drawn interdigitated
+* between two dummies. Each segment's two ends add about 0.53 kohm that does
+* not scale with its length, so the legs' segments are 15.14 and 15.29 um,
+* which keeps both legs at the resistance of 112.7 and 97.3 um in one piece.
+* Equal segments at 6/13 put VCAS 1.5 mV low at ff_hot and cost MP3 a third
+* of its headroom margin under mismatch at fs_hot_rchigh.
 * The lower leg returns to the footed NR, so power-down cuts it. The ratio of
 * the two legs does not move with the res corner.
-xrct1 vr2 rt1 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrct2 rt1 rt2 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrct3 rt2 rt3 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrct4 rt3 rt4 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrct5 rt4 rt5 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrct6 rt5 rt6 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrct7 rt6 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcb1 VCAS rb1 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcb2 rb1 rb2 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcb3 rb2 rb3 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcb4 rb3 rb4 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcb5 rb4 rb5 VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcb6 rb5 NR VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrct1 vr2 rt1 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrct2 rt1 rt2 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrct3 rt2 rt3 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrct4 rt3 rt4 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrct5 rt4 rt5 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrct6 rt5 rt6 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrct7 rt6 VCAS VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrcb1 VCAS rb1 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.29
+xrcb2 rb1 rb2 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.29
+xrcb3 rb2 rb3 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.29
+xrcb4 rb3 rb4 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.29
+xrcb5 rb4 rb5 VSSA sky130_fd_pr__res_high_po w=0.69 l=15.29
+xrcb6 rb5 NR VSSA sky130_fd_pr__res_high_po w=0.69 l=15.29
 * dummies at the ends of the row
-xrcd1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
-xrcd2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=16.15
+xrcd1 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
+xrcd2 VSSA VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=15.14
 
 * VCAS current terms
 * IBIAS/5 is sourced into VCAS, so the offset rises with the res corner. Its pfet
@@ -57,7 +61,7 @@ xmnb5 IBN IBN NR VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 
 * Bias-line capacitors are lvt MOS, about 7 fF/um2 against MIM's 2, each to
 * the rail of its devices' sources. The lines keep them in inversion at every
-* corner. VSN and VSF sit at 0.70 V or more, where an lvt nfet holds 92% of
+* corner. VSN and VSF sit at 0.69 V or more, where an lvt nfet holds 92% of
 * its capacitance at 1.6 V. VDDA - VREP is 0.83 V or more, where an lvt pfet
 * holds 70% (ss_cold) to 94%, and VDDA - VCAS is 1.2 V or more. An ordinary
 * pfet holds a third at 0.83 V.

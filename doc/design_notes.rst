@@ -766,7 +766,11 @@ The lvt nfet on VSN and VSF holds 92% at 0.70 V at every corner
 (doc/runs/datasheet_mos_cap.md).
 
 The VCAS copy is two units of the second replica and one divider of half the
-length, 12 kohm beside the divider's 25 kohm, instead of four full dividers.
+resistance, 12 kohm beside the divider's 25 kohm, instead of four full
+dividers. A res_high_po segment carries about 0.53 kohm at its ends, which
+does not scale with its length, so the divider's legs are drawn in segments
+of 15.14 and 15.29 um and the copy's in 7.01 and 7.085 um (fourteenth table
+of the design review).
 The VSN and VSF copies are four units each instead of eight. At ss_cold the
 fold and follower mirrors give 15 and 7 uA, so VSF would take about 190 ns to
 charge alone and takes about 40 ns with four units. VSN's capacitance moves the loop's phase margin at ss_cold_rclow with

@@ -950,3 +950,90 @@ by the reviewer: the neighbour bench under mismatch or at fs_hot_rchigh, VCCD
 and VSSD through bond wires of their own, extracted bias and switch blocks, a
 tile of four with drawn rails, EN glitches shorter than a clock cycle, and the
 noise, supply-rejection, eye and loop rows after the change.
+
+Fourteenth review: the area plan
+--------------------------------
+
+The area plan of the third cut (lvt MOS capacitors on the bias lines with MIM
+over them, the VCAS copy at two units with a divider of half the resistance,
+the VSN and VSF copies at four units, the divider in thirteen segments) was
+given to one reviewer who had no part in it, with the specification and the
+changed plan, before the two blocks were drawn. The reviewer ran ``signoff
+sim`` in a private copy against a copy of commit 8ec155c, on the extracted
+core with the other blocks schematic, with decks of its own for VCAS at FC's
+fall, a wake cut short, an EN glitch and the capacitors' bias ("review run").
+The reviewer's brief omitted the project's style text, which matters only for
+text that it wrote; its report was rewritten here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The VCAS copy did not hold VCAS within about 1 mV when FC fell: 2.1 to
+       4.9 mV off in the wake transient (0.3 to 4.2 mV before), 1.4 to
+       2.4 mV with FC held high. Each res_high_po segment carries about
+       0.53 kohm at its ends that does not halve with its length, so the
+       copy's 8.075 um segments had 0.532 of a 16.15 um segment's resistance
+       and its doubled current terms overshot.
+     - stated job not done; rows unaffected, VCAS within 0.86 mV at READY
+     - The copy's segments are 7.01 and 7.085 um, half the resistance of the
+       divider's segments at every corner.
+     - ``wake_fc_settling``, ``wake_settling``
+   * - 2
+     - MP3's headroom with 20 uA under mismatch at fs_hot_rchigh fell from
+       54.41 to 53.12 mV (limit 50 mV), because the divider's equal segments
+       set 6/13 and, with their end resistance, about 6% more resistance than
+       the legs they replace. VCAS at ff_hot fell 1.5 mV.
+     - margin a third smaller
+     - The legs' segments are 15.14 and 15.29 um, so each leg has its first
+       resistance. VCAS is within 0.1 mV of commit 8ec155c at tt, ss_cold and
+       ff_hot, and the row reads 55.13 mV (``signoff sim
+       signoff/hemlock_schematic.toml headroom --corner fs_hot_rchigh
+       --samples 30``).
+     - ``mp3_headroom_20u_mismatch`` in signoff/hemlock_schematic.toml
+   * - 3
+     - Overload recovery at the fast corners slowed from 24.2 to 28.5 ns
+       (ff_cold) and 26.8 to 31.0 ns (ff_hot); the worst corner moved from
+       39.2 to 38.2 ns.
+     - margin at the fast corners only
+     - None. The worst case, which the row judges, is unchanged or better.
+       The reviewer's guess, not proven, is VSN's capacitor, which no longer
+       shrinks at the low cap corner as a MIM does. VSN has since dropped to
+       0.9 pF for the loop's phase margin.
+     - ``overload_recovery``
+   * - 4
+     - OUT's error at FC's fall under mismatch at ss_cold (10 samples): worst
+       sample 4.10% against 3.63% before, mean 1.80 against 2.06%.
+     - not a row
+     - None. The 5% row is judged at each corner without mismatch, and the
+       spread is unchanged (standard deviation 1.09 against 1.10%).
+     - ``wake_fc_settling``
+   * - 5
+     - The comment gave VSN and VSF as 0.70 V or more, but VSF is 0.696 V at
+       ss_cold and 0.663 V at sf_cold. The lvt nfet still holds 88 to 90% of
+       its capacitance at 0.60 V.
+     - text
+     - The comment says 0.69 V.
+     - benches/mos_cap.sp
+
+Checked and found sound by the same reviewer, before and after the change:
+bandwidth (216.67 and 216.27 MHz at ss_cold), transimpedance, phase margin
+(54.28 and 54.07 deg at ss_cold_rclow), noise on OUT and on OUT - OUTR,
+supply rejection of OUT - OUTR (11.52 and 11.15 nA/mV at 1 MHz, better at
+10 and 100 MHz), power (3.5002 mW at tt), power-down current (0.527 uA at
+ff_hot), start-up, the wake at six corners and three crossings (error at
+READY at most 0.21%), the wake under mismatch at ss_cold (10 samples), a
+second wake 50 and 100 ns after power-down, an EN glitch of 40 ns, the
+neighbour bench at ff_hot and ss_cold (0.131 uA through the reference
+receiver at ff_hot, against 0.209), and the capacitors' terminals (no
+junction on a bias line, 0 V across every MOS capacitor in power-down). Not
+checked: the capacitors' gate leakage, which the kit's models leave out
+(igcmod and igbmod are 0); a wake during a fast supply ramp; the eye, charge
+and model benches; the neighbour bench at other corners; mismatch at
+sf_cold; and any layout, since neither block was drawn yet.

@@ -1,7 +1,7 @@
 # hemlock-pixel bias layout
 
 # Device table: generator, finger width or resistor width, length, fingers
-# (rdiv: resistors in the row; MIMs: width, length, copies). Sizes follow
+# (rtop, rbot: the divider's segments; MIMs: width, length, copies). Sizes follow
 # circuits/tia_bias.spice.
 array set dev {
     prow  {pfet_01v8        5.15  0.15 11}
@@ -15,7 +15,8 @@ array set dev {
     xcr   {pfet_01v8_lvt    8     4    2}
     xcn   {nfet_01v8_lvt    8     4    4}
     xcsf  {nfet_01v8_lvt    10    4    4}
-    rdiv  {res_high_po_0p69 0.69  16.15 15}
+    rtop  {res_high_po_0p69 0.69  15.14 1}
+    rbot  {res_high_po_0p69 0.69  15.29 1}
     xrdec {res_generic_po   1     1    1}
     xcdec {cap_mim_m3_1     13.2  19   2}
     xcsfm {cap_mim_m3_1     11.6  19   2}
@@ -84,18 +85,28 @@ set pcap_y 17.29
 set row2_y 17.0
 
 # Divider along the west edge, full height
-lassign $dev(rdiv) rtype rw rl rn
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__$rtype rdiv w $rw l $rl nx $rn guard 0
+# One cell a segment, because the two legs' segments differ in length. The
+# segments' end resistance does not scale with length, so equal segments
+# would move the ratio off 6/13 of the legs' design values.
 set div_x 9.43
 set div_y [expr {$ring_hi / 2.0}]
-centre rdiv $div_x $div_y
 set div_pitch 1.17
 proc place {p} { global div_x div_pitch; expr {$div_x + ($p - 7) * $div_pitch} }
-set head_lo [expr {$div_y - 10.125}]
-set head_hi [expr {$div_y - 8.02}]
-set headt_lo [expr {$div_y + 8.02}]
-set headt_hi [expr {$div_y + 10.125}]
+foreach p {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
+    set key [expr {$p in $bottom_leg ? "rbot" : "rtop"}]
+    lassign $dev($key) rtype rw rl
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$rtype rdiv$p w $rw l $rl guard 0
+    centre rdiv$p [place $p] $div_y
+}
+
+# Head spans that both segment lengths share
+set half_long [expr {[lindex $dev(rbot) 2] / 2.0}]
+set half_short [expr {[lindex $dev(rtop) 2] / 2.0}]
+set head_lo [expr {$div_y - $half_short - 2.05}]
+set head_hi [expr {$div_y - $half_long + 0.055}]
+set headt_lo [expr {$div_y + $half_long - 0.055}]
+set headt_hi [expr {$div_y + $half_short + 2.05}]
 
 # Decoupling resistor between the divider and XCN
 lassign $dev(xrdec) dtype dw dl
@@ -134,10 +145,10 @@ foreach p {0 14} {
 }
 
 # Divider jumpers on metal2, top leg on one lane and bottom leg on another
-set lane_tb 1.45
-set lane_bb 2.3
-set lane_tt 20.9
-set lane_bt 20.1
+set lane_tb [expr {$head_lo + 0.4}]
+set lane_bb [expr {$head_hi - 0.4}]
+set lane_tt [expr {$headt_hi - 0.4}]
+set lane_bt [expr {$headt_lo + 0.4}]
 proc jumper {p0 p1 y} {
     via1 [place $p0] $y v
     via1 [place $p1] $y v
