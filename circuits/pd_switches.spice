@@ -20,7 +20,7 @@ xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 * 85 C and high res. The capacitor is large for its resistor, because
 * 0.35 um res_high_po takes 0.83 um of pitch and MOS gate is cheaper.
 xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=320
-xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.5 l=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * pedestal, about 3 uA into 16 um, a fraction of a uA per um, so the footers
 * start at about 1% of their current at ff_hot
 xrp ena vped VSSA sky130_fd_pr__res_high_po w=0.35 l=300
