@@ -788,6 +788,17 @@ ss_cold,ss_hot --samples 0``). The copies' current at FC halves, and the
 neighbour bench at ff_hot read 0.131 uA through the reference receiver and
 1.12 uA raw, against 0.166 and 1.65 uA with eight units.
 
+The footer ramp's resistor was 640 um of 0.35 um res_high_po, which the
+generator draws at a pitch of 0.83 um, about 530 um2. It is now 320 um, with
+its MOS capacitor grown from 4 by 4 um to hold the ramp's shape. With 7.5 by
+7.5 um the ramp ended late at the slow corners and OUT was 0.45% off at READY
+at ss_hot (0.21% before). An lvt capacitor of 6 by 6 um gave 0.17% there,
+but the neighbour's largest current change within 1 ns grew to 0.50 mA at
+ff_cold. The capacitor is 6.5 by 6.5 um: 0.25% at READY at ss_hot, and
+0.146 uA through the reference receiver and 0.42 mA within 1 ns at ff_cold
+(``signoff sim signoff/hemlock.toml wake --corner ss_hot`` and ``neighbour
+--corner ff_cold``, tia_core and tia_bias extracted).
+
 The estimate below sums the bounding boxes of each block's devices, each
 generated alone by the kit's generators (doc/runs/area_estimate.md, made by
 ``make area-estimate``). Wiring and spacing are taken as a third on top of the
