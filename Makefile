@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 # Build what the benches read, the drawn core included
 build: $(VENV)/ready build/eye/prbs7.inc build/wake_sequencer.vvp build/wake_sequencer_cells.spice \
-	build/layout/tia_core.gds build/layout/tia_bias.gds build/schematic/tia_core.spice
+	build/layout/tia_core.gds build/layout/tia_bias.gds build/layout/pd_switches.gds build/schematic/tia_core.spice
 
 # Give the schematic sign-off's core its estimated wire loads
 build/schematic/tia_core.spice: circuits/tia_core.spice circuits/tia_core_wire_loads.spice
@@ -97,13 +97,16 @@ mismatch-ff-cold: build
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-layout: build/layout/tia_core.gds build/layout/tia_bias.gds
+layout: build/layout/tia_core.gds build/layout/tia_bias.gds build/layout/pd_switches.gds
 
 build/layout/tia_core.gds: layout/tia_core.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
 
 build/layout/tia_bias.gds: layout/tia_bias.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_bias.tcl
+
+build/layout/pd_switches.gds: layout/pd_switches.tcl layout/draw.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pd_switches.tcl
 
 # Estimate the blocks' areas from the kit generators' device boxes
 area-estimate:
@@ -117,9 +120,10 @@ area-estimate:
 	  echo; echo "| Block | Transistors and MOS capacitors | Resistors | MIM |"; echo "|---|---|---|---|"; \
 	  awk '/^area / { printf "| %s | %s | %s | %s |\n", $$2, $$4, $$6, $$8 }' build/area/magic.log; } > doc/runs/area_estimate.md
 
-layout-png: build/layout/tia_core.gds build/layout/tia_bias.gds
+layout-png: build/layout/tia_core.gds build/layout/tia_bias.gds build/layout/pd_switches.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/tia_core.gds doc/tia_core_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/tia_bias.gds doc/tia_bias_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pd_switches.gds doc/pd_switches_layout.png
 
 # Datasheet benches and plots, outside CI
 # These targets read the drawn core as it stands and never draw it, because a
