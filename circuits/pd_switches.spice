@@ -5,8 +5,13 @@
 * slowed EN_A and FC
 * The kit buffers' edges take 0.1 ns. Through these RCs the gates below are
 * charged out of the rails over about 1 ns instead.
-xrea EN_A ena VSSA sky130_fd_pr__res_high_po w=0.35 l=20
-xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
+* Every resistor of this block is netlisted in the segments that are drawn.
+* Each segment's ends add about 0.96 kohm that its length does not set, so
+* the segments are cut to keep each resistor's first value.
+xrea1 EN_A rea1 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.52
+xrea2 rea1 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=9.52
+xrfc1 FC rfc1 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.52
+xrfc2 rfc1 fci VSSA sky130_fd_pr__res_high_po w=0.35 l=9.52
 
 * ramped enable for the footers
 * Milliamps switched within a few ns ring the shared rails' inductance, so
@@ -14,16 +19,72 @@ xrfc FC fci VSSA sky130_fd_pr__res_high_po w=0.35 l=20
 * over tens of ns. A follower first lifts ENR within a few ns to the gate
 * voltage of a diode at low density, so that the ramp starts near the
 * footers' threshold at every corner.
-* About 0.3 Mohm into the footers' gates and xccr rise a few mV per ns above
+* 0.32 Mohm into the footers' gates and xccr rise a few mV per ns above
 * the threshold, so the current takes about 70 ns at ff_hot. 800 um with a
 * 4 um capacitor left the ramp short of the finisher when FC fell at fs,
 * 85 C and high res. The capacitor is large for its resistor, because
 * 0.35 um res_high_po takes 0.83 um of pitch and MOS gate is cheaper.
-xrr ena ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=320
+xrr1 ena rr1 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr2 rr1 rr2 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr3 rr2 rr3 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr4 rr3 rr4 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr5 rr4 rr5 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr6 rr5 rr6 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr7 rr6 rr7 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr8 rr7 rr8 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr9 rr8 rr9 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr10 rr9 rr10 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr11 rr10 rr11 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr12 rr11 rr12 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr13 rr12 rr13 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr14 rr13 rr14 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr15 rr14 rr15 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr16 rr15 rr16 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr17 rr16 rr17 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr18 rr17 rr18 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr19 rr18 rr19 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr20 rr19 rr20 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr21 rr20 rr21 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr22 rr21 rr22 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr23 rr22 rr23 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr24 rr23 rr24 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr25 rr24 rr25 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr26 rr25 rr26 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr27 rr26 rr27 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr28 rr27 rr28 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr29 rr28 rr29 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
+xrr30 rr29 ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
 xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.5 l=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * pedestal, about 3 uA into 16 um, a fraction of a uA per um, so the footers
 * start at about 1% of their current at ff_hot
-xrp ena vped VSSA sky130_fd_pr__res_high_po w=0.35 l=300
+xrp1 ena rp1 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp2 rp1 rp2 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp3 rp2 rp3 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp4 rp3 rp4 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp5 rp4 rp5 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp6 rp5 rp6 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp7 rp6 rp7 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp8 rp7 rp8 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp9 rp8 rp9 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp10 rp9 rp10 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp11 rp10 rp11 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp12 rp11 rp12 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp13 rp12 rp13 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp14 rp13 rp14 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp15 rp14 rp15 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp16 rp15 rp16 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp17 rp16 rp17 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp18 rp17 rp18 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp19 rp18 rp19 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp20 rp19 rp20 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp21 rp20 rp21 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp22 rp21 rp22 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp23 rp22 rp23 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp24 rp23 rp24 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp25 rp24 rp25 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp26 rp25 rp26 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp27 rp26 rp27 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
+xrp28 rp27 vped VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78
 xmpl vped vped vpd VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpn vpd vpd VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
 xmpf ena vped ENR VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,7 +177,16 @@ xmtn VREP fce gsx VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xmtp VREP fcb gsx VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gsn behind about 90 kohm and 0.2 pF, so that the copies follow VREP's fall at
 * wake over about 25 ns instead of lifting VSN within a few ns
-xrgs gsx gsn VSSA sky130_fd_pr__res_high_po w=0.35 l=100
+xrgs1 gsx rgs1 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs2 rgs1 rgs2 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs3 rgs2 rgs3 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs4 rgs3 rgs4 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs5 rgs4 rgs5 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs6 rgs5 rgs6 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs7 rgs6 rgs7 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs8 rgs7 rgs8 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs9 rgs8 rgs9 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
+xrgs10 rgs9 gsn VSSA sky130_fd_pr__res_high_po w=0.35 l=9.13
 xcgs VDDA gsn VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gsn at VDDA in power-down, also after a wake cut short
 xmpgc gsn ENC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

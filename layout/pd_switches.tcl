@@ -21,11 +21,11 @@ array set dev {
     cgs   {pfet_01v8_lvt    4    4.0   1}
     rtop  {res_high_po_0p69 0.69 7.01  1}
     rbot  {res_high_po_0p69 0.69 7.085 1}
-    rgs   {res_high_po_0p35 0.35 10.0  10}
-    rea   {res_high_po_0p35 0.35 10.0  2}
-    rfc   {res_high_po_0p35 0.35 10.0  2}
-    rp    {res_high_po_0p35 0.35 10.71 28}
-    rr    {res_high_po_0p35 0.35 10.67 30}
+    rgs   {res_high_po_0p35 0.35 9.13  10}
+    rea   {res_high_po_0p35 0.35 9.52  2}
+    rfc   {res_high_po_0p35 0.35 9.52  2}
+    rp    {res_high_po_0p35 0.35 9.78  28}
+    rr    {res_high_po_0p35 0.35 9.73  30}
     xmsnd {nfet_01v8        1    0.15  1}
     xmsn  {nfet_01v8        2    0.15  1}
     xmdg  {nfet_01v8        2    0.15  1}
@@ -83,8 +83,7 @@ array set dev {
 # mprc, mngc and mnqc (their pairs), mpc (xmpmc1..4 on its west half,
 # xmpfc1..4 on its east half) and mpdc (xmpdc1..2 and xmpsc1..2)
 
-# Resistors in segments of one band height: xrr 30 x 10.67 um and xrp
-# 28 x 10.71 um, within 0.04% of their netlist lengths, the others exact
+# Resistors in segments of about one band height, each netlisted as drawn
 
 # Drawing procedures shared by the block scripts
 source [file join [file dirname [info script]] draw.tcl]
@@ -552,10 +551,10 @@ set ltap_y [grid [expr {$p_top + 0.4}]]
 set res_y [grid [expr {$ltap_y + 0.41 + 7.635}]]
 
 # Channel over the resistor bodies
-# Its tracks are metal1 and stay between the heads of the 10 um segments.
+# Its tracks are metal1 and stay between the heads of the shortest segments.
 # Every connection reaches them on metal2 across the PMOS row's tap and
 # the resistors' south heads, which are metal1 too.
-channel u [expr {$res_y - 4.4}] 0.42 {
+channel u [expr {$res_y - 3.9}] 0.42 {
     {gsx VCAS fce vped fin} {VREP ibpc enor enb} {gsn fci ENC} {gsp ena}
     {ibp OUTR fcr fcb} {vr2c} {ENR}
 }
