@@ -54,7 +54,7 @@ xrr27 rr26 rr27 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
 xrr28 rr27 rr28 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
 xrr29 rr28 rr29 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
 xrr30 rr29 ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=9.73
-xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.5 l=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xccr VSSA ENR VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * pedestal, about 3 uA into 16 um, a fraction of a uA per um, so the footers
 * start at about 1% of their current at ff_hot
 xrp1 ena rp1 VSSA sky130_fd_pr__res_high_po w=0.35 l=9.78

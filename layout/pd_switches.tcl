@@ -17,7 +17,7 @@ array set dev {
     mfcc  {nfet_01v8        4    0.15  6}
     msi   {nfet_01v8        4    0.15  2}
     mpn   {nfet_01v8        4    0.15  4}
-    ccr   {nfet_01v8        6.5  6.5   1}
+    ccr   {nfet_01v8        6.0  6.0   1}
     cgs   {pfet_01v8_lvt    4    4.0   1}
     rtop  {res_high_po_0p69 0.69 7.01  1}
     rbot  {res_high_po_0p69 0.69 7.085 1}
@@ -525,7 +525,7 @@ fet2 mprc [expr {[right cgs] + 0.32 + [half mprc]}] [g mpc y]
 set mprc_joint [gates mprc e]
 fet mpdc [expr {$mprc_joint + 0.53 + [half mpdc]}] [expr {$b_lo + 0.5}] s
 set nwell_r [expr {[right mpdc] + 0.3}]
-fet ccr [expr {$nwell_r + 1.4 + [half ccr]}] [expr {$nb_lo + 3.25}] n
+fet ccr [expr {$nwell_r + 1.9 + [half ccr]}] [expr {$nb_lo + 3.0}] n
 fet2 mfr [expr {[right ccr] + 0.6 + [half mfr]}] [expr {$nb_lo + 3.0}]
 set mfr_joint [gates mfr e]
 fet2 mfcc [expr {$mfr_joint + 0.58 + [half mfcc]}] [expr {$nb_lo + 2.0}]
