@@ -802,25 +802,43 @@ took the error at READY at ss_hot to 0.43%, and the capacitor is now 6 by
 blocks extracted (``signoff sim signoff/hemlock.toml wake --corner ss_hot``
 and ``neighbour --corner ff_hot``).
 
-The estimate below sums the bounding boxes of each block's devices, each
-generated alone by the kit's generators (doc/runs/area_estimate.md, made by
-``make area-estimate``). Wiring and spacing are taken as a third on top of the
-devices, and a MIM drawn over devices adds nothing.
+The estimate below was made before drawing. It summed the bounding boxes of
+each block's devices, each generated alone by the kit's generators, and took
+wiring and spacing as a third on top, with a MIM drawn over devices adding
+nothing. A poly resistor's box is its poly alone, while the implant around it
+keeps the next segment 0.48 um away, so the estimate counted the 0.35 um
+resistors at less than half their drawn area. ``make area-estimate`` now
+counts each resistor at its pitch (doc/runs/area_estimate.md, for the netlists
+as they stand). The drawn areas are signoff's (BLOCK.area_um2).
 
-===========  ==========  =========  ========  =================
-Block        Devices     Resistors  MIM       Estimate
-===========  ==========  =========  ========  =================
-tia_core     291         56         269       2,031 (drawn)
-tia_bias     667         216        1,042     1,180
-pd_switches  466         512        0         1,300
-Channel                                       4,510
-===========  ==========  =========  ========  =================
+===========  ========================  ================  =========
+Block        Estimate before drawing   Estimate at pitch  Drawn
+===========  ========================  ================  =========
+tia_core     2,031 (drawn)             2,031 (drawn)      2,031
+tia_bias     1,180                     1,310              1,398
+pd_switches  1,300                     2,020              2,501
+Channel      4,510                     5,360              5,930
+===========  ========================  ================  =========
 
-The channel misses the 4,000 um2 goal by about 500 um2 on this estimate. The
-drawn core holds 616 um2 of devices in 2,031 um2, because its MIMs sit beside
-the devices and its rows were spaced for the fold node's wiring. A core redrawn
-with its MIMs over its devices at the same third for wiring would take about
-800 um2 and bring the channel to about 3,300 um2.
+The "estimate at pitch" column takes the devices and resistors of
+doc/runs/area_estimate.md with a third for wiring. The drawn channel is 5,930
+um2 against the goal of 4,000 um2 for the macro, before the macro's own
+straps. Three things set it:
+
+* The core holds 377 um2 of devices and resistors and 269 um2 of MIM in
+  2,031 um2, because its MIMs sit beside its devices and its rows were spaced
+  for the fold node's wiring. Redrawn with its MIMs over its devices and
+  a third for wiring, it would take about 700 um2.
+* pd_switches holds 760 um of 0.35 um resistor for the quiet wake (the
+  footer ramp, its pedestal, the copies' gate filter and the slow enables),
+  972 um2 of its 2,501 um2 with the wiring over it, in 72 segments. A ramp made by a small
+  current into a MOS capacitor, and long-channel devices for the pedestal and
+  the filters, would hold the same timing in a tenth of the area, with their
+  spread over the corners to be checked against the wake and neighbour rows.
+* The wiring channels of pd_switches take about a sixth of its height.
+
+With the core redrawn and the resistors replaced, the channel would be about
+700 + 1,400 + 1,500 = 3,600 um2. Neither change is made in this cut.
 
 Drawing tia_bias
 ----------------
@@ -856,3 +874,50 @@ before the block's sign-off (``signoff run signoff/tia_bias.toml``) passed.
 * The MOS capacitors on VREP and VCAS were first drawn as pfet_01v8, before
   the lvt choice (design note "Third cut: area plan"). The lvt devices share
   the PMOS row's n-well and pass both DRC decks.
+
+Drawing pd_switches
+-------------------
+
+The first drawing of pd_switches took 3,887 um2 for a netlist with eight
+units in each of the VSN and VSF copies. Its resistors sat in a band of their
+own, its wiring channels took about a third of its height, and about 10 um at
+the east end of its rows was empty. The second drawing, for the netlist as it
+stands, runs the resistors across the block's full width with a channel of
+metal1 tracks over their bodies, and takes 2,501 um2. Each failure below was
+met while drawing and cleared before ``signoff run
+signoff/pd_switches.toml`` passed.
+
+* Integer lengths (1, 2, 4) made the finger pitch of draw.tcl's ``pitch``
+  an integer division, and columns came out misplaced, with metal1 spacing
+  errors. The device table writes lengths as 1.0, 2.0 and 4.0.
+* With gate contacts on one side only, the generator puts the diffusion
+  0.155 um (nfet) or 0.095 um (pfet) off its cell's centre, so devices placed
+  by their centre were misplaced. The script's ``fet`` procedure corrects for
+  it.
+* Magic's full rules hold every diffusion within 15 um of a tap (LU.2, LU.3).
+  The logic's NMOS row got a substrate stripe on local interconnect under it,
+  and the copies' IBIAS/5 mirror an n-tap of its own.
+* Overlapping metal3 verticals of different nets merge, and neither DRC deck
+  flags it: gdf with nrc, VDDA with gsx and ena with fcr were shorted, and
+  only LVS showed it. The script records every metal3 and metal2 vertical and
+  stops on an overlap.
+* The substrate stripe's local interconnect touched the lower gate contacts
+  of the IBIAS switch and the pedestal diode, and LVS showed ENC shorted to
+  VSSA. The stripe ends 0.2 um short of them.
+* A label on metal1 above OUTR's device landed on the PMOS tap line once the
+  tap moved up, shorting OUTR to VDDA in the extracted netlist. Labels sit on
+  the column's metal2 riser instead.
+* The resistors were drawn in segments of about 10.7 um and netlisted as one
+  device each. LVS merges series segments and compares their total length, so
+  it passed, but each segment adds about 0.96 kohm at its ends: the drawn ramp
+  resistor had 9% more than the netlist's, and OUT was 0.53% off at READY at
+  ss_hot with the block extracted. Every resistor of the block is now
+  netlisted in its drawn segments, cut to hold its first value (9.73 um for
+  the ramp, 9.78 um for the pedestal, 9.13 um for the gate filter, 9.52 um
+  for the slow enables). The VCAS copy's divider had the same cause
+  (fourteenth table of the design review).
+* n-wells from the pfet generator reach 0.1 um below a drawn n-well and left
+  gaps under 1.27 um (hvi.5). The drawn n-well reaches 0.55 um below the
+  diffusion.
+* Metal1 tracks at a 0.42 um pitch failed met1.2 wherever a via1's metal1 pad
+  was long in y. Vias onto tracks use pads long in x.
