@@ -320,9 +320,10 @@ stood in commit cc4a964.
 Extracted core at ss_cold
 -------------------------
 
-``make netlists`` runs the loop, ac and noise benches at ss_cold on the
-schematic core without wire loads and on the extracted core, and writes
-doc/runs/netlists_ss_cold.md. In the first cut, extraction added 16.3 fF of
+``make netlists`` ran the loop, ac and noise benches at ss_cold on the
+schematic core without wire loads and on the extracted core. Its record is
+now doc/runs/netlists_extracted.md, with all three blocks extracted and the
+neighbour bench at ss_cold and ss_cold_rclow. In the first cut, extraction added 16.3 fF of
 wiring on the fold node and cost 2.1 deg at ss_cold with 0.1 pF. On the second
 cut's drawn core it adds 17.3 fF on the fold node, 24.9 fF on IN, 24.3 fF on VO
 and 26.7 fF on OUT. The fold pole falls from 2.24 to 1.77 GHz, but the

@@ -1,6 +1,6 @@
 # hemlock-pixel
 
-hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The core of the amplifier is drawn, and the channel is signed off with that core extracted.
+hemlock-pixel is one channel of a photodiode-array receiver for visible-light links, built as a SKY130 hard macro. A shunt-feedback transimpedance amplifier turns the photocurrent of a 0.5 pF photodiode into a voltage, and a source follower drives the next stage. The amplifier is a folded cascode whose input stage is a CMOS inverter (nfet_01v8_lvt and pfet_01v8), so the transconductances of both input devices add. A replica of that inverter biases the fold, so each fold sink carries a fixed share of the inverter current at every corner. Power-down switches with fast charging of the bias nodes let a SystemVerilog wake-up sequencer turn the channel off between bursts and on again in under 400 ns. The three analog blocks are drawn, and the channel is signed off with all three extracted.
 
 This is the third cut, which makes the channel fit an array of channels on shared rails. A reference output, OUTR, follows the inverter's trip point, so that the next stage reads OUT - OUTR and what the supply, temperature and neighbours do to OUT is rejected five to eight times at 1 MHz. The channel's supply current ramps over tens of ns at wake, when the fast charge ends and at power-down, and the clamps engage only once the current has gone, so a neighbour on the same rails sees no step of milliamps. A neighbour bench holds two channels on the tile's rail model (0.5 ohm and 1 nH on each of VDDA and VSSA).
 
@@ -154,7 +154,9 @@ The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 |---|---|
 | `make eye` | Builds the PRBS source, the sequencer and the drawn core, runs the eye bench at tt (`signoff sim signoff/hemlock.toml eye --corner tt`) and plots build/eye_tt.png |
 | `make test` | Runs the tests of the measurement code and the model (`pytest tests`) |
-| `make layout` | Draws tia_core into build/layout/tia_core.gds with layout/tia_core.tcl |
+| `make layout` | Draws tia_core, tia_bias and pd_switches into build/layout/ with their scripts in layout/ |
+| `make layout-png` | Makes the three layout pictures in doc/ |
+| `make area-estimate` | Sums the kit generators' device boxes of each block, doc/runs/area_estimate.md |
 | `make signoff` | Runs `signoff run` on every configuration in signoff/ but the locked limits |
 | `make docs` | Refreshes the committed plots, doc/eye_tt.png and doc/transimpedance.png |
 | `make datasheet` | Runs the datasheet's benches and the model's long records, and refreshes doc/datasheet/ and their records in doc/runs/ |
@@ -190,7 +192,9 @@ The analog top, `circuits/hemlock_pixel.spice`, takes the sequencer's outputs EN
 | circuits/tia_bias.spice | Replica inverters, fold and follower mirrors, VCAS divider and its fold-tracking sink, IBIAS diode, reference follower, bias-line and supply decoupling |
 | circuits/pd_switches.spice | Ramped footer enable, clamp enable, footers, clamps, IBIAS series switch, IBIAS/5 source into VCAS, fast-charge copies with their ramp-down |
 | circuits/hemlock_pixel.spice | Analog top, included by the benches |
-| layout/tia_core.tcl | Magic script that draws tia_core from the kit's device generators |
+| layout/tia_core.tcl, layout/tia_bias.tcl, layout/pd_switches.tcl | Magic scripts that draw each block from the kit's device generators |
+| layout/draw.tcl | Drawing procedures that the three scripts share |
+| layout/area_estimate.tcl | The area estimate from the generators' device boxes |
 | rtl/wake_sequencer.sv | Wake-up sequencer (N1 = 20, N2 = 7) |
 | flow/ | OpenROAD flow settings, constraints and timing script of the sequencer |
 | benches/ | ngspice decks, one for each bench of the configurations in signoff/, and the sequencer's testbench and reset test |
@@ -211,6 +215,8 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance, phase margin and overload recovery with fast transistors and high res and cap, core extracted |
 | signoff/hemlock_schematic.toml | models | Headroom of MP1, MP3 and MN6, and the phase margin, on the schematic with estimated wire loads |
 | signoff/tia_core.toml | analog | DRC, LVS and extraction of the drawn core, and its open-loop gain |
+| signoff/tia_bias.toml | analog | DRC, LVS and extraction of the drawn bias block, and VCAS at tt with the block alone |
+| signoff/pd_switches.toml | analog | DRC, LVS and extraction of the drawn switch block, and its power-down leakage alone |
 
 | Bench | Analysis | Prints |
 |---|---|---|
@@ -225,6 +231,8 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | startup | 10 us supply ramp, fold-sink diode current at the VSND pin | ifold_error_pct against the enabled operating point |
 | eye | PRBS7 at 250 Mb/s, then `python3 -m hemlock.eye` | eye_height_pct |
 | openloop | The core's gain from IN to VO, loop broken at FB | gain_db |
+| bias_alone | tia_bias alone with 10 uA into IBN and the core's diodes on VSND and VSF | vcas_mv |
+| alone | pd_switches alone with EN_A and FC low, IBIAS from a mirror | idd_na |
 | charge | Transient without the sequencer | bias-line errors at FC fall (design bench, no row) |
 | neighbour | Transient of two channels on the rail model, A woken and powered down by its sequencer, B enabled and dark; then `python3 -m hemlock.neighbour` | shift_ua, excursion_raw_ua, and through the reference receiver band_excursion_ua; A's step_ma, peak_ma and change_1ns_ma |
 | overload | Transient, 10 uA pulse, then 200 uA for 200 ns | recovery_ns into 1% of the 10 uA swing |
@@ -250,8 +258,9 @@ Runs kept outside CI are make targets whose output is committed in doc/runs/:
 | Command | Record |
 |---|---|
 | `make crossings` | The shortest benches at ten crossings of the ranges (scripts/crossings.toml and scripts/crossings_schematic.toml), doc/runs/crossings.md |
-| `make netlists` | Loop, ac and noise at ss_cold on the schematic and on the extracted core, doc/runs/netlists_ss_cold.md |
+| `make netlists` | Loop, ac, noise and the neighbour at ss_cold and ss_cold_rclow on the schematic and with the three blocks extracted, doc/runs/netlists_extracted.md |
+| `make area-estimate` | The blocks' device areas from the kit generators, doc/runs/area_estimate.md |
 | `make mismatch-ff-cold` | 30 mismatch samples of the ac bench at ff_cold, doc/runs/ac_ff_cold_mismatch.md |
 | `make cpu-times` | CPU time of one run of each bench at tt, doc/runs/cpu_times.md |
-| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: linear range to 20 uA and noise density, with the sign-off's supply rejection, overload and neighbour benches) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
+| `make datasheet` | The datasheet's benches (scripts/datasheet.toml: linear range to 20 uA, noise density and the MOS capacitors' density, with the sign-off's supply rejection, overload and neighbour benches) and the plots in doc/datasheet/, doc/runs/datasheet_*.md |
 | `make model-records` | The model at every corner and at 85 C, with PRBS20 and finer PRBS15 records and the error-ratio plot, doc/runs/model_records.md |
