@@ -245,7 +245,7 @@ MN4D and MN4 share one common-centroid row at 0.5 um, and MN6D and MN6 another a
 
 ![Layout of tia_bias](tia_bias_layout.png)
 
-The VCAS divider's thirteen segments stand interdigitated between two dummies on the west side. The replica and mirror PMOS share one common-centroid row with the core's finger, beside the replica NMOS and the IBIAS diode units, along the north edge where pd_switches abuts. The bias lines' MOS capacitors fill the south half, with two MIMs on VSF and two for the supply decoupling over them and over the devices. The reference follower sits at the east edge, in the core's follower geometry, away from every switched net.
+The VCAS divider's thirteen segments stand interdigitated between two dummies on the west side. Along the north edge, where pd_switches abuts, lie the IBIAS diode units, the replica NMOS and one n-well with the PMOS row, in which the replica and mirror PMOS form one common-centroid group at the core's finger, between the MOS capacitors of VCAS and VREP. The capacitors of VSN and VSF fill the south half. Two MIMs on VSF and two for the supply decoupling cover all of it but the reference follower, which sits at the east edge in the core's follower geometry, away from every switched net.
 
 ![Layout of pd_switches](pd_switches_layout.png)
 
