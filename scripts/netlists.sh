@@ -29,24 +29,28 @@ for netlist in schematic extracted; do
     run neighbour "$netlist"
 done
 
-# Read one figure of one run from its log
+# Read a figure from one run's ngspice log, or from its post step's log
+# The first match counts, as in the run's own table.
 figure() {
-    local bench=$1 netlist=$2 key=$3 name=$4
-    local line
-    line=$(grep -E "^$bench $corner$key: " "$work/$bench.$netlist.log" | head -n 1)
-    [ -n "$line" ] || { echo "netlists: no line '$bench $corner$key' in $work/$bench.$netlist.log" >&2; exit 1; }
-    echo "$line" | grep -q " and [0-9]* more$" \
-        && { echo "netlists: $bench $corner$key printed too many figures for its log line" >&2; exit 1; }
-    echo "${line#*: }" | tr ',' '\n' | sed -n "s/^ *$name=//p" | head -n 1
+    local bench=$1 netlist=$2 folder=$3 name=$4
+    local dir=$work/$bench.$netlist/spec/$bench/$folder
+    local value=""
+    for log in "$dir/post.log" "$dir/run.log"; do
+        [ -f "$log" ] || continue
+        value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3; exit }' "$log")
+        [ -n "$value" ] && break
+    done
+    [ -n "$value" ] || { echo "netlists: no $name in $dir" >&2; return 1; }
+    printf '%.5g' "$value"
 }
 
-# Read a figure that the neighbour's post step prints
-post() {
-    local netlist=$1 name=$2
-    local value
-    value=$(sed -n "s/^$name = //p" "$work/neighbour.$netlist/spec/neighbour/$corner/post.log" | head -n 1)
-    [ -n "$value" ] || { echo "netlists: no $name for $corner in the neighbour's post log ($netlist)" >&2; exit 1; }
-    echo "$value"
+# One row of the record, both netlists
+row() {
+    local label=$1 bench=$2 folder=$3 name=$4
+    local schematic extracted
+    schematic=$(figure "$bench" schematic "$folder" "$name")
+    extracted=$(figure "$bench" extracted "$folder" "$name")
+    echo "| $label | $schematic | $extracted |"
 }
 
 # Write the record
@@ -64,18 +68,19 @@ post() {
         echo "|---|---|---|"
         for cpd in 0.1p 0.5p; do
             for name in pm_deg crossover_mhz fold_pole_ghz; do
-                echo "| loop $name, cpd $cpd | $(figure loop schematic " cpd=$cpd" $name) | $(figure loop extracted " cpd=$cpd" $name) |"
+                row "loop $name, cpd $cpd" loop "${corner}_cpd_$cpd" "$name"
             done
         done
         for name in zt_dbohm bw_mhz vout_v out_outr_mv; do
-            echo "| ac $name | $(figure ac schematic "" $name) | $(figure ac extracted "" $name) |"
+            row "ac $name" ac "$corner" "$name"
         done
         for name in in_pa in_diff_pa; do
-            echo "| noise $name at 85 C | $(figure noise schematic " temp=85.0" $name) | $(figure noise extracted " temp=85.0" $name) |"
+            row "noise $name at 85 C" noise "${corner}_temp_85.0" "$name"
         done
         for name in shift_ua band_excursion_ua excursion_raw_ua change_1ns_ma; do
-            echo "| neighbour $name | $(post schematic $name) | $(post extracted $name) |"
+            row "neighbour $name" neighbour "$corner" "$name"
         done
     done
-} > "$out"
+} > "$out.tmp"
+mv "$out.tmp" "$out"
 echo "netlists: wrote $out"
