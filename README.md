@@ -25,9 +25,18 @@ This is the third cut, which makes the channel fit an array of channels on share
 
 Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 34390e9 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took 10.6 minutes on 8 cores (67 CPU minutes), most of it the wake bench under mismatch and the neighbour bench.
 
-In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core is the netlist extracted from its layout (capacitance only), while tia_bias, pd_switches and the kit cells stay schematics. signoff therefore labels those rows "on the schematic", although their core is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice.
+In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core, tia_bias and pd_switches are netlists extracted from their layouts (capacitance only), and only the kit's buffer cells stay schematics. signoff labels those rows "on the schematic" because of the buffer cells, although every analog block is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice. Each drawn block also has a configuration of its own, with its DRC, LVS and extraction and one row on the block alone.
 
-### The channel, core extracted (signoff/hemlock.toml)
+| Configuration | tia_core | tia_bias | pd_switches |
+|---|---|---|---|
+| signoff/hemlock.toml | extracted | extracted | extracted |
+| signoff/hemlock_crossings.toml | extracted | extracted | extracted |
+| signoff/hemlock_schematic.toml | schematic with wire loads | schematic | schematic |
+| signoff/tia_core.toml | extracted | schematic | schematic |
+| signoff/tia_bias.toml | | extracted, alone | |
+| signoff/pd_switches.toml | | | extracted, alone |
+
+### The channel, blocks extracted (signoff/hemlock.toml)
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C), ff_hot (1.98 V, 85 C) and the crossing ss_cold_rclow (slow transistors with low res and cap, 1.62 V, -20 C). Mismatch rows run 30 fixed-seed samples.
 
@@ -77,7 +86,7 @@ The model's rows come from its bench's block runs on the extracted core. The seq
 | The same excursion without the receiver's low pass | at most 0.3 | 2.2134 | uA | ff_hot | 0.060889 | 2.2134 | missed on the schematic (stretch) |
 | Largest change of the switching neighbour's supply current within 1 ns | at most 0.1 | 0.43532 | mA | ff_cold | 0.087288 | 0.43532 | missed on the schematic (stretch) |
 
-### Fast transistors with high res and cap, core extracted (signoff/hemlock_crossings.toml)
+### Fast transistors with high res and cap, blocks extracted (signoff/hemlock_crossings.toml)
 
 The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C).
 
@@ -131,14 +140,37 @@ The third cut aimed at these figures. They are the plan's budgets, not limits of
 | Receiving channel during a neighbour's wake or power-down | 0.3 uA | 0.217 uA through the reference receiver (ff_cold), 2.2 uA raw (ff_hot) | in the receiver's band only |
 | OUT - OUTR with dark current | within 100 mV of zero | -5.7 to -58.9 mV | yes |
 | Enable to READY | 300 ns | 295 ns | yes |
-| Area of the channel macro | 4,000 um2 | core 2,031 um2, the rest undrawn | not drawn |
+| Area of the channel macro | 4,000 um2 | 5,930 um2 for the three blocks (2,031, 1,398 and 2,501), macro not assembled | no |
 | Rail strap resistance across the macro | 0.1 ohm per rail | none drawn | not drawn |
 
 The plan also asked that no step of more than about 0.1 mA within a few ns be left in the channel's supply current at ff_hot. The largest change within 1 ns is 0.32 mA at ff_hot and 0.44 mA at ff_cold, from VREP's fall as the bias footer conducts and from the line switches at FC's fall (thirteenth table of the design review). The raw excursion on the receiving channel comes from spikes shorter than 1 ns at A's EN_A edge, far above a receiver's band.
 
+### Layout
+
+The layout pictures are made by `make layout-png` from build/layout/. Each block is 61.24 um wide, so that the three stack into the channel macro.
+
+| Block | Drawn (um) | Area (um2) | Estimate before drawing (um2) |
+|---|---|---|---|
+| tia_core | 61.24 x 33.16 | 2,031 | drawn before the estimate |
+| tia_bias | 61.24 x 22.82 | 1,398 | 1,180 |
+| pd_switches | 61.24 x 40.84 | 2,501 | 1,300 |
+| The three | | 5,930 | 4,510 |
+
+The estimate summed the kit generators' device boxes with a third for wiring (design note "Third cut: area plan"). It counted the poly resistors at their width, not at their 0.83 um pitch, and pd_switches holds 760 um of them for the quiet wake, so the drawn blocks take 5,930 um2 against the 4,000 um2 planned for the macro. The same note gives the way to the goal, the core redrawn with its MIMs over its devices and the switch block's long resistors replaced, neither of which is made here.
+
 ![Layout of tia_core](doc/tia_core_layout.png)
 
-The layout picture is made by `make layout-png` from build/layout/tia_core.gds. MN4D and MN4 share one common-centroid row at 0.5 um and MN6D and MN6 another at 0.25 um, each with a dummy at each end, below MN5, the clamps, MP3, MP1 in its n-well ring, MN1 and the footer. RF, CF, the input capacitor and the damping network are beside them.
+MN4D and MN4 share one common-centroid row at 0.5 um and MN6D and MN6 another at 0.25 um, each with a dummy at each end, below MN5, the clamps, MP3, MP1 in its n-well ring, MN1 and the footer. RF, CF, the input capacitor and the damping network are beside them.
+
+![Layout of tia_bias](doc/tia_bias_layout.png)
+
+The VCAS divider's segments stand interdigitated between two dummies on the west side. The replica and mirror PMOS form one common-centroid row at the core's finger along the north edge, where pd_switches abuts, between the MOS capacitors of VCAS and VREP. The capacitors of VSN and VSF fill the south half, under two MIMs on VSF and two for the supply decoupling, and the reference follower sits at the east edge.
+
+![Layout of pd_switches](doc/pd_switches_layout.png)
+
+The fast-charge copies and the VCAS copy's divider lie along the south edge, beside the footers and the ramp's capacitor. The logic's rows sit in the middle, and the resistors run across the full width at the top, with metal1 tracks over their bodies.
+
+doc/runs/netlists_extracted.md compares the channel with the three blocks extracted against the schematic without wire loads, at ss_cold and ss_cold_rclow (`make netlists`). At ss_cold_rclow with 0.1 pF the phase margin falls from 55.99 to 54.07 deg and the bandwidth from 299 to 278 MHz, mostly through the core's wiring on the fold node (its pole falls from 2.26 to 1.76 GHz). The input noise at 85 C moves by less than 0.01 pA/rtHz, and the neighbour's figures at these corners are smaller extracted than on the schematic.
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
