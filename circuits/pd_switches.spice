@@ -222,13 +222,13 @@ xmn6dc4 vsfc gdf VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=6 ad=1.74 as=2
 xmsf vsfc fce VSF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCAS copy, two units of the second replica, a half-length divider and
-* both current terms
-* Its job is VCAS within about 1 mV when FC falls. The bias divider alone
-* settles VCAS in 13 ns once vr2 is there, but the ramp leaves it only tens of
-* ns at the slow corners; the copy's 12 kohm beside the divider's 25 kohm
-* takes that to 4 ns, and what it leaves decays through the divider after
-* FC. Its segments have half the resistance of the divider's, 7.01 and
+* VCAS copy, two units of the second replica, a divider of half the
+* resistance and both current terms
+* Its job is VCAS near its settled level when FC falls: 0.65 mV off at tt
+* and 1.6 mV at ss_hot (charge bench). The bias divider alone settles VCAS
+* in 11 ns once vr2 is there, but the ramp leaves it only tens of ns at the
+* slow corners; the copy's 12 kohm beside the divider's 25 kohm takes that to
+* 4 ns, and what it leaves decays through the divider after FC. Its segments have half the resistance of the divider's, 7.01 and
 * 7.085 um for the segments' fixed end resistance, in the same order and
 * between dummies. The copy's IBIAS/5 mirror has its own gate line, so that
 * ibpc carries twice the current of ibp and settles as fast. The
