@@ -23,7 +23,7 @@ This is the third cut, which makes the channel fit an array of channels on share
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 34390e9 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all four configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took 10.6 minutes on 8 cores (67 CPU minutes), most of it the wake bench under mismatch and the neighbour bench.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit f026d39 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all six configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 17 minutes on 8 cores, beside a datasheet run at low priority, most of it the wake bench under mismatch and the neighbour bench with the switch block extracted.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core, tia_bias and pd_switches are netlists extracted from their layouts (capacitance only), and only the kit's buffer cells stay schematics. signoff labels those rows "on the schematic" because of the buffer cells, although every analog block is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice. Each drawn block also has a configuration of its own, with its DRC, LVS and extraction and one row on the block alone.
 
@@ -44,47 +44,47 @@ The model's rows come from its bench's block runs on the extracted core. The seq
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband transimpedance, photocurrent to OUT | at least 71 | 72.369 | dBohm | ss_cold_rclow | 72.369 | 75.961 | met on the schematic |
-| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 216.67 | MHz | ss_cold | 216.67 | 400.38 | met on the schematic |
-| -3 dB bandwidth, stretch goal | at least 250 | 216.67 | MHz | ss_cold | 216.67 | 400.38 | missed on the schematic (stretch) |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.276 | deg | ss_cold_rclow cpd=0.1p | 54.276 | 97.884 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.5925 | pA/rtHz | ss_cold_rclow temp=85 | 2.124 | 2.5925 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.5925 | pA/rtHz | ss_cold_rclow temp=85 | 2.124 | 2.5925 | met on the schematic (stretch) |
-| Active power of the channel, from a transient | at most 3.6 | 3.5006 | mW | tt | 3.5006 | 3.5006 | met on the schematic |
-| Supply current in power-down, from a transient | at most 2 | 0.52984 | uA | ff_hot | 0.52984 | 0.52984 | met on the schematic |
-| Output error against its settled level when READY rises | at most 1 | 0.27997 | % | ss_hot | 0.0034248 | 0.27997 | met on the schematic |
+| Midband transimpedance, photocurrent to OUT | at least 71 | 72.37 | dBohm | ss_cold_rclow | 72.37 | 75.962 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode | at least 180 | 215.46 | MHz | ss_cold | 215.46 | 402.99 | met on the schematic |
+| -3 dB bandwidth, stretch goal | at least 250 | 215.46 | MHz | ss_cold | 215.46 | 402.99 | missed on the schematic (stretch) |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF | at least 50 | 54.074 | deg | ss_cold_rclow cpd=0.1p | 54.074 | 97.708 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C | at most 3.5 | 2.5655 | pA/rtHz | ss_cold_rclow temp=85 | 2.1347 | 2.5655 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, stretch goal | at most 2.8 | 2.5655 | pA/rtHz | ss_cold_rclow temp=85 | 2.1347 | 2.5655 | met on the schematic (stretch) |
+| Active power of the channel, from a transient | at most 3.6 | 3.5003 | mW | tt | 3.5003 | 3.5003 | met on the schematic |
+| Supply current in power-down, from a transient | at most 2 | 0.53635 | uA | ff_hot | 0.53635 | 0.53635 | met on the schematic |
+| Output error against its settled level when READY rises | at most 1 | 0.33298 | % | ss_hot | 0.025506 | 0.33298 | met on the schematic |
 | Enable to READY | at most 400 | 295.15 | ns | tt | 295.15 | 295.15 | met on the schematic |
-| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 2.6039e-05 | % | ss_cold_rclow | 2.9261e-06 | 2.6039e-05 | met on the schematic |
-| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.912 | % | tt | 99.912 | 99.912 | met on the schematic |
-| Vertical eye opening at 250 Mb/s | at least 60 | 98.691 | % | ss_cold_rclow | 98.691 | 99.913 | met on the schematic |
-| Midband transimpedance under mismatch | at least 71 | 74.643 | dBohm | tt sample 16 | 74.643 | 75.118 | met on the schematic |
-| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0047222 | V | tt, sigma of 30 samples | 0.0047222 | 0.0047222 | measured on the schematic (stretch) |
-| Model against transistors, -3 dB bandwidth | at most 10 | 2.4794 | % | ss_cold | 1.101 | 2.4794 | met on the schematic |
+| Fold-source current against its settled value 1 us after a 10 us supply ramp | at most 5 | 3.5675e-05 | % | tt | 6.4913e-06 | 3.5675e-05 | met on the schematic |
+| Vertical eye opening at 250 Mb/s, typical corner | at least 75 | 99.915 | % | tt | 99.915 | 99.915 | met on the schematic |
+| Vertical eye opening at 250 Mb/s | at least 60 | 98.66 | % | ss_cold_rclow | 98.66 | 99.92 | met on the schematic |
+| Midband transimpedance under mismatch | at least 71 | 74.65 | dBohm | tt sample 16 | 74.65 | 75.127 | met on the schematic |
+| Output DC level under mismatch, one sigma, reported as is | no limit | 0.0036545 | V | tt, sigma of 30 samples | 0.0036545 | 0.0036545 | measured on the schematic (stretch) |
+| Model against transistors, -3 dB bandwidth | at most 10 | 3.0441 | % | ss_hot | 1.0794 | 3.0441 | met on the schematic |
 | Self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 1.2584 | ns | tt | 1.2584 | 1.2584 | met |
 | Worst hold slack, slow and fast corners | at least 0 | 0.1559 | ns | tt | 0.1559 | 0.1559 | met |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Fold-node pole with the output node at AC ground | at least 8 | 16.494 | GHz | ff_cold | 16.494 | 16.494 | met on the schematic |
-| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.6887 |  | ss_cold_rclow cpd=0.1p | 4.6887 | 28.543 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 59.235 | deg | ss_cold cpd=0.1p sample 8 | 59.235 | 62.68 | met on the schematic |
-| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 52.648 | deg | ss_cold_rclow cpd=0.1p sample 19 | 52.648 | 56.081 | met on the schematic |
-| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.4696 | uV | ff_hot | 3.9592 | 9.4696 | met on the schematic |
-| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81563 |  | ss_cold | 0.81563 | 0.8387 | met on the schematic |
-| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns | at most 50 | 38.512 | ns | ss_cold | 24.11 | 38.512 | met on the schematic |
-| OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| Output error against its settled level when FC falls | at most 5 | 2.3192 | % | ss_hot | 0.055367 | 2.3192 | met on the schematic |
-| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.14575 | % | ss_cold sample 30 | 0.023201 | 0.14575 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.61755 | uA | ss_cold_rclow temp=85 | 0.48793 | 0.61755 | met on the schematic |
-| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.63141 | uA | ss_cold_rclow | 0.4315 | 0.63141 | met on the schematic (stretch) |
-| OUT - OUTR with dark current | at least -100, at most 100 | -58.887 | mV | ff_cold | -58.887 | -5.6741 | met on the schematic |
-| OUT - OUTR under mismatch, one sigma, reported as is | no limit | 5.1551 | mV | tt, sigma of 30 samples | 5.1551 | 5.1551 | measured on the schematic (stretch) |
-| VDDA to OUT - OUTR at 1 MHz, referred to the input | at most 20 | 11.52 | nA/mV | ff_cold | 5.6194 | 11.52 | met on the schematic |
-| Input-referred current noise at 50 MHz, 85 C, on OUT - OUTR | at most 3.5 | 3.2538 | pA/rtHz | ss_cold_rclow temp=85 | 2.4146 | 3.2538 | met on the schematic |
-| Receiving channel's OUT - OUTR while one neighbour is on, referred to the input | at most 0.1 | 0.053587 | uA | ff_hot | 0.00078285 | 0.053587 | met on the schematic |
-| Receiving channel's OUT - OUTR during a neighbour's wake, FC fall and power-down, through the reference receiver, referred to the input | at most 0.3 | 0.21684 | uA | ff_cold | 0.049042 | 0.21684 | met on the schematic |
-| The same excursion without the receiver's low pass | at most 0.3 | 2.2134 | uA | ff_hot | 0.060889 | 2.2134 | missed on the schematic (stretch) |
-| Largest change of the switching neighbour's supply current within 1 ns | at most 0.1 | 0.43532 | mA | ff_cold | 0.087288 | 0.43532 | missed on the schematic (stretch) |
+| Fold-node pole with the output node at AC ground | at least 8 | 16.554 | GHz | ff_cold | 16.554 | 16.554 | met on the schematic |
+| Fold-node pole over the loop's crossover, photodiode 0.1 to 0.5 pF | at least 3 | 4.6173 |  | ss_cold_rclow cpd=0.1p | 4.6173 | 28.469 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF | at least 50 | 59.617 | deg | ss_cold cpd=0.1p sample 27 | 59.617 | 62.605 | met on the schematic |
+| Loop phase margin under mismatch, photodiode 0.1 pF, slow transistors with low res and cap | at least 50 | 52.753 | deg | ss_cold_rclow cpd=0.1p sample 27 | 52.753 | 55.661 | met on the schematic |
+| VO and OUT in power-down against VDDA, where the clamps hold them | at most 1000 | 9.443 | uV | ff_hot | 3.6917 | 9.443 | met on the schematic |
+| Source-follower gain, output node to OUT, at 1 MHz | at least 0.75 | 0.81587 |  | ss_cold | 0.81587 | 0.8387 | met on the schematic |
+| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns | at most 50 | 36.322 | ns | ss_cold | 21.213 | 36.322 | met on the schematic |
+| OUT at the end of the wake run against the enabled operating point of a second channel; a bias that never starts fails here | at most 1 | 0.0001 | mV | ss_cold | 0 | 0.0001 | met on the schematic |
+| Output error against its settled level when FC falls | at most 5 | 1.5032 | % | ss_hot | 0.028533 | 1.5032 | met on the schematic |
+| Output error at READY under mismatch, each sample against its own settled level | at most 1 | 0.18737 | % | ss_cold sample 26 | 0.0041976 | 0.18737 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, 85 C, model, PRBS15 record | at most 0.64 | 0.61559 | uA | ss_cold_rclow temp=85 | 0.48815 | 0.61559 | met on the schematic |
+| Least photocurrent amplitude for a bit-error ratio of 1e-12 at 250 Mb/s, at the corner's temperature, model | at most 0.64 | 0.62925 | uA | ss_cold_rclow | 0.42935 | 0.62925 | met on the schematic (stretch) |
+| OUT - OUTR with dark current | at least -100, at most 100 | -56.484 | mV | ff_cold | -56.484 | -8.7513 | met on the schematic |
+| OUT - OUTR under mismatch, one sigma, reported as is | no limit | 4.6046 | mV | tt, sigma of 30 samples | 4.6046 | 4.6046 | measured on the schematic (stretch) |
+| VDDA to OUT - OUTR at 1 MHz, referred to the input | at most 20 | 11.28 | nA/mV | ff_cold | 4.5671 | 11.28 | met on the schematic |
+| Input-referred current noise at 50 MHz, 85 C, on OUT - OUTR | at most 3.5 | 3.2865 | pA/rtHz | ss_cold_rclow temp=85 | 2.4174 | 3.2865 | met on the schematic |
+| Receiving channel's OUT - OUTR while one neighbour is on, referred to the input | at most 0.1 | 0.054122 | uA | ff_hot | 0.00073853 | 0.054122 | met on the schematic |
+| Receiving channel's OUT - OUTR during a neighbour's wake, FC fall and power-down, through the reference receiver, referred to the input | at most 0.3 | 0.12699 | uA | ff_hot | 0.010271 | 0.12699 | met on the schematic |
+| The same excursion without the receiver's low pass | at most 0.3 | 0.60377 | uA | ff_hot | 0.012929 | 0.60377 | missed on the schematic (stretch) |
+| Largest change of the switching neighbour's supply current within 1 ns | at most 0.1 | 0.36299 | mA | ff_cold | 0.053834 | 0.36299 | missed on the schematic (stretch) |
 
 ### Fast transistors with high res and cap, blocks extracted (signoff/hemlock_crossings.toml)
 
@@ -92,10 +92,10 @@ The corners are ff_cold_rchigh (1.98 V, -20 C) and ff_hot_rchigh (1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 218.31 | MHz | ff_hot_rchigh | 218.31 | 249.43 | met on the schematic |
-| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.554 | dBohm | ff_cold_rchigh | 75.554 | 75.978 | met on the schematic |
-| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 89.197 | deg | ff_cold_rchigh cpd=0.1p | 89.197 | 106.63 | met on the schematic |
-| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns, fast transistors with high res and cap | at most 50 | 39.189 | ns | ff_hot_rchigh | 35.553 | 39.189 | met on the schematic |
+| -3 dB bandwidth with the 0.5 pF photodiode, fast transistors with high res and cap | at least 180 | 216.22 | MHz | ff_hot_rchigh | 216.22 | 247.2 | met on the schematic |
+| Midband transimpedance, fast transistors with high res and cap | at least 71 | 75.554 | dBohm | ff_cold_rchigh | 75.554 | 75.977 | met on the schematic |
+| Loop phase margin by loop breaking, photodiode 0.1 to 0.5 pF, fast transistors with high res and cap | at least 50 | 89.561 | deg | ff_cold_rchigh cpd=0.1p | 89.561 | 107.13 | met on the schematic |
+| OUT back within 1% of a 10 uA swing after 200 uA for 200 ns, fast transistors with high res and cap | at most 50 | 35.567 | ns | ff_hot_rchigh | 32.256 | 35.567 | met on the schematic |
 
 ### Rows on the schematic (signoff/hemlock_schematic.toml)
 
@@ -103,17 +103,17 @@ The headroom rows read devices inside tia_core by name, which extraction renumbe
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.093926 | V | ff_hot_rchigh | 0.093926 | 0.21506 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.062982 | V | ff_hot_rchigh | 0.062982 | 0.18331 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.19304 | V | fs_hot | 0.19304 | 0.58393 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.061132 | V | fs_hot_rchigh | 0.061132 | 0.48497 | met on the schematic |
-| MN6 drain-source voltage beyond its Vdsat, dark current | at least 0.05 | 0.066508 | V | ss_cold | 0.066508 | 0.26061 | met on the schematic |
-| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 54.013 | deg | ss_cold_rclow cpd=0.1p | 54.013 | 105.93 | met on the schematic |
-| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.053652 | V | ff_hot_rchigh sample 3 | 0.053652 | 0.078757 | met on the schematic |
-| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.054406 | V | fs_hot_rchigh sample 18 | 0.054406 | 0.069018 | met on the schematic |
-| MN6 drain-source voltage beyond its Vdsat, dark current, under mismatch | at least 0.05 | 0.054048 | V | ss_cold sample 23 | 0.054048 | 0.077995 | met on the schematic |
-| Output error against its settled level when READY rises, crossings | at most 1 | 0.13129 | % | fs_hot_rchigh | 0.07436 | 0.13129 | met on the schematic |
-| Output error against its settled level when FC falls, crossings | at most 5 | 1.7807 | % | fs_hot_rchigh | 0.68344 | 1.7807 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.093853 | V | ff_hot_rchigh | 0.093853 | 0.21494 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.062911 | V | ff_hot_rchigh | 0.062911 | 0.18318 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, dark current | at least 0.05 | 0.19312 | V | fs_hot | 0.19312 | 0.58401 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent | at least 0.05 | 0.061206 | V | fs_hot_rchigh | 0.061206 | 0.4851 | met on the schematic |
+| MN6 drain-source voltage beyond its Vdsat, dark current | at least 0.05 | 0.066506 | V | ss_cold | 0.066506 | 0.26062 | met on the schematic |
+| Loop phase margin by loop breaking on the schematic, photodiode 0.1 to 0.5 pF | at least 50 | 53.993 | deg | ss_cold_rclow cpd=0.1p | 53.993 | 106.4 | met on the schematic |
+| MP1 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.054728 | V | ff_hot_rchigh sample 2 | 0.054728 | 0.078189 | met on the schematic |
+| MP3 source-drain voltage beyond its Vdsat, 20 uA photocurrent, under mismatch | at least 0.05 | 0.052408 | V | fs_hot_rchigh sample 18 | 0.052408 | 0.068792 | met on the schematic |
+| MN6 drain-source voltage beyond its Vdsat, dark current, under mismatch | at least 0.05 | 0.053954 | V | ss_cold sample 23 | 0.053954 | 0.078021 | met on the schematic |
+| Output error against its settled level when READY rises, crossings | at most 1 | 0.08315 | % | fs_hot_rchigh | 0.058838 | 0.08315 | met on the schematic |
+| Output error against its settled level when FC falls, crossings | at most 5 | 0.29492 | % | ff_hot_rchigh | 0.09413 | 0.29492 | met on the schematic |
 
 ### The drawn core (signoff/tia_core.toml)
 
@@ -121,29 +121,45 @@ drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 29 | 29.792 | dB | ff_hot | 29.792 | 43.53 | met |
+| Gain from IN to VO at 10 kHz, loop broken at FB, biased by tia_bias and pd_switches | at least 29 | 29.791 | dB | ff_hot | 29.791 | 43.529 | met |
+
+### The drawn bias block (signoff/tia_bias.toml)
+
+drc, lvs and pex pass. The block takes 1,398 um2 (tia_bias.area_um2; 61.24 by 22.82 um). Its row reads VCAS at tt with the block alone, within 15 mV of the schematic's 371.1 mV. The table is from `signoff run signoff/tia_bias.toml` after the CI run, in which the window was still centred on 368.1 mV, the level before the divider's segments were cut to their legs' resistance; VCAS read 371.14 mV there too.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VCAS of the block alone with 10 uA into IBN, NR on VSSA and the core's diodes on VSND and VSF | at least 356, at most 386 | 371.14 | mV | tt | 371.14 | 371.14 | met |
+
+### The drawn switch block (signoff/pd_switches.toml)
+
+drc, lvs and pex pass. The block takes 2,501 um2 (pd_switches.area_um2; 61.24 by 40.84 um). Its row is the block's own supply current in power-down, on VDDA and IBIAS, at every corner. 50 nA is 2.5% of the channel's power-down limit, and one ordinary 1 um pull-up left across the supply would pass it at ff_hot.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current of the block with EN_A and FC low, IBIAS fed from a 10 uA mirror, VDDA and IBIAS counted | at most 50 | 4.038 | nA | ff_hot | 0.068335 | 4.038 | met |
 
 ### Budgets of the third cut
 
-The third cut aimed at these figures. They are the plan's budgets, not limits of the specification. Each figure is from the CI run above unless the table names another run.
+The third cut aimed at these figures. They are the plan's budgets, not limits of the specification. Each figure is from the CI run above, with the three blocks extracted, unless the table names another run.
 
-| Quantity | Budget | Third cut | Met |
+| Quantity | Budget | Third cut, blocks drawn | Met |
 |---|---|---|---|
 | Transimpedance, every corner and crossing, with mismatch | 72 dBohm | 72.37 dBohm (ss_cold_rclow) | yes |
-| Bandwidth, 0.5 pF | 210 MHz | 216.7 MHz (ss_cold), 218.3 MHz (ff_hot_rchigh) | yes |
-| Phase margin under mismatch, 0.1 pF | 52 deg | 52.65 deg (ss_cold_rclow) | yes |
-| Input noise at 50 MHz, 85 C, on OUT and on OUT - OUTR | 2.8 and 3.3 pA/rtHz | 2.59 and 3.25 pA/rtHz (ss_cold_rclow) | yes |
-| Active power at tt, OUTR included | 3.5 mW | 3.5006 mW | no, by 0.6 uW |
-| Power-down current at ff_hot, sequencer at transistor level | 1 uA | 0.53 uA | yes |
-| Supply to OUT - OUTR at 1 MHz, referred to the input | 15 nA/mV | 11.5 nA/mV (ff_cold) | yes |
+| Bandwidth, 0.5 pF | 210 MHz | 215.5 MHz (ss_cold) | yes |
+| Phase margin under mismatch, 0.1 pF | 52 deg | 52.75 deg (ss_cold_rclow) | yes |
+| Input noise at 50 MHz, 85 C, on OUT and on OUT - OUTR | 2.8 and 3.3 pA/rtHz | 2.57 and 3.29 pA/rtHz (ss_cold_rclow) | yes |
+| Active power at tt, OUTR included | 3.5 mW | 3.5003 mW | no, by 0.3 uW |
+| Power-down current at ff_hot, sequencer at transistor level | 1 uA | 0.54 uA | yes |
+| Supply to OUT - OUTR at 1 MHz, referred to the input | 15 nA/mV | 11.3 nA/mV (ff_cold) | yes |
 | Receiving channel while one neighbour is on | 0.1 uA | 0.054 uA (ff_hot) | yes |
-| Receiving channel during a neighbour's wake or power-down | 0.3 uA | 0.217 uA through the reference receiver (ff_cold), 2.2 uA raw (ff_hot) | in the receiver's band only |
-| OUT - OUTR with dark current | within 100 mV of zero | -5.7 to -58.9 mV | yes |
+| Receiving channel during a neighbour's wake or power-down | 0.3 uA | 0.127 uA through the reference receiver, 0.60 uA raw (ff_hot) | in the receiver's band only |
+| OUT - OUTR with dark current | within 100 mV of zero | -8.8 to -56.5 mV | yes |
 | Enable to READY | 300 ns | 295 ns | yes |
 | Area of the channel macro | 4,000 um2 | 5,930 um2 for the three blocks (2,031, 1,398 and 2,501), macro not assembled | no |
 | Rail strap resistance across the macro | 0.1 ohm per rail | none drawn | not drawn |
 
-The plan also asked that no step of more than about 0.1 mA within a few ns be left in the channel's supply current at ff_hot. The largest change within 1 ns is 0.32 mA at ff_hot and 0.44 mA at ff_cold, from VREP's fall as the bias footer conducts and from the line switches at FC's fall (thirteenth table of the design review). The raw excursion on the receiving channel comes from spikes shorter than 1 ns at A's EN_A edge, far above a receiver's band.
+The plan also asked that no step of more than about 0.1 mA within a few ns be left in the channel's supply current at ff_hot. The largest change within 1 ns is 0.27 mA at ff_hot and 0.36 mA at ff_cold, from VREP's fall as the bias footer conducts and from the line switches at FC's fall (thirteenth table of the design review). The raw excursion on the receiving channel comes from spikes shorter than 1 ns at A's EN_A edge, far above a receiver's band.
 
 ### Layout
 

@@ -8,8 +8,8 @@ The eye is drawn at tt and at ss_cold_rclow, the corner of the least vertical op
 
 | Run | Vertical opening (%) |
 |---|---|
-| tt | 99.912 |
-| ss_cold_rclow | 98.691 |
+| tt | 99.915 |
+| ss_cold_rclow | 98.66 |
 
 | Plot | Pixels | Size |
 |---|---|---|

@@ -8,11 +8,11 @@ The loop is broken between the output node and RF. The phase margin is least at 
 
 | Run | Loop gain at 100 kHz (dB) | Crossover (MHz) | Phase margin (deg) | Fold pole (GHz) |
 |---|---|---|---|---|
-| ss_cold_rclow, cpd 0.1p | 43.554 | 381.24 | 54.276 | 1.7875 |
-| ss_cold_rclow, cpd 0.5p | 43.548 | 232.05 | 63.372 | 1.7875 |
-| tt, cpd 0.1p | 37.189 | 1114.4 | 76.842 | 8.881 |
-| tt, cpd 0.5p | 37.189 | 601.17 | 84.533 | 8.881 |
+| ss_cold_rclow, cpd 0.1p | 43.612 | 380.55 | 54.074 | 1.7571 |
+| ss_cold_rclow, cpd 0.5p | 43.606 | 231.89 | 63.205 | 1.7571 |
+| tt, cpd 0.1p | 37.188 | 1113.5 | 76.927 | 8.9211 |
+| tt, cpd 0.5p | 37.188 | 600 | 84.664 | 8.9211 |
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/loop.png | 800 by 500 | 66 kB |
+| doc/datasheet/loop.png | 800 by 500 | 67 kB |

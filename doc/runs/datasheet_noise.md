@@ -8,10 +8,10 @@ The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a d
 
 | Run | 1 MHz (pA/rtHz) | 10 MHz (pA/rtHz) | 100 MHz (pA/rtHz) | 1 GHz (pA/rtHz) |
 |---|---|---|---|---|
-| tt, 27 C | 3.6876 | 2.2826 | 2.1188 | 10.811 |
-| tt, 85 C | 3.7672 | 2.4079 | 2.2942 | 11.95 |
-| ss_cold_rclow, 27 C | 5.3082 | 3.2409 | 2.6723 | 16.591 |
-| ss_cold_rclow, 85 C | 5.0301 | 3.1422 | 2.6974 | 14.919 |
+| tt, 27 C | 3.6879 | 2.2877 | 2.1191 | 10.815 |
+| tt, 85 C | 3.7674 | 2.4144 | 2.2956 | 11.955 |
+| ss_cold_rclow, 27 C | 5.3092 | 3.2229 | 2.6615 | 16.581 |
+| ss_cold_rclow, 85 C | 5.0306 | 3.1331 | 2.6831 | 14.904 |
 
 | Plot | Pixels | Size |
 |---|---|---|

@@ -8,12 +8,12 @@ On 1 nA of dark current, the photocurrent steps to 10 uA from 100 to 300 ns, whi
 
 | Run | 10 uA swing (mV) | Overload peak above dark (mV) | Recovery into 1 % (ns) |
 |---|---|---|---|
-| tt | 54.597 | 779.46 | 25.454 |
-| ss_cold | 57.205 | 761.32 | 38.512 |
-| ss_hot | 63.337 | 679.73 | 24.11 |
-| ff_cold | 44.862 | 801.73 | 24.216 |
-| ff_hot | 47.039 | 710.32 | 26.77 |
-| ss_cold_rclow | 41.967 | 740.04 | 32.759 |
+| tt | 54.597 | 779.44 | 24.724 |
+| ss_cold | 57.21 | 761.31 | 36.322 |
+| ss_hot | 63.344 | 679.91 | 21.213 |
+| ff_cold | 44.859 | 801.54 | 26.079 |
+| ff_hot | 47.034 | 710.12 | 28.799 |
+| ss_cold_rclow | 41.97 | 740.08 | 34.541 |
 
 | Plot | Pixels | Size |
 |---|---|---|

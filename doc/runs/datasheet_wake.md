@@ -8,7 +8,7 @@ EN rises at 20 ns. FC is the sequencer's fast-charge output before its buffer. T
 
 | Run | EN to READY (ns) | OUT error at READY (%) | OUT error at FC fall (%) | Final offset (mV) |
 |---|---|---|---|---|
-| tt | 295.15 | 0.052153 | 0.33306 | 0 |
+| tt | 295.15 | 0.095967 | 0.3885 | 0.0001 |
 
 | Plot | Pixels | Size |
 |---|---|---|
