@@ -20,7 +20,8 @@ xrfc2 rfc1 fci VSSA sky130_fd_pr__res_high_po w=0.35 l=9.52
 * voltage of a diode at low density, so that the ramp starts near the
 * footers' threshold at every corner.
 * 0.32 Mohm into the footers' gates and xccr rise a few mV per ns above
-* the threshold, so the current takes about 70 ns at ff_hot. 800 um with a
+* the threshold, so the current rises from 10 to 90% in about 30 ns at
+* ff_hot, with the copies' current on top until FC falls. 800 um with a
 * 4 um capacitor left the ramp short of the finisher when FC fell at fs,
 * 85 C and high res. The capacitor is large for its resistor, because
 * 0.35 um res_high_po takes 0.83 um of pitch and MOS gate is cheaper.

@@ -23,7 +23,7 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
 |---|---|---|
 | IN | input | Photodiode cathode. The anode is on the substrate. |
 | OUT | output | Follower output to the next stage, 0.22 V DC at tt, held at VDDA in power-down |
-| OUTR | output | Reference follower from the replica's trip point, 6 to 59 mV above OUT with dark current, held at VDDA in power-down |
+| OUTR | output | Reference follower from the replica's trip point, 9 to 56 mV above OUT with dark current, held at VDDA in power-down |
 | IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. It moves VCAS by 5.9 mV per uA, so the fold window's 50 mV budget under mismatch holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
@@ -38,13 +38,13 @@ OUTR is a follower like OUT's, an eighth of MN5 at twice its current density wit
 
 | Property of OUT - OUTR | Value | Run |
 |---|---|---|
-| Offset with dark current | -5.7 (ss_hot) to -58.9 mV (ff_cold), -30.5 mV at tt | doc/runs/datasheet_levels.md |
-| Spread under mismatch, one sigma of 30 samples | 5.2 mV at tt (CI run) and 4.9 mV at ff_hot, against 4.7 and 4.0 mV on OUT alone | `signoff sim signoff/hemlock.toml ac --corner ff_hot --samples 30` for ff_hot |
-| VDDA rejection at 1 MHz, referred to the input | 5.6 to 11.5 nA/mV, against 25 to 87 nA/mV on OUT | doc/runs/datasheet_psrr.md |
-| The same at 10 and 100 MHz | 30 to 36 and 248 to 274 nA/mV | doc/runs/datasheet_psrr.md |
-| Input noise at 50 MHz and 85 C | at most 3.25 pA/rtHz (ss_cold_rclow), against 2.59 on OUT | CI run |
+| Offset with dark current | -8.8 (ss_hot) to -56.5 mV (ff_cold), -30.5 mV at tt | doc/runs/datasheet_levels.md |
+| Spread under mismatch, one sigma of 30 samples | 4.6 mV at tt, against 3.7 mV on OUT alone (CI run); 4.9 and 4.0 mV at ff_hot in the third cut before the blocks were drawn | `signoff sim signoff/hemlock.toml ac --corner ff_hot --samples 30` for ff_hot |
+| VDDA rejection at 1 MHz, referred to the input | 4.6 to 11.3 nA/mV, against 24 to 87 nA/mV on OUT | doc/runs/datasheet_psrr.md |
+| The same at 10 and 100 MHz | 22 to 24 and 193 to 206 nA/mV | doc/runs/datasheet_psrr.md |
+| Input noise at 50 MHz and 85 C | at most 3.29 pA/rtHz (ss_cold_rclow), against 2.57 on OUT | CI run |
 
-OUT - OUTR rejects the supply five to eight times better than OUT at 1 MHz, about three times at 10 MHz and hardly at all at 100 MHz, where VO follows VDDA through MP1 while VREP, a diode node, does not. OUTR's own follower adds noise, so OUT - OUTR is noisier than OUT across the band. Scaled by its noise alone, its sensitivity would be about 0.72 uA at ss_cold_rclow against 0.62 uA on OUT. That is an estimate from a review run; the model has not been run on OUT - OUTR.
+OUT - OUTR rejects the supply five to eight times better than OUT at 1 MHz, three to four times at 10 MHz and hardly at all at 100 MHz, where VO follows VDDA through MP1 while VREP, a diode node, does not. OUTR's own follower adds noise, so OUT - OUTR is noisier than OUT across the band. Scaled by its noise alone, its sensitivity would be about 0.72 uA at ss_cold_rclow against 0.62 uA on OUT. That is an estimate from a review run; the model has not been run on OUT - OUTR.
 
 ## Operating conditions
 
@@ -135,17 +135,17 @@ The table is generated from `signoff run` on each configuration in signoff/, run
 
 ![Transimpedance and phase at every corner](datasheet/transimpedance.png)
 
-The transimpedance from the photodiode current to OUT is 74.7 dBohm at tt and 72.4 to 76.0 dBohm over the corners, with a -3 dB bandwidth of 354 MHz at tt and 217 MHz at ss_cold, the least (`make datasheet-levels`, doc/runs/datasheet_levels.md). With fast transistors and high res and cap the bandwidth is 218 MHz at 85 C and 249 MHz at -20 C (CI run). The stretch goal of 250 MHz is missed at ss_cold and at those two crossings. At tt the channel gives 0.57 THz ohm per mW (transimpedance times bandwidth over active power, 5,428 ohm times 354 MHz over 3.39 mW).
+The transimpedance from the photodiode current to OUT is 74.7 dBohm at tt and 72.4 to 76.0 dBohm over the corners, with a -3 dB bandwidth of 353 MHz at tt and 215 MHz at ss_cold, the least (`make datasheet-levels`, doc/runs/datasheet_levels.md). With fast transistors and high res and cap the bandwidth is 216 MHz at 85 C and 247 MHz at -20 C (CI run). The stretch goal of 250 MHz is missed at ss_cold and at those two crossings. At tt the channel gives 0.54 THz ohm per mW (transimpedance times bandwidth over active power, 5,435 ohm times 353 MHz over 3.50 mW).
 
 ![Loop gain and phase](datasheet/loop.png)
 
-The loop is broken between VO and RF by Tian's method. The least phase margin is 54.3 deg, at ss_cold_rclow with a 0.1 pF photodiode, where the loop crosses over at 381 MHz and the fold pole is at 1.79 GHz. At tt the margin is 76.8 deg with 0.1 pF and 84.5 deg with 0.5 pF (`make datasheet-loop`, doc/runs/datasheet_loop.md). Under mismatch the least of 30 samples at ss_cold_rclow is 52.6 deg (row phase_margin_mismatch_rclow). An RC from VO to VSSA (about 12 kohm and 0.26 pF) damps the output node where the pair is slow, which holds that margin with CF at about 50 fF. The open-loop gain from IN to VO is 29.8 dB at ff_hot and up to 43.5 dB at the slow corners.
+The loop is broken between VO and RF by Tian's method. The least phase margin is 54.1 deg, at ss_cold_rclow with a 0.1 pF photodiode, where the loop crosses over at 381 MHz and the fold pole is at 1.76 GHz. At tt the margin is 76.9 deg with 0.1 pF and 84.7 deg with 0.5 pF (`make datasheet-loop`, doc/runs/datasheet_loop.md). Under mismatch the least of 30 samples at ss_cold_rclow is 52.8 deg (row phase_margin_mismatch_rclow). An RC from VO to VSSA (about 12 kohm and 0.26 pF) damps the output node where the pair is slow, which holds that margin with CF at about 50 fF. The open-loop gain from IN to VO is 29.8 dB at ff_hot and up to 43.5 dB at the slow corners.
 
 ## Noise and sensitivity
 
 ![Input noise against frequency](datasheet/noise.png)
 
-The input-referred current noise is 2.13 pA/rtHz at 50 MHz and 85 C at tt, and at most 2.60 pA/rtHz at 85 C over the corners (CI run). At tt and 27 C it is 3.69 pA/rtHz at 1 MHz, 2.12 pA/rtHz at 100 MHz and 10.8 pA/rtHz at 1 GHz. Below 10 MHz flicker noise and the follower sink's gate line raise it, and above 200 MHz the amplifier's voltage noise across the input capacitance does (`make datasheet-noise`, doc/runs/datasheet_noise.md).
+The input-referred current noise is 2.13 pA/rtHz at 50 MHz and 85 C at tt, and at most 2.57 pA/rtHz at 85 C over the corners (CI run). At tt and 27 C it is 3.69 pA/rtHz at 1 MHz, 2.12 pA/rtHz at 100 MHz and 10.8 pA/rtHz at 1 GHz. Below 10 MHz flicker noise and the follower sink's gate line raise it, and above 200 MHz the amplifier's voltage noise across the input capacitance does (`make datasheet-noise`, doc/runs/datasheet_noise.md).
 
 ![Error ratio against photocurrent amplitude](datasheet/error_ratio.png)
 
@@ -154,13 +154,13 @@ The sensitivity is the least photocurrent amplitude (high level less low level) 
 | Corner | Temperature (C) | Sensitivity (uA) | At 85 C (uA) |
 |---|---|---|---|
 | tt | 27 | 0.456 | 0.488 |
-| ss_cold | -20 | 0.521 | 0.517 |
-| ss_hot | 85 | 0.517 | 0.517 |
-| ff_cold | -20 | 0.432 | 0.510 |
-| ff_hot | 85 | 0.510 | 0.510 |
-| ss_cold_rclow | -20 | 0.632 | 0.618 |
+| ss_cold | -20 | 0.520 | 0.519 |
+| ss_hot | 85 | 0.519 | 0.519 |
+| ff_cold | -20 | 0.429 | 0.507 |
+| ff_hot | 85 | 0.507 | 0.507 |
+| ss_cold_rclow | -20 | 0.629 | 0.616 |
 
-These figures are from `make model-records` (doc/runs/model_records.md). A PRBS20 record and a record of 64 samples a bit give the same figures to within 0.8%. The sign-off holds the sensitivity at 85 C against 0.64 uA, the figure of a channel that just meets the specification's transimpedance, bandwidth and noise limits (one pole at 180 MHz and 3.5 pA/rtHz of white noise). The same bound at each corner's own temperature is a stretch row, met with 0.632 uA at ss_cold_rclow and -20 C.
+These figures are from `make model-records` (doc/runs/model_records.md). A PRBS20 record and a record of 64 samples a bit give the same figures to within 0.8%. The sign-off holds the sensitivity at 85 C against 0.64 uA, the figure of a channel that just meets the specification's transimpedance, bandwidth and noise limits (one pole at 180 MHz and 3.5 pA/rtHz of white noise). The same bound at each corner's own temperature is a stretch row, met with 0.629 uA at ss_cold_rclow and -20 C.
 
 ## Eye
 
@@ -172,40 +172,40 @@ With a 10 uA PRBS7 photocurrent at 250 Mb/s the vertical eye opening is 99.9% at
 
 | Corner | Active power (mW) | Power-down current (uA) | OUT DC level (V) | OUT - OUTR (mV) | VO and OUT below VDDA in power-down (uV) |
 |---|---|---|---|---|---|
-| tt | 3.50 | 0.008 | 0.224 | -30.5 | 4.8 |
-| ss_cold | 0.34 | 0.002 | 0.112 | -11.8 | 5.9 |
-| ss_hot | 1.55 | 0.016 | 0.184 | -5.7 | 9.2 |
-| ff_cold | 7.76 | 0.011 | 0.324 | -58.9 | 4.0 |
-| ff_hot | 10.51 | 0.530 | 0.424 | -50.8 | 9.5 |
-| ss_cold_rclow | 0.34 | 0.002 | 0.113 | -11.2 | 6.0 |
+| tt | 3.50 | 0.006 | 0.224 | -30.5 | 4.5 |
+| ss_cold | 0.34 | 0.002 | 0.113 | -14.8 | 6.2 |
+| ss_hot | 1.54 | 0.011 | 0.184 | -8.8 | 8.6 |
+| ff_cold | 7.78 | 0.007 | 0.324 | -56.5 | 3.7 |
+| ff_hot | 10.54 | 0.536 | 0.424 | -48.2 | 9.4 |
+| ss_cold_rclow | 0.34 | 0.002 | 0.113 | -14.3 | 6.1 |
 
-The specification limits active power at tt only (3.6 mW). The inverter's current follows process and supply, because the pair's quiescent point sets it, so active power is 0.34 mW at the slow corners and up to 10.5 mW at ff_hot. OUTR's follower adds 61 uA, so active power at tt is 3.50 mW, 0.6 uW over the third cut's budget of 3.5 mW. Power-down current is counted on VDDA, VCCD and IBIAS together (`make datasheet-levels`, doc/runs/datasheet_levels.md). In power-down the clamps hold VO, IN, OUT and OUTR at VDDA.
+The specification limits active power at tt only (3.6 mW). The inverter's current follows process and supply, because the pair's quiescent point sets it, so active power is 0.34 mW at the slow corners and up to 10.5 mW at ff_hot. OUTR's follower adds 61 uA, so active power at tt is 3.5003 mW, 0.3 uW over the third cut's budget of 3.5 mW. Power-down current is counted on VDDA, VCCD and IBIAS together (`make datasheet-levels`, doc/runs/datasheet_levels.md). In power-down the clamps hold VO, IN, OUT and OUTR at VDDA.
 
 The powerdown bench runs the sequencer at transistor level, on the kit's sky130_fd_sc_hd cells (33 cells synthesised by Yosys), so the power-down current includes its leakage: 4.5 nA from VCCD at ff_hot. The kit's cell netlists leak far less than their Liberty views (one dfrtp_1 at ff, 100 C and 1.95 V draws 0.64 nA against about 18 nA) and carry no junction areas, so the sequencer's real leakage may be higher. The Liberty figures put it at about 0.25 uA, which would still leave the row at about 0.8 uA. The other transistor runs carry the sequencer as a digital model, so its own clocked power is not in them. The routed sequencer draws 202 uW at 100 MHz at the fast Liberty corner (139 uW at the slow one), from the flow's power report with the timer's default switching activity. CLK must be stopped while EN is low, so in power-down only the flip-flops' leakage is left.
 
-OUT's DC level under mismatch has a spread of 4.7 mV (one sigma of 30 samples at tt, sign-off row output_level_spread). There is no trim.
+OUT's DC level under mismatch has a spread of 3.7 mV (one sigma of 30 samples at tt, sign-off row output_level_spread). There is no trim.
 
 ## Supply rejection
 
 ![Supply rejection at every corner](datasheet/psrr.png)
 
-Ripple on VDDA, referred to the input as the photocurrent that would give the same change of OUT, is 57 nA/mV at 1 MHz, 293 nA/mV at 100 MHz and 1.36 uA/mV at 500 MHz at tt, and up to 1.54 uA/mV at 500 MHz at ff_hot (`make datasheet-psrr`, doc/runs/datasheet_psrr.md). VDDA moves the inverter's trip point, so the channel has little rejection of its own: 1 mV of ripple at 100 MHz is about 3% of a 10 uA signal. You must keep VDDA quiet, with local decoupling and its own supply to the array, or read OUT - OUTR (section Using OUTR).
+Ripple on VDDA, referred to the input as the photocurrent that would give the same change of OUT, is 56 nA/mV at 1 MHz, 254 nA/mV at 100 MHz and 1.16 uA/mV at 500 MHz at tt, and up to 1.24 uA/mV at 500 MHz at ff_hot (`make datasheet-psrr`, doc/runs/datasheet_psrr.md). VDDA moves the inverter's trip point, so the channel has little rejection of its own: 1 mV of ripple at 100 MHz is about 3% of a 10 uA signal. You must keep VDDA quiet, with local decoupling and its own supply to the array, or read OUT - OUTR (section Using OUTR).
 
 ## Linear range and overload
 
-The DC transfer from 0 to 20 uA stays within 0.3% of its straight line at every corner, and the incremental transimpedance within 0.28 dB of its small-signal value (`make datasheet-linearity`, doc/runs/datasheet_linearity.md).
+The DC transfer from 0 to 20 uA stays within 0.3% of its straight line at every corner, and the incremental transimpedance within 0.29 dB of its small-signal value (`make datasheet-linearity`, doc/runs/datasheet_linearity.md).
 
 ![Recovery from a 200 uA overload](datasheet/overload.png)
 
-After 200 uA for 200 ns, OUT is back within 1% of a 10 uA swing in 24 to 38 ns, 25 ns at tt (`make datasheet-overload`, doc/runs/datasheet_overload.md), and in 36 to 39 ns with fast transistors and high res and cap (CI run). The sign-off holds it to 50 ns at every corner. The follower sink has its own gate line, VSF, with 2 pF straight on its diode, and the sinks' gate line VSN is behind 10 kohm with 1 pF, so OUT's and VO's swing does not hold either line for long.
+After 200 uA for 200 ns, OUT is back within 1% of a 10 uA swing in 21 to 36 ns, 25 ns at tt (`make datasheet-overload`, doc/runs/datasheet_overload.md), and in 32 to 36 ns with fast transistors and high res and cap (CI run). The sign-off holds it to 50 ns at every corner. The follower sink has its own gate line, VSF, with 2 pF straight on its diode, and the sinks' gate line VSN is behind 10 kohm with 0.9 pF, so OUT's and VO's swing does not hold either line for long.
 
 ## Wake-up and power-down
 
 ![Wake-up at tt](datasheet/wake.png)
 
-EN is synchronised to CLK by two flip-flops. EN_A and FC rise together on the third CLK edge after EN, FC falls 20 cycles later, and READY rises 7 cycles after that, 295 ns after EN at tt (`make datasheet-wake`, doc/runs/datasheet_wake.md). At READY, OUT is within 0.28% of its settled level at every corner (0.13% at the crossings with high res and cap) and within 0.15% under mismatch, and within 2.4% already when FC falls (CI run). VSN, VCAS and VSF each have a fast-charge copy. EN low clears the sequencer at once, without a CLK edge, and the channel then ramps down. RST_N clears the sequencer as well. In an RTL simulation of your own, RST_N must start unknown or high and then fall, because the clear acts on an edge of clear_n, and a reset held low from time zero leaves the flip-flops unknown until EN falls.
+EN is synchronised to CLK by two flip-flops. EN_A and FC rise together on the third CLK edge after EN, FC falls 20 cycles later, and READY rises 7 cycles after that, 295 ns after EN at tt (`make datasheet-wake`, doc/runs/datasheet_wake.md). At READY, OUT is within 0.34% of its settled level at every corner (0.08% at the crossings where the ramp is slowest, on the schematic) and within 0.19% under mismatch, and within 1.6% already when FC falls (CI run). VSN, VCAS and VSF each have a fast-charge copy. EN low clears the sequencer at once, without a CLK edge, and the channel then ramps down. RST_N clears the sequencer as well. In an RTL simulation of your own, RST_N must start unknown or high and then fall, because the clear acts on an edge of clear_n, and a reset held low from time zero leaves the flip-flops unknown until EN falls.
 
-The channel's supply current ramps at wake and at power-down. Inside pd_switches, EN_A and FC pass through RCs, and the footers' gate ENR follows a slow RC after a quick pedestal near their threshold, then a finisher takes it to VDDA. The current rises from 10% to 90% in about 70 ns at ff_hot (neighbour bench) and settles within FC, which is why FC lasts 20 cycles. At FC's fall the copies' switches open at once and their current ramps off over tens of ns. At power-down the footers' current falls over about 250 ns at ff_hot, and the clamps engage only once ENR has fallen near the footers' threshold. The top panel of the plot in section Beside a neighbour shows the supply current against time.
+The channel's supply current ramps at wake and at power-down. Inside pd_switches, EN_A and FC pass through RCs, and the footers' gate ENR follows a slow RC after a quick pedestal near their threshold, then a finisher takes it to VDDA. At ff_hot the current passes 10% of its final level 57 ns after EN and 90% 30 ns later, with the copies' current on top until FC falls, and at ss_cold the same takes 139 ns (A's supply current in the runs of `make datasheet-neighbour`). The slow corners need that long, which is why FC lasts 20 cycles. At FC's fall the copies' switches open at once and their current ramps off over tens of ns. At power-down the footers' current falls over about 250 ns at ff_hot, and the clamps engage only once ENR has fallen near the footers' threshold. The top panel of the plot in section Beside a neighbour shows the supply current against time.
 
 The sequencer's own testbench (benches/wake_sequencer_tb.sv) checks EN_A, FC and READY against a reference model at every CLK edge and input change in 700 scenarios, among them EN falling at every count, reset in every state and a second wake after a power-down. Its reset test (benches/wake_sequencer_reset.sv) checks each output for an unknown value after reset. Both pass in Icarus. The sequencer goes through the stock OpenROAD flow on sky130hd (scripts/flow.sh) and routes with no violation, with a worst setup slack of 1.23 ns and a worst hold slack of 0.16 ns at the slow and fast corners with a 5% derate.
 
@@ -217,14 +217,14 @@ In an array the channels share their rails. The neighbour bench (benches/neighbo
 
 | Corner | Shift while A is on (uA) | Excursion, receiver band (uA) | Excursion, raw (uA) | OUT alone: shift, band excursion (uA) | A's supply step (mA) | A's peak current (mA) | A's largest change in 1 ns (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.018 | 0.101 | 1.04 | 0.106, 0.210 | 1.91 | 3.52 | 0.22 |
-| ss_cold | 0.001 | 0.049 | 0.06 | 0.005, 0.057 | 0.20 | 0.41 | 0.09 |
-| ss_hot | 0.006 | 0.063 | 0.30 | 0.032, 0.086 | 0.94 | 1.70 | 0.13 |
-| ff_cold | 0.042 | 0.217 | 2.07 | 0.328, 0.613 | 3.82 | 7.08 | 0.44 |
-| ff_hot | 0.054 | 0.209 | 2.21 | 0.447, 0.812 | 5.19 | 9.37 | 0.32 |
-| ss_cold_rclow | 0.001 | 0.057 | 0.08 | 0.006, 0.074 | 0.20 | 0.43 | 0.10 |
+| tt | 0.018 | 0.072 | 0.24 | 0.106, 0.186 | 1.91 | 2.74 | 0.22 |
+| ss_cold | 0.001 | 0.010 | 0.01 | 0.005, 0.025 | 0.20 | 0.32 | 0.05 |
+| ss_hot | 0.006 | 0.028 | 0.08 | 0.032, 0.073 | 0.93 | 1.33 | 0.09 |
+| ff_cold | 0.042 | 0.125 | 0.57 | 0.330, 0.484 | 3.84 | 5.49 | 0.36 |
+| ff_hot | 0.054 | 0.127 | 0.60 | 0.448, 0.633 | 5.21 | 7.32 | 0.27 |
+| ss_cold_rclow | 0.001 | 0.013 | 0.02 | 0.006, 0.034 | 0.20 | 0.33 | 0.10 |
 
-These figures are from `make datasheet-neighbour` (doc/runs/datasheet_neighbour.md). The sign-off holds the shift to 0.1 uA and the band excursion to 0.3 uA at every corner, for one switching neighbour. On OUT alone the shift is 0.45 uA at ff_hot, which is why a receiving channel must be read through OUT - OUTR. The raw excursion is set by spikes shorter than 1 ns at A's EN_A edge and at FC's fall, far above a receiver's band, and A's current still changes by up to 0.44 mA within 1 ns. Both are printed as stretch rows and missed. The rail resistance of a drawn macro is not in this model.
+These figures are from `make datasheet-neighbour` (doc/runs/datasheet_neighbour.md). The sign-off holds the shift to 0.1 uA and the band excursion to 0.3 uA at every corner, for one switching neighbour. On OUT alone the shift is 0.45 uA at ff_hot, which is why a receiving channel must be read through OUT - OUTR. The raw excursion is set by spikes shorter than 1 ns at A's EN_A edge and at FC's fall, far above a receiver's band, and A's current still changes by up to 0.36 mA within 1 ns. Both are printed as stretch rows and missed. The rail resistance of a drawn macro is not in this model.
 
 ## Layout
 
