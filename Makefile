@@ -46,14 +46,14 @@ test: $(VENV)/ready
 eye: build
 	$(SIM) eye --corner tt --samples 0
 	$(PYTHON) -m hemlock.plot eye build/eye_tt.png build/signoff/hemlock.sim.eye/spec/eye/tt/eye.raw \
-		--title "OUT at 250 Mb/s, PRBS7, 10 uA, tt (signoff sim eye, core extracted)"
+		--title "OUT at 250 Mb/s, PRBS7, 10 uA, tt (signoff sim eye, blocks extracted)"
 
 # Plot the transimpedance at every corner
 plots: build
 	$(SIM) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0
 	$(PYTHON) -m hemlock.plot ac doc/transimpedance.png \
 		$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/hemlock.sim.ac/spec/ac/$(corner)/ac.raw) \
-		--title "Transimpedance, 0.5 pF (signoff sim ac, core extracted)"
+		--title "Transimpedance, 0.5 pF (signoff sim ac, blocks extracted)"
 
 # Refresh the committed plots
 docs: plots eye
@@ -184,7 +184,7 @@ datasheet-levels: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_POWERDOWN))
 	$(PYTHON) -m hemlock.plot transimpedance doc/datasheet/transimpedance.png \
 		$(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(call DATASHEET_RUN,ac)/$(corner)/ac.raw) \
-		--title "Transimpedance, 0.5 pF (signoff sim scripts/datasheet.toml ac, six corners, core extracted)"
+		--title "Transimpedance, 0.5 pF (signoff sim scripts/datasheet.toml ac, six corners, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_levels.md --made-by datasheet-levels \
 		--title "Transimpedance, power and levels at every corner" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_AC)" \
@@ -207,7 +207,7 @@ datasheet-psrr: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_PSRR))
 	$(PYTHON) -m hemlock.plot psrr doc/datasheet/psrr.png \
 		$(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(call DATASHEET_RUN,psrr)/$(corner)/psrr.raw) \
-		--title "VDDA ripple referred to IN, uA/V = nA/mV (signoff sim scripts/datasheet.toml psrr, six corners, core extracted)"
+		--title "VDDA ripple referred to IN, uA/V = nA/mV (signoff sim scripts/datasheet.toml psrr, six corners, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_psrr.md --made-by datasheet-psrr \
 		--title "Supply rejection at every corner" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_PSRR)" \
@@ -246,7 +246,7 @@ datasheet-overload: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_OVERLOAD))
 	$(PYTHON) -m hemlock.plot overload doc/datasheet/overload.png \
 		$(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(call DATASHEET_RUN,overload)/$(corner)/overload.raw) \
-		--title "200 uA for 200 ns after a 10 uA pulse (signoff sim scripts/datasheet.toml overload, six corners, core extracted)"
+		--title "200 uA for 200 ns after a 10 uA pulse (signoff sim scripts/datasheet.toml overload, six corners, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_overload.md --made-by datasheet-overload \
 		--title "Recovery from a 200 uA overload" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_OVERLOAD)" \
@@ -262,7 +262,7 @@ datasheet-noise: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_NOISE))
 	$(PYTHON) -m hemlock.plot noise doc/datasheet/noise.png \
 		$(foreach corner,tt ss_cold_rclow,$(foreach temp,27 85,"$(corner), $(temp) C=$(call DATASHEET_RUN,noise_density)/$(corner)_temp_$(temp).0/noise_density.raw")) \
-		--title "Input-referred current noise, 0.5 pF (signoff sim scripts/datasheet.toml noise_density, core extracted)"
+		--title "Input-referred current noise, 0.5 pF (signoff sim scripts/datasheet.toml noise_density, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_noise.md --made-by datasheet-noise \
 		--title "Input-referred current noise against frequency" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_NOISE)" \
@@ -278,7 +278,7 @@ datasheet-loop: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_LOOP))
 	$(PYTHON) -m hemlock.plot loop doc/datasheet/loop.png \
 		$(foreach run,ss_cold_rclow_cpd_0.1p tt_cpd_0.1p tt_cpd_0.5p,"$(subst _cpd_,$(comma) cpd ,$(run))=$(call DATASHEET_RUN,loop)/$(run)/loop.raw") \
-		--title "Loop gain by Tian's method (signoff sim scripts/datasheet.toml loop, core extracted)"
+		--title "Loop gain by Tian's method (signoff sim scripts/datasheet.toml loop, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_loop.md --made-by datasheet-loop \
 		--title "Loop gain at ss_cold_rclow and tt" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_LOOP)" \
@@ -294,7 +294,7 @@ datasheet-eye: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_EYE))
 	$(PYTHON) -m hemlock.plot eyes doc/datasheet/eye.png \
 		$(foreach corner,tt ss_cold_rclow,$(corner)=$(call DATASHEET_RUN,eye)/$(corner)/eye.raw) \
-		--title "OUT at 250 Mb/s, PRBS7, 10 uA (signoff sim scripts/datasheet.toml eye, core extracted)"
+		--title "OUT at 250 Mb/s, PRBS7, 10 uA (signoff sim scripts/datasheet.toml eye, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_eye.md --made-by datasheet-eye \
 		--title "Eye at 250 Mb/s" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_EYE)" \
@@ -308,7 +308,7 @@ datasheet-wake: $(DATASHEET_NEEDS)
 	mkdir -p doc/datasheet doc/runs
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_WAKE))
 	$(PYTHON) -m hemlock.plot wake doc/datasheet/wake.png $(call DATASHEET_RUN,wake)/tt/wake.raw \
-		--title "Wake-up at tt (signoff sim scripts/datasheet.toml wake, core extracted)"
+		--title "Wake-up at tt (signoff sim scripts/datasheet.toml wake, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_wake.md --made-by datasheet-wake \
 		--title "Wake-up at tt" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_WAKE)" \
@@ -345,7 +345,7 @@ datasheet-neighbour: $(DATASHEET_NEEDS)
 	$(call DATASHEET_SIM_RUN,$(DATASHEET_NEIGHBOUR))
 	$(PYTHON) -m hemlock.plot neighbour doc/datasheet/neighbour.png \
 		$(foreach corner,ff_hot tt,$(corner)=$(call DATASHEET_RUN,neighbour)/$(corner)/neighbour.raw) \
-		--title "A wakes, powers down, wakes and is cut off beside B (datasheet neighbour, core extracted)"
+		--title "A wakes, powers down, wakes and is cut off beside B (datasheet neighbour, blocks extracted)"
 	$(DATASHEET_RECORD) doc/runs/datasheet_neighbour.md --made-by datasheet-neighbour \
 		--title "A receiving channel beside a switching neighbour" \
 		--command "signoff sim scripts/datasheet.toml $(DATASHEET_NEIGHBOUR)" \

@@ -23,7 +23,7 @@ This is the third cut, which makes the channel fit an array of channels on share
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit f026d39 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all six configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 17 minutes on 8 cores, beside a datasheet run at low priority, most of it the wake bench under mismatch and the neighbour bench with the switch block extracted.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 1b2ebe8 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all six configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 14 minutes on 8 cores, most of it the wake bench under mismatch and the neighbour bench with the switch block extracted. Later commits change only documents and the plots' titles.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core, tia_bias and pd_switches are netlists extracted from their layouts (capacitance only), and only the kit's buffer cells stay schematics. signoff labels those rows "on the schematic" because of the buffer cells, although every analog block is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice. Each drawn block also has a configuration of its own, with its DRC, LVS and extraction and one row on the block alone.
 
@@ -40,7 +40,7 @@ In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core, tia_bi
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C), ff_hot (1.98 V, 85 C) and the crossing ss_cold_rclow (slow transistors with low res and cap, 1.62 V, -20 C). Mismatch rows run 30 fixed-seed samples.
 
-The model's rows come from its bench's block runs on the extracted core. The sequencer's rows come from Icarus and from the routed sequencer, so signoff labels them met without naming a netlist. The neighbour rows hold two channels on the rail model of section "Beside a neighbour" of the datasheet. Their excursion row reads the receiving channel's OUT - OUTR through the reference receiver, and the raw excursion and the neighbour's largest current step within 1 ns are stretch rows, both missed.
+The model's rows come from its bench's block runs on the extracted blocks. The sequencer's rows come from Icarus and from the routed sequencer, so signoff labels them met without naming a netlist. The neighbour rows hold two channels on the rail model of section "Beside a neighbour" of the datasheet. Their excursion row reads the receiving channel's OUT - OUTR through the reference receiver, and the raw excursion and the neighbour's largest current step within 1 ns are stretch rows, both missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ drc (Magic's full rules and the kit's KLayout deck), lvs (netgen) and pex pass. 
 
 ### The drawn bias block (signoff/tia_bias.toml)
 
-drc, lvs and pex pass. The block takes 1,398 um2 (tia_bias.area_um2; 61.24 by 22.82 um). Its row reads VCAS at tt with the block alone, within 15 mV of the schematic's 371.1 mV. The table is from `signoff run signoff/tia_bias.toml` after the CI run, in which the window was still centred on 368.1 mV, the level before the divider's segments were cut to their legs' resistance; VCAS read 371.14 mV there too.
+drc, lvs and pex pass. The block takes 1,398 um2 (tia_bias.area_um2; 61.24 by 22.82 um). Its row reads VCAS at tt with the block alone, within 15 mV of the schematic's 371.1 mV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -190,7 +190,7 @@ doc/runs/netlists_extracted.md compares the channel with the three blocks extrac
 
 ![Transimpedance at the five corners](doc/transimpedance.png)
 
-The transimpedance plot is made by `make docs` (through `make plots`) from `signoff sim signoff/hemlock.toml ac` at the five corners, with tia_core extracted.
+The transimpedance plot is made by `make docs` (through `make plots`) from `signoff sim signoff/hemlock.toml ac` at the five corners, with the three blocks extracted.
 
 ## Getting started
 
@@ -259,8 +259,8 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/hemlock.toml | models | Every locked row and the own rows of the channel, OUTR's and the neighbour's among them, with tia_core extracted, at the five corners and ss_cold_rclow |
-| signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance, phase margin and overload recovery with fast transistors and high res and cap, core extracted |
+| signoff/hemlock.toml | models | Every locked row and the own rows of the channel, OUTR's and the neighbour's among them, with the three blocks extracted, at the five corners and ss_cold_rclow |
+| signoff/hemlock_crossings.toml | models | Bandwidth, transimpedance, phase margin and overload recovery with fast transistors and high res and cap, blocks extracted |
 | signoff/hemlock_schematic.toml | models | Headroom of MP1, MP3 and MN6, and the phase margin, on the schematic with estimated wire loads |
 | signoff/tia_core.toml | analog | DRC, LVS and extraction of the drawn core, and its open-loop gain |
 | signoff/tia_bias.toml | analog | DRC, LVS and extraction of the drawn bias block, and VCAS at tt with the block alone |
@@ -288,7 +288,7 @@ Every row of the specification is in `signoff/hemlock.limits.toml`, which `signo
 | sequencer | `scripts/sequencer.sh`: the sequencer's testbench and reset test in Icarus | failures, unknown_outputs |
 | flow | `scripts/flow.sh`: the sequencer through the OpenROAD flow, timed at its slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, route_violations, power_100mhz_uw |
 
-The model (hemlock/model.py) takes its parameters from block runs that its bench makes at the same corner with the core extracted: the amplifier with the loop broken at FB, the feedback network, the input node and three open-loop .noise runs. It is compared with the closed-loop AC of the whole channel on the -3 dB bandwidth (row model_bandwidth). Its sensitivity comes from a PRBS15 record at 250 Mb/s through a reference receiver (a fourth-order Bessel-Thomson low pass at 0.75 times the bit rate), with the output noise taken as Gaussian; the error ratio is the mean over the record's bits of the tail beyond each bit's distance to the threshold. The own row sensitivity holds it at 85 C against 0.64 uA, the figure of a channel at the specification's transimpedance, bandwidth and noise limits (doc/runs/model_records.md). The same bound at each corner's own temperature is a stretch row, missed at ss_cold_rclow and -20 C.
+The model (hemlock/model.py) takes its parameters from block runs that its bench makes at the same corner with the blocks extracted: the amplifier with the loop broken at FB, the feedback network, the input node and three open-loop .noise runs. It is compared with the closed-loop AC of the whole channel on the -3 dB bandwidth (row model_bandwidth). Its sensitivity comes from a PRBS15 record at 250 Mb/s through a reference receiver (a fourth-order Bessel-Thomson low pass at 0.75 times the bit rate), with the output noise taken as Gaussian; the error ratio is the mean over the record's bits of the tail beyond each bit's distance to the threshold. The own row sensitivity holds it at 85 C against 0.64 uA, the figure of a channel at the specification's transimpedance, bandwidth and noise limits (doc/runs/model_records.md). The same bound at each corner's own temperature is a stretch row, missed at ss_cold_rclow and -20 C.
 
 Four faults are planted, each a patch that signoff applies to a copy of the project:
 

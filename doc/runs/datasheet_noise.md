@@ -15,4 +15,4 @@ The noise of OUT over the transimpedance, from 1 MHz to 1 GHz with 20 points a d
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/noise.png | 800 by 500 | 67 kB |
+| doc/datasheet/noise.png | 800 by 500 | 68 kB |

@@ -12,4 +12,4 @@ EN rises at 20 ns. FC is the sequencer's fast-charge output before its buffer. T
 
 | Plot | Pixels | Size |
 |---|---|---|
-| doc/datasheet/wake.png | 800 by 500 | 24 kB |
+| doc/datasheet/wake.png | 800 by 500 | 25 kB |
