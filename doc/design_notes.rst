@@ -888,9 +888,10 @@ metal1 tracks over their bodies, and takes 2,501 um2. Each failure below was
 met while drawing and cleared before ``signoff run
 signoff/pd_switches.toml`` passed.
 
-* Integer lengths (1, 2, 4) made the finger pitch of draw.tcl's ``pitch``
+* An odd integer length (1) made the finger pitch of draw.tcl's ``pitch``
   an integer division, and columns came out misplaced, with metal1 spacing
-  errors. The device table writes lengths as 1.0, 2.0 and 4.0.
+  errors. ``pitch`` now divides by 2.0, which leaves the three blocks' GDS
+  unchanged.
 * With gate contacts on one side only, the generator puts the diffusion
   0.155 um (nfet) or 0.095 um (pfet) off its cell's centre, so devices placed
   by their centre were misplaced. The script's ``fet`` procedure corrects for

@@ -95,7 +95,7 @@ proc pitch {name} {
     global dev
     lassign $dev($name) type w l nf
     set leff [expr {$nf > 1 ? max($l, 0.185) : $l}]
-    expr {2 * (round($leff / 2 / 0.005) * 0.005 + 0.145)}
+    expr {2 * (round($leff / 2.0 / 0.005) * 0.005 + 0.145)}
 }
 
 proc half {name} {

@@ -2,8 +2,6 @@
 
 # Device table: generator, finger width or resistor width, length, fingers
 # (resistors: series segments). Sizes follow circuits/pd_switches.spice.
-# Lengths carry a decimal point, because draw.tcl's pitch divides an
-# integer length as an integer.
 array set dev {
     mndc  {nfet_01v8        2    0.5   16}
     mn6dc {nfet_01v8        2    0.25  24}
