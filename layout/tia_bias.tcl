@@ -85,9 +85,9 @@ set pcap_y 17.29
 set row2_y 17.0
 
 # Divider along the west edge, full height
-# One cell a segment, because the two legs' segments differ in length. The
-# segments' end resistance does not scale with length, so equal segments
-# would move the ratio off 6/13 of the legs' design values.
+# One cell a segment, because the two legs' segments differ in length. Each
+# segment's end resistance does not scale with its length, so equal segments
+# would move each leg off its design resistance.
 set div_x 9.43
 set div_y [expr {$ring_hi / 2.0}]
 set div_pitch 1.17
