@@ -204,7 +204,6 @@ The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 | `make test` | Runs the tests of the measurement code and the model (`pytest tests`) |
 | `make layout` | Draws tia_core, tia_bias and pd_switches into build/layout/ with their scripts in layout/ |
 | `make layout-png` | Makes the three layout pictures in doc/ |
-| `make area-estimate` | Sums the kit generators' device boxes of each block, doc/runs/area_estimate.md |
 | `make signoff` | Runs `signoff run` on every configuration in signoff/ but the locked limits |
 | `make docs` | Refreshes the committed plots, doc/eye_tt.png and doc/transimpedance.png |
 | `make datasheet` | Runs the datasheet's benches and the model's long records, and refreshes doc/datasheet/ and their records in doc/runs/ |
