@@ -229,9 +229,9 @@ xmsfd VSF fcb VSF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * and 1.6 mV at ss_hot (charge bench). The bias divider alone settles VCAS
 * in 11 ns once vr2 is there, but the ramp leaves it only tens of ns at the
 * slow corners; the copy's 12 kohm beside the divider's 25 kohm takes that to
-* 4 ns, and what it leaves decays through the divider after FC. Its segments have half the resistance of the divider's, 7.01 and
-* 7.085 um for the segments' fixed end resistance, in the same order and
-* between dummies. The copy's IBIAS/5 mirror has its own gate line, so that
+* 4 ns, and what it leaves decays through the divider after FC. Its segments
+* have half the resistance of the divider's, 7.01 and 7.085 um for the
+* segments' fixed end resistance, in the same order and between dummies. The copy's IBIAS/5 mirror has its own gate line, so that
 * ibpc carries twice the current of ibp and settles as fast. The
 * fold-tracking sinks take their gate from the VSN copy's diode, which is off
 * while FC is low, to avoid loading VSN. The footer and the pull-ups take the

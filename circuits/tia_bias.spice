@@ -82,8 +82,8 @@ xcr VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.6
 xcn VSSA VSN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * VSF, 2 pF straight on its diode: noise filter, OUT's kick through MN6 and
-* MN6R on overload, and the neighbour's rail steps. Half of it is MIM drawn
-* over the MOS capacitors above.
+* MN6R on overload, and the neighbour's rail steps. Nearly half of it is MIM,
+* drawn over the MOS capacitors and the PMOS row.
 * The diode's own resistance, 0.5 kohm at ff_hot to 5.7 kohm at ss_cold, is
 * the filter. A series resistor would cut more noise but hold OUT's kick for
 * longer than the 50 ns that an overload may take to recover. 1 pF in all

@@ -278,3 +278,29 @@ proc pin {name layer x y {index 0}} {
     label $name c $layer
     if {$index > 0} { port make $index }
 }
+
+# Divider joints on metal2 lanes over the heads, for a row drawn with the
+# top leg on the odd places from 13 down to 1 and the bottom leg on the even
+# ones from 2. The calling script defines place.
+proc jumper {p0 p1 y} {
+    via1 [place $p0] $y v
+    via1 [place $p1] $y v
+    hwire m2 [place $p0] [place $p1] $y 0.26
+}
+proc dividerjoints {tb tt bb bt} {
+    foreach {a b} {13 11 9 7 5 3} { jumper $a $b $tb }
+    foreach {a b} {11 9 7 5 3 1} { jumper $a $b $tt }
+    foreach {a b} {4 6 8 10} { jumper $a $b $bb }
+    foreach {a b} {2 4 6 8 10 12} { jumper $a $b $bt }
+    jumper 1 2 $tb
+}
+
+# Write the top cell's GDS and report its size over the outer ring's tap
+# implant, 0.21 um past the ring's centre line
+proc writegds {name ring_r ring_hi} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+    puts [format "%s: %.2f x %.2f um, written to build/layout/%s.gds" $name \
+        [expr {$ring_r + 0.42}] [expr {$ring_hi + 0.42}] $name]
+}

@@ -122,39 +122,35 @@ proc top {name} { expr {[g $name y] + [g $name w] / 2.0} }
 proc left {name} { expr {[g $name x] - [half $name]} }
 proc right {name} { expr {[g $name x] + [half $name]} }
 
-# Metal3 verticals, kept apart: every run is recorded and checked
-proc m3run {x y0 y1} {
-    global m3runs
-    set lo [expr {min($y0, $y1) - 0.19}]
-    set hi [expr {max($y0, $y1) + 0.19}]
-    foreach run $m3runs {
-        lassign $run rx rlo rhi
-        if {abs($rx - $x) < 0.66 && $lo < $rhi + 0.3 && $rlo < $hi + 0.3} {
-            error "metal3 at $x from $y0 to $y1 meets the one at $rx"
-        }
-    }
-    lappend m3runs [list $x $lo $hi]
-    vwire m3 $x $y0 $y1 0.33
-}
-set m3runs {}
+# Metal2 and metal3 verticals, kept apart: every run is recorded and
+# checked. Rules: centre pitch, gap between ends, end extension, width.
+array set runrule {m2 {0.43 0.14 0.18 0.2} m3 {0.66 0.3 0.19 0.33}}
+array set runs {m2 {} m3 {}}
 set drops {}
 
-# Metal2 verticals through the PMOS row and the resistor band, kept apart
-# in the same way
-proc m2run {x y0 y1} {
-    global m2runs
-    set lo [expr {min($y0, $y1) - 0.18}]
-    set hi [expr {max($y0, $y1) + 0.18}]
-    foreach run $m2runs {
+# The x of a recorded run of layer that one from lo to hi at x would meet
+proc meets {layer x lo hi} {
+    global runs runrule
+    lassign $runrule($layer) pitch gap
+    foreach run $runs($layer) {
         lassign $run rx rlo rhi
-        if {abs($rx - $x) < 0.43 && $lo < $rhi + 0.14 && $rlo < $hi + 0.14} {
-            error "metal2 at $x from $y0 to $y1 meets the one at $rx"
-        }
+        if {abs($rx - $x) < $pitch && $lo < $rhi + $gap && $rlo < $hi + $gap} { return $rx }
     }
-    lappend m2runs [list $x $lo $hi]
-    vwire m2 $x $y0 $y1 0.2
+    return ""
 }
-set m2runs {}
+
+proc vrun {layer x y0 y1} {
+    global runs runrule
+    lassign $runrule($layer) pitch gap ext width
+    set lo [expr {min($y0, $y1) - $ext}]
+    set hi [expr {max($y0, $y1) + $ext}]
+    set rx [meets $layer $x $lo $hi]
+    if {$rx ne ""} { error "$layer at $x from $y0 to $y1 meets the one at $rx" }
+    lappend runs($layer) [list $x $lo $hi]
+    vwire $layer $x $y0 $y1 $width
+}
+proc m3run {x y0 y1} { vrun m3 $x $y0 $y1 }
+proc m2run {x y0 y1} { vrun m2 $x $y0 $y1 }
 
 # Via1 with both pads long in y, for columns 0.44 um apart
 proc via1y {x y} {
@@ -165,18 +161,14 @@ proc via1y {x y} {
 
 # First x from x0 in steps of dx where a metal3 run from y0 to y1 fits
 proc m3free {x0 dx y0 y1 {m2y {}}} {
-    global m3runs m2runs
+    global runs
     set lo [expr {min($y0, $y1) - 0.19}]
     set hi [expr {max($y0, $y1) + 0.19}]
     for {set k 0} {$k < 400} {incr k} {
         set x [grid [expr {$x0 + $k * $dx}]]
-        set clear 1
-        foreach run $m3runs {
-            lassign $run rx rlo rhi
-            if {abs($rx - $x) < 0.66 && $lo < $rhi + 0.3 && $rlo < $hi + 0.3} { set clear 0; break }
-        }
+        set clear [expr {[meets m3 $x $lo $hi] eq ""}]
         if {$clear && $m2y ne ""} {
-            foreach run $m2runs {
+            foreach run $runs(m2) {
                 lassign $run rx rlo rhi
                 if {abs($rx - $x) < 0.48 && $m2y > $rlo - 0.3 && $m2y < $rhi + 0.3} { set clear 0; break }
             }
@@ -288,7 +280,7 @@ proc lift {net x y chan} {
 }
 set lifts {}
 proc lifts {} {
-    global lifts m2runs m3runs
+    global lifts runs
     foreach item $lifts {
         lassign $item net x y chan
         set yt [ty $chan $net]
@@ -298,11 +290,11 @@ proc lifts {} {
         for {set k 0} {$k < 60} {incr k} {
             set xl [grid [expr {$x + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1}]]
             set clear 1
-            foreach run $m2runs {
+            foreach run $runs(m2) {
                 lassign $run rx rlo rhi
                 if {abs($rx - $xl) < 0.48 && $yt > $rlo - 0.3 && $yt < $rhi + 0.3} { set clear 0; break }
             }
-            foreach run [lrange $m3runs 0 end-1] {
+            foreach run [lrange $runs(m3) 0 end-1] {
                 lassign $run rx rlo rhi
                 if {$rx > min($x, $xl) - 0.66 && $rx < max($x, $xl) + 0.66 && $yt > $rlo - 0.5 && $yt < $rhi + 0.5} { set clear 0; break }
             }
@@ -313,7 +305,7 @@ proc lifts {} {
         pad m3 $x $yt 0.165 0.165
         via2 $land $yt
         via1 $land $yt h
-        lappend m2runs [list $land [expr {$yt - 0.18}] [expr {$yt + 0.18}]]
+        lappend runs(m2) [list $land [expr {$yt - 0.18}] [expr {$yt + 0.18}]]
         mark $chan $net $land
     }
 }
@@ -602,16 +594,7 @@ set lane_tb 1.72
 set lane_bb 2.22
 set lane_tt [expr {$head_n - 0.5}]
 set lane_bt [expr {$head_n + 0.5}]
-proc jumper {p0 p1 y} {
-    via1 [place $p0] $y v
-    via1 [place $p1] $y v
-    hwire m2 [place $p0] [place $p1] $y 0.26
-}
-foreach {a b} {13 11 9 7 5 3} { jumper $a $b $lane_tb }
-foreach {a b} {11 9 7 5 3 1} { jumper $a $b $lane_tt }
-foreach {a b} {4 6 8 10} { jumper $a $b $lane_bb }
-foreach {a b} {2 4 6 8 10 12} { jumper $a $b $lane_bt }
-jumper 1 2 $lane_tb
+dividerjoints $lane_tb $lane_tt $lane_bb $lane_bt
 via1 [place 12] $y_nrc v
 
 # vcasc and vr2c leave west along their lanes
@@ -836,10 +819,6 @@ foreach key [lsort [array names span]] {
     pin $net m2 [expr {[lindex $xs 0] - 0.16}] [ty $name $net]
 }
 
-select top cell
-file mkdir build/layout
-gds write build/layout/pd_switches.gds
-
-# Report the size over the outer ring's tap implant, 0.21 um past its centre line
-puts [format "pd_switches: %.2f x %.2f um, written to build/layout/pd_switches.gds" [expr {$ring_r + 0.42}] [expr {$ring_hi + 0.42}]]
+# Write the GDS
+writegds pd_switches $ring_r $ring_hi
 quit -noprompt

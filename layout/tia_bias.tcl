@@ -149,16 +149,7 @@ set lane_tb [expr {$head_lo + 0.4}]
 set lane_bb [expr {$head_hi - 0.4}]
 set lane_tt [expr {$headt_hi - 0.4}]
 set lane_bt [expr {$headt_lo + 0.4}]
-proc jumper {p0 p1 y} {
-    via1 [place $p0] $y v
-    via1 [place $p1] $y v
-    hwire m2 [place $p0] [place $p1] $y 0.26
-}
-foreach {a b} {13 11 9 7 5 3} { jumper $a $b $lane_tb }
-foreach {a b} {11 9 7 5 3 1} { jumper $a $b $lane_tt }
-foreach {a b} {4 6 8 10} { jumper $a $b $lane_bb }
-foreach {a b} {2 4 6 8 10 12} { jumper $a $b $lane_bt }
-jumper 1 2 $lane_tb
+dividerjoints $lane_tb $lane_tt $lane_bb $lane_bt
 
 # Divider exits on metal1 over the bodies: VCAS from place 1, NR from
 # place 12, vr2 from place 13
@@ -379,10 +370,5 @@ pin vr2 m1 [expr {[place 13] + 1.0}] $vr2_y
 pin vdec m2 [expr {$dec1 + 1.0}] $south_y
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/tia_bias.gds
-
-# Report the size over the ring's tap implant, 0.21 um past its centre line
-puts [format "tia_bias: %.2f x %.2f um, written to build/layout/tia_bias.gds" [expr {$ring_r + 0.42}] [expr {$ring_hi + 0.42}]]
+writegds tia_bias $ring_r $ring_hi
 quit -noprompt

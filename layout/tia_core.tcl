@@ -327,10 +327,5 @@ pin fold m2 [g mp1 x] $y_fold
 pin vdamp m4 [expr {$rd_damp + 1.0}] $rd_y
 
 # Write the GDS
-select top cell
-file mkdir build/layout
-gds write build/layout/tia_core.gds
-
-# Report the size over the outer ring's tap implant, 0.21 um past its centre line
-puts [format "tia_core: %.2f x %.2f um, written to build/layout/tia_core.gds" [expr {$ring_r + 0.42}] [expr {$ring_hi + 0.42}]]
+writegds tia_core $ring_r $ring_hi
 quit -noprompt
