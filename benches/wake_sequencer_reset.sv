@@ -173,8 +173,8 @@ module wake_sequencer_reset;
 endmodule
 
 // Sequencer with its inputs driven from time zero
-// The inputs hold their values from the start, so the clear has no edge from
-// X at time zero. RST_N is low from 2 ns to 12 ns (or from time zero to
+// The inputs hold their values from the start, so none goes from X to a
+// level. RST_N is low from 2 ns to 12 ns (or from time zero to
 // 12 ns), EN rises at 101 ns, and CLK runs at 100 MHz from time zero or from
 // EN. Every output is checked each nanosecond, on a grid clear of the edges,
 // until READY has been high for about 90 ns.

@@ -309,7 +309,7 @@ module wake_sequencer_tb;
         $display("wake sequencer bench, N1 = %0d, N2 = %0d, seed %0d", N1, N2, Seed);
 
         // Power up in reset
-        // The inputs leave X after time 0, so that the clear sees its edge.
+        // The inputs start unknown and are driven at 1 ns.
         begin_scenario("power-up");
         #(1.0);
         clk = 1'b0;

@@ -1037,3 +1037,22 @@ checked: the capacitors' gate leakage, which the kit's models leave out
 (igcmod and igbmod are 0); a wake during a fast supply ramp; the eye, charge
 and model benches; the neighbour bench at other corners; mismatch at
 sf_cold; and any layout, since neither block was drawn yet.
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - RTL outputs stay unknown when EN is low from time zero, because the
+       assigned clear misses its edge.
+     - RTL simulation only
+     - The clear is an ``always_comb``, which runs at time zero.
+     - ``sequencer_reset``, with inputs driven from time zero

@@ -27,8 +27,10 @@ module wake_sequencer #(
 
     // Clear on reset or enable low
     // EN low clears the state without waiting for an edge, because CLK is
-    // stopped while EN is low.
-    assign clear_n = rst_n & en;
+    // stopped while EN is low. An always_comb, unlike an assign, runs once at
+    // time zero after the flops wait on clear_n, so a clear that is low from
+    // time zero still reaches them in simulation.
+    always_comb clear_n = rst_n & en;
 
     // Synchronise enable and count the wake
     // clear_n is released at any phase of CLK. On the first edge after it,

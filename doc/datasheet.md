@@ -205,11 +205,11 @@ After 200 uA for 200 ns, OUT is back within 1% of a 10 uA swing in 21 to 36 ns, 
 
 ![Wake-up at tt](datasheet/wake.png)
 
-EN is synchronised to CLK by two flip-flops. EN_A and FC rise together on the third CLK edge after EN, FC falls 20 cycles later, and READY rises 7 cycles after that, 295 ns after EN at tt (`make datasheet-wake`, doc/runs/datasheet_wake.md). At READY, OUT is within 0.34% of its settled level at every corner (0.08% at the crossings where the ramp is slowest, on the schematic) and within 0.19% under mismatch, and within 1.6% already when FC falls (CI run). VSN, VCAS and VSF each have a fast-charge copy. EN low clears the sequencer at once, without a CLK edge, and the channel then ramps down. RST_N clears the sequencer as well. In an RTL simulation of your own, RST_N must start unknown or high and then fall, because the clear acts on an edge of clear_n, and a reset held low from time zero leaves the flip-flops unknown until EN falls.
+EN is synchronised to CLK by two flip-flops. EN_A and FC rise together on the third CLK edge after EN, FC falls 20 cycles later, and READY rises 7 cycles after that, 295 ns after EN at tt (`make datasheet-wake`, doc/runs/datasheet_wake.md). At READY, OUT is within 0.34% of its settled level at every corner (0.08% at the crossings where the ramp is slowest, on the schematic) and within 0.19% under mismatch, and within 1.6% already when FC falls (CI run). VSN, VCAS and VSF each have a fast-charge copy. EN low clears the sequencer at once, without a CLK edge, and the channel then ramps down. RST_N clears the sequencer as well. The RTL clears the same way in simulation, also when RST_N or EN is low from time zero.
 
 The channel's supply current ramps at wake and at power-down. Inside pd_switches, EN_A and FC pass through RCs, and the footers' gate ENR follows a slow RC after a quick pedestal near their threshold, then a finisher takes it to VDDA. At ff_hot the current passes 10% of its final level 57 ns after EN and 90% 30 ns later, with the copies' current on top until FC falls, and at ss_cold the same takes 139 ns (A's supply current in the runs of `make datasheet-neighbour`). The slow corners need that long, which is why FC lasts 20 cycles. At FC's fall the copies' switches open at once and their current ramps off over tens of ns. At power-down the footers' current falls over about 250 ns at ff_hot, and the clamps engage only once ENR has fallen near the footers' threshold. The top panel of the plot in section Beside a neighbour shows the supply current against time.
 
-The sequencer's own testbench (benches/wake_sequencer_tb.sv) checks EN_A, FC and READY against a reference model at every CLK edge and input change in 700 scenarios, among them EN falling at every count, reset in every state and a second wake after a power-down. Its reset test (benches/wake_sequencer_reset.sv) checks each output for an unknown value after reset. Both pass in Icarus. The sequencer goes through the stock OpenROAD flow on sky130hd (scripts/flow.sh) and routes with no violation, with a worst setup slack of 1.23 ns and a worst hold slack of 0.16 ns at the slow and fast corners with a 5% derate.
+The sequencer's own testbench (benches/wake_sequencer_tb.sv) checks EN_A, FC and READY against a reference model at every CLK edge and input change in 700 scenarios, among them EN falling at every count, reset in every state and a second wake after a power-down. Its reset test (benches/wake_sequencer_reset.sv) checks each output for an unknown value after reset, with the inputs unknown at power-up and with them driven from time zero. Both pass in Icarus. The sequencer goes through the stock OpenROAD flow on sky130hd (scripts/flow.sh) and routes with no violation, with a worst setup slack of 1.26 ns and a worst hold slack of 0.16 ns at the slow and fast corners with a 5% derate (CI run).
 
 ## Beside a neighbour
 
