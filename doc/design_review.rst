@@ -1056,3 +1056,9 @@ Faults found after sign-off
      - RTL simulation only
      - The clear is an ``always_comb``, which runs at time zero.
      - ``sequencer_reset``, with inputs driven from time zero
+   * - 2
+     - The datasheet named no IBIAS source and no largest load, and its
+       OUT - OUTR sensitivity took too low a noise ratio.
+     - text
+     - Source, 100 fF maximum and an unmodelled sensitivity stated.
+     - None, documents only

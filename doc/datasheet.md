@@ -24,7 +24,7 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
 | IN | input | Photodiode cathode. The anode is on the substrate. |
 | OUT | output | Follower output to the next stage, 0.22 V DC at tt, held at VDDA in power-down |
 | OUTR | output | Reference follower from the replica's trip point, 9 to 56 mV above OUT with dark current, held at VDDA in power-down |
-| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. It moves VCAS by 5.9 mV per uA, so the fold window's 50 mV budget under mismatch holds with IBIAS within about 2% |
+| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. Every figure holds with IBIAS fed by a current mirror from VDDA placed at the pin. A reference line of several pF charges to VDDA in power-down and leaves OUT more than 1% off its settled level at READY at the slow corners. IBIAS moves VCAS by 5.9 mV per uA, so the fold window's 50 mV budget under mismatch holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
 | RST_N | input | Asynchronous reset of the sequencer, active low |
@@ -44,7 +44,7 @@ OUTR is a follower like OUT's, an eighth of MN5 at twice its current density wit
 | The same at 10 and 100 MHz | 22 to 24 and 193 to 206 nA/mV | doc/runs/datasheet_psrr.md |
 | Input noise at 50 MHz and 85 C | at most 3.29 pA/rtHz (ss_cold_rclow), against 2.57 on OUT | CI run |
 
-OUT - OUTR rejects the supply five to eight times better than OUT at 1 MHz, three to four times at 10 MHz and hardly at all at 100 MHz, where VO follows VDDA through MP1 while VREP, a diode node, does not. OUTR's own follower adds noise, so OUT - OUTR is noisier than OUT across the band. Scaled by its noise alone, its sensitivity would be about 0.72 uA at ss_cold_rclow against 0.62 uA on OUT. That is an estimate from a review run; the model has not been run on OUT - OUTR.
+OUT - OUTR rejects the supply five to eight times better than OUT at 1 MHz, three to four times at 10 MHz and hardly at all at 100 MHz, where VO follows VDDA through MP1 while VREP, a diode node, does not. OUTR's own follower adds noise, so OUT - OUTR is noisier than OUT across the band, and its sensitivity is worse than OUT's. It has not been modelled.
 
 ## Operating conditions
 
@@ -55,8 +55,8 @@ OUT - OUTR rejects the supply five to eight times better than OUT at 1 MHz, thre
 | Photodiode capacitance, for stability | 0.1 | 0.5 | 0.5 | pF |
 | Photodiode series resistance | | 50 | | ohm |
 | Dark current | | 1 | | nA |
-| Load on OUT and on OUTR (the next stage's inputs) | | 100 | | fF |
-| IBIAS | | 10 | | uA |
+| Load on OUT and on OUTR (the next stage's inputs) | | 100 | 100 | fF |
+| IBIAS, from a current mirror from VDDA at the pin | | 10 | | uA |
 | CLK | | 100 | | MHz |
 
 The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with res and cap high at the slow corners and low at the fast ones. ss_cold_rclow puts slow transistors against low res and cap, and ff_cold_rchigh and ff_hot_rchigh put fast transistors against high res and cap.
@@ -261,7 +261,7 @@ hemlock/model.py models the channel's transfer, noise and bit errors from its no
 
 - Supply rejection on OUT alone is low, and active power rises to 10.5 mW at ff_hot. OUT - OUTR rejects the supply well at 1 MHz but hardly at 100 MHz.
 - A neighbour's wake kicks OUT - OUTR by up to 0.60 uA raw at ff_hot, in spikes under 1 ns; through the reference receiver it is at most 0.13 uA. The neighbour's current still changes by up to 0.36 mA within 1 ns (ff_cold), over the plan's 0.1 mA.
-- OUT - OUTR is noisier than OUT; its sensitivity is estimated, not modelled.
+- OUT - OUTR is noisier than OUT, and its sensitivity is worse than OUT's and has not been modelled.
 - Active power at tt is 3.50 mW, 0.3 uW over the 3.5 mW budget.
 - The three drawn blocks take 5,930 um2, against the 4,000 um2 planned for the channel macro.
 - MP1's margin beyond Vdsat with 20 uA under mismatch, at ff with high res and cap and 85 C, is 50.8 mV at 1.98 V but 43.8 to 45.6 mV between 1.62 and 1.80 V, under the 50 mV budget. The sign-off holds it at the corners' supplies only.
