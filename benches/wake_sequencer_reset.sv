@@ -176,8 +176,8 @@ endmodule
 // The inputs hold their values from the start, so none goes from X to a
 // level. RST_N is low from 2 ns to 12 ns (or from time zero to
 // 12 ns), EN rises at 101 ns, and CLK runs at 100 MHz from time zero or from
-// EN. Every output is checked each nanosecond, on a grid clear of the edges,
-// until READY has been high for about 90 ns.
+// EN. Every output is checked each nanosecond for 500 ns, on a grid clear of
+// the edges, which ends at least 100 ns after READY rises.
 module driven_from_time_zero #(
     parameter string Name = "",
     parameter bit RstNAtStart = 1'b1,
@@ -195,14 +195,7 @@ module driven_from_time_zero #(
     logic fc;
     logic ready;
 
-    wake_sequencer dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .en(en),
-        .en_a(en_a),
-        .fc(fc),
-        .ready(ready)
-    );
+    wake_sequencer dut (.*);
 
     int samples;
     int unknown_outputs;

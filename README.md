@@ -220,7 +220,7 @@ The channel's user guide and datasheet is [doc/datasheet.md](doc/datasheet.md).
 | IN | input | Photodiode cathode. The anode is on the substrate. |
 | OUT | output | Follower output to the next stage's input (100 fF in every bench), 0.22 V DC at tt (0.11 V at ss_cold, 0.42 V at ff_hot), held at VDDA in power-down |
 | OUTR | output | Reference for the next stage, a follower from the replica's trip point (100 fF in every bench), 9 to 56 mV above OUT with dark current, held at VDDA in power-down |
-| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. Every figure holds with IBIAS fed by a current mirror from VDDA placed at the pin. A reference line of several pF charges to VDDA in power-down and leaves OUT more than 1% off its settled level at READY at the slow corners. The headroom budget holds with IBIAS within about 2% |
+| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. Every figure of the channel holds with IBIAS fed by a current mirror from VDDA placed at the pin. A reference line of several pF charges to VDDA in power-down and leaves OUT more than 1% off its settled level at READY at the slow corners. The headroom budget holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
 | RST_N | input | Asynchronous reset of the sequencer, active low |

@@ -24,7 +24,7 @@ hemlock-pixel is one receiver channel of a photodiode array for visible-light li
 | IN | input | Photodiode cathode. The anode is on the substrate. |
 | OUT | output | Follower output to the next stage, 0.22 V DC at tt, held at VDDA in power-down |
 | OUTR | output | Reference follower from the replica's trip point, 9 to 56 mV above OUT with dark current, held at VDDA in power-down |
-| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. Every figure holds with IBIAS fed by a current mirror from VDDA placed at the pin. A reference line of several pF charges to VDDA in power-down and leaves OUT more than 1% off its settled level at READY at the slow corners. IBIAS moves VCAS by 5.9 mV per uA, so the fold window's 50 mV budget under mismatch holds with IBIAS within about 2% |
+| IBIAS | input | Reference current, 10 uA sunk by the channel, opened in power-down. Every figure of the channel holds with IBIAS fed by a current mirror from VDDA placed at the pin. A reference line of several pF charges to VDDA in power-down and leaves OUT more than 1% off its settled level at READY at the slow corners. IBIAS moves VCAS by 5.9 mV per uA, so the fold window's 50 mV budget under mismatch holds with IBIAS within about 2% |
 | EN | input | Asynchronous enable, VCCD domain |
 | CLK | input | 100 MHz clock, VCCD domain, stopped while EN is low |
 | RST_N | input | Asynchronous reset of the sequencer, active low |
