@@ -23,7 +23,7 @@ This is the third cut, which makes the channel fit an array of channels on share
 
 ## Results
 
-Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 688c182 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all six configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 17 minutes on 8 cores, most of it the wake bench under mismatch and the neighbour bench with the switch block extracted. Earlier CI runs of commits 33dd2db, 1b2ebe8 and f7a6c88 gave the same six tables.
+Each table below is signoff's spec/table.md from `signoff run` on one configuration, run by `.ci/run` in a clean clone of commit 688c182 with an empty HOME and a copy of shared/ beside it. The verdicts were SIGNOFF PASS for all six configurations, with every planted fault caught, and the list of open items, `signoff/pending`, is empty. The whole run took about 17 minutes on 8 cores, most of it the wake bench under mismatch and the neighbour bench with the switch block extracted. Earlier CI runs of commits 33dd2db, 1b2ebe8 and f7a6c88, and a later one of 61d4471, gave the same six tables.
 
 In `signoff/hemlock.toml` and `signoff/hemlock_crossings.toml`, tia_core, tia_bias and pd_switches are netlists extracted from their layouts (capacitance only), and only the kit's buffer cells stay schematics. signoff labels those rows "on the schematic" because of the buffer cells, although every analog block is extracted. In `signoff/hemlock_schematic.toml` every block is a schematic, and the core carries the estimated wire loads of circuits/tia_core_wire_loads.spice. Each drawn block also has a configuration of its own, with its DRC, LVS and extraction and one row on the block alone.
 
